@@ -1,0 +1,121 @@
+* bias_step: settling of VCTRLN and VCTRLP after a trim step from code 15 to 16 and a range step, slow range
+.include cells/gyre_ladder.spice
+.param code=15 trimh=0 rng=0
+.include benches/fixture.inc
+.csparam vdd_level={vdd}
+
+* line idle, tap 16 selected
+vin in_src 0 0
+vsel3 sel3_src 0 {vdd}
+vsel2 sel2_src 0 {vdd}
+vsel1 sel1_src 0 {vdd}
+vsel0 sel0_src 0 {vdd}
+
+.control
+let hi = vdd_level
+let step_time = 10u
+let settle = vector(2)
+let tau = vector(2)
+let drift = vector(2)
+let lsb_n = 0
+let lsb_p = 0
+save v(xdut.vctrln) v(xdut.vctrlp)
+
+let run = 0
+while run < 2
+  if run = 0
+    * code 15 to 16, every bit changes
+    alter @vtrim4[pwl] = [ 0 0 10u 0 10.002u $&hi ]
+    alter @vtrim3[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
+    alter @vtrim2[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
+    alter @vtrim1[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
+    alter @vtrim0[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
+  else
+    * range 0 to 1 at code 16
+    alter @vtrim4[pwl] = [ 0 $&hi 1 $&hi ]
+    alter @vtrim3[pwl] = [ 0 0 1 0 ]
+    alter @vtrim2[pwl] = [ 0 0 1 0 ]
+    alter @vtrim1[pwl] = [ 0 0 1 0 ]
+    alter @vtrim0[pwl] = [ 0 0 1 0 ]
+    alter @vrange[pwl] = [ 0 0 10u 0 10.002u $&hi ]
+  end
+  tran 100n 200u
+
+  let vn = v(xdut.vctrln)
+  let vp = v(xdut.vctrlp)
+  let last = length(time) - 1
+  let index = vector(length(time))
+  let vn_end = vn[last]
+  let vp_end = vp[last]
+  if run = 0
+    wrdata code_step.txt vn vp
+  else
+    wrdata range_step.txt vn vp
+  end
+
+  * the code step is exactly one LSB of current, so a quarter of each line's own step is its band;
+  * the range step keeps these bands, because the LSB is the same fraction of I_dac in both ranges
+  if run = 0
+    let const.lsb_n = abs(vn_end - vn[0])
+    let const.lsb_p = abs(vp_end - vp[0])
+  end
+  let outside = (abs(vn - vn_end) gt lsb_n/4) + (abs(vp - vp_end) gt lsb_p/4)
+  let latest = vecmax((outside gt 0)*index)
+  if latest < last
+    let const.settle[run] = time[latest + 1] - step_time
+  else
+    let const.settle[run] = -1
+  end
+
+  * 63 % time of VCTRLN, from its last crossing
+  let level = vn[0] + 0.632*(vn_end - vn[0])
+  let before = ((vn - level)*(vn_end - vn[0]) lt 0)*index
+  let cross = vecmax(before)
+  if (cross gt 0)*(cross lt last)
+    let const.tau[run] = time[cross] + (level - vn[cross])*(time[cross + 1] - time[cross])/(vn[cross + 1] - vn[cross]) - step_time
+  else
+    let const.tau[run] = -1
+  end
+
+  * the end value is taken as final, so the last 50 us must not move by more than a small part of an LSB
+  let tail = time gt 150u
+  let const.drift[run] = max(vecmax(tail*abs(vn - vn_end))/lsb_n, vecmax(tail*abs(vp - vp_end))/lsb_p)
+
+  let run = run + 1
+end
+
+setplot const
+let lsb_n_mv = lsb_n*1e3
+let lsb_p_mv = lsb_p*1e3
+let end_drift_lsb = max(drift[0], drift[1])
+print lsb_n_mv lsb_p_mv end_drift_lsb
+
+* a figure that was not reached is printed as failed, and so is every figure if the end value still moves
+let trusted = end_drift_lsb lt 0.05
+let settle_us = settle[0]*1e6
+let tau_us = tau[0]*1e6
+let range_settle_us = settle[1]*1e6
+let range_tau_us = tau[1]*1e6
+if trusted*(settle[0] gt 0)
+  print settle_us
+else
+  echo settle_us = failed
+end
+if trusted*(tau[0] gt 0)
+  print tau_us
+else
+  echo tau_us = failed
+end
+if trusted*(settle[1] gt 0)
+  print range_settle_us
+else
+  echo range_settle_us = failed
+end
+if trusted*(tau[1] gt 0)
+  print range_tau_us
+else
+  echo range_tau_us = failed
+end
+.endc
+
+.end

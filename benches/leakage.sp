@@ -1,0 +1,64 @@
+* leakage: off-state current onto a c20 output node, input held at each rail, typical code, slow range
+.include benches/typical_code.inc
+.param code={code_slow} trimh=1
+.csparam vdd_level={vdd}
+
+vdd vdd 0 {vdd}
+
+* bench current drawn from IREF through its source impedance
+iref iref 0 20n
+riref iref 0 1g
+ciref iref 0 1p
+
+* trim code and range as static levels
+vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtrimh trimh 0 {vdd*trimh}
+vrange range 0 0
+
+xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
+
+* c20 cell on its own rails
+vin a 0 0
+vcell_vdd vdd cell_vdd 0
+vcell_vss cell_vss 0 0
+xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell nn=2 wp=2.47u np=1
+
+* copy of the c20 nmos starver, drain at half supply as at the middle of a falling edge
+vsense sense 0 {vdd/2}
+xsense sense vctrln 0 0 sg13_lv_nmos w=1u l=1u ng=2
+
+.control
+let i_c20 = 0
+let leak_low = 0
+let leak_high = 0
+let quiet_low = 0
+let quiet_high = 0
+
+* node leakage is the drain terminal current of the off device at the output, that is the stack's
+* channel current plus the drain junction, gate and gidl current of that device;
+* the quiet rail current also carries the other inverter's off stack, so it is an upper bound only
+op
+let const.i_c20 = -i(vsense)
+let const.leak_low = abs(@n.xcell.xpi2b.nsg13_lv_pmos[ide])
+let const.quiet_low = max(i(vcell_vdd), i(vcell_vss))
+
+alter vin dc = $&vdd_level
+op
+let const.leak_high = abs(@n.xcell.xni2b.nsg13_lv_nmos[ide])
+let const.quiet_high = max(i(vcell_vdd), i(vcell_vss))
+
+setplot const
+let i_c20_na = i_c20*1e9
+let leak_low_na = leak_low*1e9
+let leak_high_na = leak_high*1e9
+let node_leak_na = max(leak_low_na, leak_high_na)
+let node_leak_pct = 100*node_leak_na/i_c20_na
+let quiet_na = max(quiet_low, quiet_high)*1e9
+print i_c20_na leak_low_na leak_high_na node_leak_na node_leak_pct quiet_na
+.endc
+
+.end

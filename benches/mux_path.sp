@@ -1,0 +1,61 @@
+* mux_path
+.option method=gear reltol=1e-4
+.csparam vhalf={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* select, code 15 then code 0 (tap 1)
+vsel3 sel3_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+vsel2 sel2_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+vsel1 sel1_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+vsel0 sel0_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+xsel3 sel3 sel3_in vdd 0 sg13g2_buf_1
+xsel2 sel2 sel2_in vdd 0 sg13g2_buf_1
+xsel1 sel1 sel1_in vdd 0 sg13g2_buf_1
+xsel0 sel0 sel0_in vdd 0 sg13g2_buf_1
+
+* tap 1, 11 ns ramps through a small source resistance
+vtap tap_in 0 pwl(0 0 20n 0 31n {vdd} 60n {vdd} 71n 0)
+rtap tap_in n5 1k
+cchain n5 0 11f
+
+* other chain nodes at alternating rails
+vn1 n1 0 0
+vn2 n2 0 {vdd}
+vn3 n3 0 0
+vn4 n4 0 {vdd}
+vn6 n6 0 {vdd}
+vn7 n7 0 0
+vn8 n8 0 {vdd}
+vn9 n9 0 0
+vn10 n10 0 {vdd}
+vn11 n11 0 0
+vn12 n12 0 {vdd}
+vn13 n13 0 0
+vn14 n14 0 {vdd}
+vn15 n15 0 0
+vn16 n16 0 {vdd}
+vn17 n17 0 0
+vn18 n18 0 {vdd}
+vn19 n19 0 0
+vn20 n20 0 {vdd}
+
+xmux n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20
++ sel3 sel2 sel1 sel0 muxout vdd 0 tap_mux
+
+* trigger input
+cload muxout 0 2f
+
+.control
+tran 10p 90n 0 20p
+
+* lag at half supply, after the select has settled
+meas tran lag_rise trig v(n5) val=$&vhalf rise=1 targ v(muxout) val=$&vhalf td=15n rise=1
+meas tran lag_fall trig v(n5) val=$&vhalf fall=1 targ v(muxout) val=$&vhalf td=40n fall=1
+let lag_rise_ns = lag_rise*1e9
+let lag_fall_ns = lag_fall*1e9
+print lag_rise_ns
+print lag_fall_ns
+.endc
+
+.end

@@ -1,0 +1,1 @@
+.param code_slow=12

@@ -1,0 +1,17 @@
+from .waveform import MeasurementError, crossings, read_table
+from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
+from .search import is_late, sar_search
+
+__all__ = [
+    "MeasurementError",
+    "TAPS",
+    "crossings",
+    "edge_delay",
+    "error_pct",
+    "is_late",
+    "nominal_ns",
+    "read_table",
+    "sar_search",
+    "step_pct",
+    "worst",
+]

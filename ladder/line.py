@@ -1,0 +1,250 @@
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
+from .search import is_late, sar_search
+from .waveform import MeasurementError, read_table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "passives": "typ"},
+    "ss": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "wcs"},
+    "ff": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "bcs"},
+}
+RANGES = {"slow": 0, "fast": 1}
+MID_CODE = 16
+LAUNCH_NS = 50.0
+EDGE_NS = 2.0
+HIGH_SPAN = 1.1
+STOP_SPAN = 2.2
+CELLS = ("bias_dac", "chain", "tap_mux", "out_schmitt")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_header(corner_name):
+    if corner_name not in CORNERS:
+        raise SimulationError(f"unknown corner {corner_name!r}, expected one of {', '.join(CORNERS)}")
+    corner = CORNERS[corner_name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    models = pathlib.Path(pdk, KIT, "libs.tech/ngspice/models")
+    cells = pathlib.Path(pdk, KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    for path in (models / "cornerMOSlv.lib", models / "cornerCAP.lib", cells):
+        if not path.is_file():
+            raise SimulationError(f"missing kit file {path}")
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".option method=gear reltol=1e-4",
+        f".include {cells}",
+        *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
+    ], corner["vdd"]
+
+
+def spiceinit(folder):
+    pdk = os.environ["PDK_ROOT"]
+    osdi = sorted(pathlib.Path(pdk, KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("no compiled device models under the kit's ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+class Line:
+    def __init__(self, header, vdd, folder, range_name, jobs=4):
+        if range_name not in RANGES:
+            raise SimulationError(f"unknown range {range_name!r}, expected slow or fast")
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
+        self.header = header
+        self.vdd = vdd
+        self.folder = pathlib.Path(folder)
+        self.range_name = range_name
+        self.jobs = max(1, jobs)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None):
+        select = tap - 1
+        vdd = "{vdd}"
+        wave = f"0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + EDGE_NS}n {vdd}"
+        if fall_ns is not None:
+            wave += f" {fall_ns:.3f}n {vdd} {fall_ns + EDGE_NS:.3f}n 0"
+        lines = [
+            f"* {name}",
+            *self.header,
+            f".include {ROOT}/cells/gyre_ladder.spice",
+            f".param code={code} trimh={trimh} rng={RANGES[self.range_name]}",
+            f".include {ROOT}/benches/fixture.inc",
+            f"vin in_src 0 pwl({wave})",
+            *[f"vsel{bit} sel{bit}_src 0 {vdd if (select >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)],
+            ".control",
+            "save v(in) v(out)",
+            f"tran 1n {stop_ns:.3f}n",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt v(in) v(out)",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, text):
+        run = self.folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        spiceinit(run)
+        (run / f"{name}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
+        (run / f"{name}.log").write_text(result.stdout + result.stderr)
+        failed = result.returncode != 0 or any(
+            word in result.stdout + result.stderr
+            for word in ("Error:", "Timestep too small", "simulation(s) aborted", "Fatal"))
+        if failed:
+            raise SimulationError(f"ngspice failed in {run}, see {name}.log")
+        return read_table(run / f"{name}.txt", ["v(in)", "v(out)"])
+
+    def tap_delays(self, tap, code, trimh, scale=1.0):
+        nominal = nominal_ns(tap, self.range_name)
+        fall = LAUNCH_NS + HIGH_SPAN * nominal * scale
+        stop = LAUNCH_NS + STOP_SPAN * nominal * scale
+        name = f"tap{tap:02d}_code{code:02d}_{trimh}"
+        table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall))
+        time, vin, vout = table["time"], table["v(in)"], table["v(out)"]
+        rise = edge_delay(time, vin, vout, self.vdd, "rise")
+        fall_delay = edge_delay(time, vin, vout, self.vdd, "fall", start=(fall - 1) * 1e-9)
+        return {"rise": rise * 1e9, "fall": fall_delay * 1e9}
+
+    def all_taps(self, code, trimh, scale=1.0):
+        with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
+            futures = {tap: pool.submit(self.tap_delays, tap, code, trimh, scale) for tap in range(1, TAPS + 1)}
+            return {tap: future.result() for tap, future in futures.items()}
+
+    def late(self, code):
+        nominal = nominal_ns(TAPS, self.range_name)
+        name = f"search_code{code:02d}"
+        # the counter ends at exactly the nominal delay, so the run need not go further
+        table = self.simulate(name, self.deck(name, TAPS, code, 0, LAUNCH_NS + EDGE_NS + 1.02 * nominal))
+        try:
+            delay = edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise") * 1e9
+        except MeasurementError:
+            return True
+        return is_late(delay, nominal)
+
+    def search(self):
+        return sar_search(self.late)
+
+
+def errors_of(delays, range_name):
+    return {(tap, edge): error_pct(value, nominal_ns(tap, range_name))
+            for tap, pair in delays.items() for edge, value in pair.items()}
+
+
+def steps_of(delays):
+    steps = []
+    for edge in ("rise", "fall"):
+        steps += step_pct([delays[tap][edge] for tap in range(1, TAPS + 1)])
+    return min(steps), max(steps)
+
+
+def table_lines(delays, range_name, code, trimh):
+    lines = [f"code {code} trimh {trimh}, {range_name} range", "tap  nominal_ns  rise_ns  rise_%  fall_ns  fall_%"]
+    for tap in range(1, TAPS + 1):
+        nominal = nominal_ns(tap, range_name)
+        rise, fall = delays[tap]["rise"], delays[tap]["fall"]
+        lines.append(f"{tap:3d} {nominal:10.1f} {rise:8.1f} {error_pct(rise, nominal):+7.2f} "
+                     f"{fall:8.1f} {error_pct(fall, nominal):+7.2f}")
+    return lines
+
+
+def scale_of(delays, range_name):
+    return max(delays[TAPS][edge] for edge in ("rise", "fall")) / nominal_ns(TAPS, range_name)
+
+
+def bench(line):
+    mid = line.all_taps(MID_CODE, 0, scale=1.3)
+    for text in table_lines(mid, line.range_name, MID_CODE, 0):
+        print(text)
+    step_min, step_max = steps_of(mid)
+    print(f"mid_err_pct = {abs(worst(errors_of(mid, line.range_name))[1]):.3f}")
+    print(f"step_min_pct = {step_min:.3f}")
+    print(f"step_max_pct = {step_max:.3f}")
+
+    code = line.search()
+    print(f"code = {code}")
+    trimmed = line.all_taps(code, 1, scale=1.1)
+    for text in table_lines(trimmed, line.range_name, code, 1):
+        print(text)
+    print(f"trim_err_pct = {abs(worst(errors_of(trimmed, line.range_name))[1]):.3f}")
+
+
+def signoff_header():
+    paths = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(variable)
+        if not value or not pathlib.Path(value).is_file():
+            raise SimulationError(f"{variable} does not name a file")
+        paths.append(value)
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise SimulationError("SIGNOFF_VDD is not set")
+    return [f".include {path}" for path in paths], float(vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ladder.line")
+    parser.add_argument("job", choices=("bench", "sim", "trim"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--range", dest="range_name", default="slow")
+    parser.add_argument("--trim", default="auto")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("GYRE_JOBS", "4")))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.job == "bench":
+            header, vdd = signoff_header()
+            folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
+        else:
+            header, vdd = kit_header(args.corner)
+            folder = args.folder or ROOT / "build" / "sim" / f"{args.corner}_{args.range_name}_{args.trim}"
+            if pathlib.Path(folder).exists():
+                shutil.rmtree(folder)
+            print(f"{args.corner}: {CORNERS[args.corner]['process']} {vdd} V {CORNERS[args.corner]['temp']} C, "
+                  f"{args.range_name} range")
+        line = Line(header, vdd, pathlib.Path(folder) / "runs", args.range_name, args.jobs)
+
+        if args.job == "bench":
+            bench(line)
+        elif args.job == "trim":
+            print(f"code = {line.search()}")
+        else:
+            if args.trim == "auto":
+                code = line.search()
+            elif args.trim.isdigit() and 0 <= int(args.trim) <= 31:
+                code = int(args.trim)
+            else:
+                raise SimulationError(f"TRIM={args.trim} is not auto or a code from 0 to 31")
+            delays = line.all_taps(code, 1, scale=1.3)
+            for text in table_lines(delays, args.range_name, code, 1):
+                print(text)
+            key, value = worst(errors_of(delays, args.range_name))
+            print(f"worst: tap {key[0]} {key[1]} {value:+.2f} %")
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
