@@ -3,7 +3,7 @@ RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
 
-.PHONY: sim trim test review check signoff layout pex model-check datasheet
+.PHONY: sim trim test review crossings fit check signoff layout pex model-check datasheet
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -16,6 +16,12 @@ test:
 
 review:
 	$(PYTHON) benches/review.py
+
+crossings:
+	$(PYTHON) benches/crossings.py
+
+fit:
+	$(PYTHON) benches/fit_chain.py
 
 signoff:
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }

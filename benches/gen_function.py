@@ -18,7 +18,7 @@ lines = [
     "",
     ".control",
     "save v(in) v(out)",
-    f"tran 1n {stop_ns:.0f}n",
+    f"tran 5n {stop_ns:.0f}n",
     "set wr_singlescale",
     "set wr_vecnames",
     "wrdata function.txt v(in) v(out)",

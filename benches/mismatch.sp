@@ -10,7 +10,7 @@ vsel2 sel2_src 0 {vdd}
 vsel1 sel1_src 0 {vdd}
 vsel0 sel0_src 0 {vdd}
 
-.tran 2n 10.2u
+.tran 5n 10.2u
 .save v(in) v(out)
 
 .meas tran rise_s trig v(in) val='vdd/2' rise=1 targ v(out) val='vdd/2' rise=1

@@ -10,7 +10,7 @@ vsel2 sel2_src 0 {vdd}
 vsel1 sel1_src 0 {vdd}
 vsel0 sel0_src 0 {vdd}
 
-.tran 2n 25.5u
+.tran 5n 25.5u
 .save v(in) v(out) i(vdd)
 
 * two whole periods after the first edge has run the length of the chain

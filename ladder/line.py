@@ -17,12 +17,20 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "wcs"},
     "ff": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "bcs"},
 }
+# passives crossed against supply and transistors, run outside sign-off
+CROSSINGS = {
+    "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "bcs"},
+    "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "wcs"},
+}
 RANGES = {"slow": 0, "fast": 1}
 MID_CODE = 16
 LAUNCH_NS = 50.0
 EDGE_NS = 2.0
-HIGH_SPAN = 1.1
-STOP_SPAN = 2.2
+# the falling edge always starts 1.4 nominal delays after the rising one: each edge kicks the bias lines,
+# so the falling delay depends on that spacing, and every bench keeps the same one
+HIGH_SPAN = 1.4
+# steps per nominal delay: the step limit sets the run time, and 800 moves a delay by under 0.05 %
+STEPS = 800
 CELLS = ("bias_dac", "chain", "tap_mux", "out_schmitt")
 
 
@@ -31,9 +39,10 @@ class SimulationError(Exception):
 
 
 def kit_header(corner_name):
-    if corner_name not in CORNERS:
-        raise SimulationError(f"unknown corner {corner_name!r}, expected one of {', '.join(CORNERS)}")
-    corner = CORNERS[corner_name]
+    known = {**CORNERS, **CROSSINGS}
+    if corner_name not in known:
+        raise SimulationError(f"unknown corner {corner_name!r}, expected one of {', '.join(known)}")
+    corner = known[corner_name]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
@@ -77,6 +86,7 @@ class Line:
 
     def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None):
         select = tap - 1
+        step = nominal_ns(tap, self.range_name) / STEPS
         vdd = "{vdd}"
         wave = f"0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + EDGE_NS}n {vdd}"
         if fall_ns is not None:
@@ -91,7 +101,7 @@ class Line:
             *[f"vsel{bit} sel{bit}_src 0 {vdd if (select >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)],
             ".control",
             "save v(in) v(out)",
-            f"tran 1n {stop_ns:.3f}n",
+            f"tran {step:.4f}n {stop_ns:.3f}n",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt v(in) v(out)",
@@ -116,8 +126,8 @@ class Line:
 
     def tap_delays(self, tap, code, trimh, scale=1.0):
         nominal = nominal_ns(tap, self.range_name)
-        fall = LAUNCH_NS + HIGH_SPAN * nominal * scale
-        stop = LAUNCH_NS + STOP_SPAN * nominal * scale
+        fall = LAUNCH_NS + HIGH_SPAN * nominal
+        stop = fall + scale * nominal
         name = f"tap{tap:02d}_code{code:02d}_{trimh}"
         table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall))
         time, vin, vout = table["time"], table["v(in)"], table["v(out)"]
@@ -220,7 +230,8 @@ def main(argv=None):
             folder = args.folder or ROOT / "build" / "sim" / f"{args.corner}_{args.range_name}_{args.trim}"
             if pathlib.Path(folder).exists():
                 shutil.rmtree(folder)
-            print(f"{args.corner}: {CORNERS[args.corner]['process']} {vdd} V {CORNERS[args.corner]['temp']} C, "
+            corner = {**CORNERS, **CROSSINGS}[args.corner]
+            print(f"{args.corner}: {corner['process']} {vdd} V {corner['temp']} C, {corner['passives']} passives, "
                   f"{args.range_name} range")
         line = Line(header, vdd, pathlib.Path(folder) / "runs", args.range_name, args.jobs)
 

@@ -1,7 +1,7 @@
 from .delays import TAPS, nominal_ns
 
 SETTLE_NS = 100.0
-HIGH_SPAN = 1.3
+HIGH_SPAN = 1.4
 LOW_SPAN = 1.3
 EDGE_NS = 2.0
 

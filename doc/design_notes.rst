@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was
+kept. Figures are schematic simulations in ngspice 45 at the corner named.
+
+NMOS mirror DAC out of saturation
+---------------------------------
+
+The DAC was first drawn as an NMOS mirror, as the specification describes it. With N0 + c_typ = 52
+units sharing 20 nA, one unit carries 0.39 nA, and at ff 1.32 V 70 C the NMOS reference diode settles
+at VGS = 19 mV. A diode at that gate voltage is not in saturation, so the leg currents follow their
+drain voltages and the trim ratio is lost.
+
+The mirror is PMOS instead. The reference diode and every leg are 0.3 um x 20 um PMOS fingers, the legs
+are steered by NMOS switches to the NMOS diode (VCTRLN) or to a replica dump diode, and a copy of
+I_dac feeds the PMOS diode (VCTRLP). The interface and the steering of the plan are unchanged.
+
+Long starving devices
+---------------------
+
+Starving devices of L = 8 um made the cells fast out of proportion to their current. A c5-sized
+cell at 15.4 times the c20 current ran as if its node held 0.8 fF instead of 13.6 fF, because the
+channel charge of the long starver dumps onto the switching node, and that charge does not scale with
+the bias. Every starver is L = 1 um.
+
+NMOS finger width
+-----------------
+
+In this kit an NMOS of one 8 um finger carries 2.1 times the current of eight 1 um fingers of the same
+length and total width, while the PMOS is flat. Every NMOS starver and bias diode is therefore made of
+fingers near 0.5 um, so that widths scale the current in proportion.
+
+Cell widths from 1/I scaling
+----------------------------
+
+Sizing each cell by 1/I from the c20 cell left the high-current cells slow: c1 to c5 came out at 0.45 to
+0.57 of the intended current, because the large cells are no longer in weak inversion and their
+starvers see less drain voltage than the bias diodes. The widths are fitted instead, at OUT, at tt,
+with the typical code, by benches/fit_chain.py, which rewrites the cell lines of cells/chain.spice.
+
+Bias diodes against the starvers
+--------------------------------
+
+The NMOS and PMOS diodes carry I_dac at their own gate voltage, while each starver sits at a larger
+drain voltage and, through DIBL at L = 1 um, carries 1.5 to 1.85 times its width ratio. The diodes are
+therefore twice the c20 starvers.
+
+Schmitt feedback bulks
+----------------------
+
+The first out_schmitt had its feedback devices' bulks on the wrong rails, which forward-biased their
+junctions and drew 350 nA of static current at tt. Each device has its well on its own rail.
+
+Schmitt trip points
+-------------------
+
+In the starved Schmitt the trip points are set by the fight of the two starved currents, not by the
+input devices. With equal PMOS and NMOS starving currents both thresholds sat high (1.09 V rising,
+0.71 V falling at tt). The PMOS starver is made weaker, at 0.625 of the NMOS starver's width ratio,
+and the feedback devices are 4 um long. At tt, ss and ff the hysteresis is then 138, 233 and 120 mV
+and the centre is +22, +42 and -47 mV from VDD/2 (schmitt bench, runs/review.csv). The ss hysteresis
+and the centres at ss and ff are outside the plan's 60 to 140 mV and 30 mV.
+
+Bias-line decoupling
+--------------------
+
+Every switching cell kicks VCTRLP and VCTRLN through the starvers' overlap capacitance. A tap-16 run at
+tt moved VCTRLN by 5.9 mV peak to peak, several percent of the starving current. A 1 pF kit capacitor on
+each line cut that to 2.6 mV and left tap 16's rise and fall asymmetry unchanged, but made tap 1 slower
+(+55 % instead of +47 % at code 12) and delayed its falling edge further, because a kick then takes a
+bias time constant to recover. The capacitors were left out, and the kick is still open.
+
+Simulation time
+---------------
+
+With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, because the step limit of
+1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
+nominal delay over 800, which cost 4.3 s per microsecond on tap 16 and moved its delays by less than
+0.1 %. The function, power and mismatch decks use a 5 ns limit.
+
+ngspice integration method
+--------------------------
+
+ngspice 45 ignores `.option gear`, so the benches and the sign-off configuration set `method=gear`.

@@ -1,0 +1,106 @@
+import pytest
+
+from ladder import line
+from ladder.delays import nominal_ns
+from ladder.waveform import MeasurementError
+
+
+def nominal_delays(range_name, scale=1.0):
+    return {tap: {"rise": nominal_ns(tap, range_name) * scale, "fall": nominal_ns(tap, range_name) * scale}
+            for tap in range(1, 17)}
+
+
+def test_errors_at_nominal_are_zero():
+    errors = line.errors_of(nominal_delays("slow"), "slow")
+    assert len(errors) == 32
+    assert all(abs(value) < 1e-9 for value in errors.values())
+
+
+def test_errors_keep_sign_and_edge():
+    delays = nominal_delays("fast")
+    delays[3]["fall"] *= 1.04
+    delays[9]["rise"] *= 0.97
+    errors = line.errors_of(delays, "fast")
+    assert errors[3, "fall"] == pytest.approx(4.0)
+    assert errors[3, "rise"] == pytest.approx(0.0, abs=1e-9)
+    assert errors[9, "rise"] == pytest.approx(-3.0)
+
+
+def test_errors_of_wrong_range_fail():
+    with pytest.raises(MeasurementError):
+        line.errors_of(nominal_delays("slow"), "medium")
+
+
+def test_steps_of_nominal_line():
+    assert line.steps_of(nominal_delays("slow")) == pytest.approx((20.0, 20.0))
+
+
+def test_steps_of_picks_both_edges():
+    delays = nominal_delays("slow")
+    delays[16]["rise"] *= 1.1
+    delays[1]["fall"] *= 1.1
+    low, high = line.steps_of(delays)
+    assert high == pytest.approx(100 * (1.2 * 1.1 - 1))
+    assert low == pytest.approx(100 * (1.2 / 1.1 - 1))
+
+    swapped = nominal_delays("slow")
+    swapped[16]["fall"] *= 1.1
+    swapped[1]["rise"] *= 1.1
+    assert line.steps_of(swapped) == pytest.approx((low, high))
+
+
+def test_scale_of_takes_the_longer_edge():
+    delays = nominal_delays("slow")
+    delays[16]["rise"] = 1.3 * nominal_ns(16, "slow")
+    delays[16]["fall"] = 1.1 * nominal_ns(16, "slow")
+    assert line.scale_of(delays, "slow") == pytest.approx(1.3)
+    delays[16]["rise"], delays[16]["fall"] = delays[16]["fall"], delays[16]["rise"]
+    assert line.scale_of(delays, "slow") == pytest.approx(1.3)
+
+
+def test_table_lines_print_every_tap():
+    delays = nominal_delays("slow")
+    delays[16]["rise"] *= 1.05
+    lines = line.table_lines(delays, "slow", 12, 1)
+    assert lines[0] == "code 12 trimh 1, slow range"
+    assert len(lines) == 18
+    assert lines[-1].split()[0] == "16"
+    assert "+5.00" in lines[-1]
+    assert "-" not in lines[-1].split()[5]
+
+
+def test_table_lines_missing_tap_fails():
+    delays = nominal_delays("slow")
+    del delays[7]
+    with pytest.raises(KeyError):
+        line.table_lines(delays, "slow", 12, 1)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(line.SimulationError):
+        line.kit_header("xx")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(line.SimulationError):
+        line.kit_header("tt")
+
+
+def test_signoff_header_needs_files(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(line.SimulationError):
+        line.signoff_header()
+
+
+@pytest.mark.parametrize("argv", [
+    ["sim", "--corner", "xx"],
+    ["sim", "--trim", "32"],
+    ["sim", "--trim", "-1"],
+    ["sim", "--trim", "twelve"],
+    ["trim", "--range", "medium"],
+])
+def test_bad_arguments_exit_nonzero(argv, tmp_path):
+    assert line.main(argv + ["--folder", str(tmp_path / "run")]) == 1
