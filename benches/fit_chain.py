@@ -10,10 +10,16 @@ from ladder.delays import TAPS, nominal_ns
 from ladder.line import Line, kit_header, table_lines
 
 CHAIN = ROOT / "cells" / "chain.spice"
+# bench copies of chain cells: instance prefix to chain cell
+COPIES = {ROOT / "benches" / "cell.sp": {"xs": 20, "xf": 5}, ROOT / "benches" / "leakage.sp": {"xcell": 20}}
+COPY = re.compile(r"^((x[a-z]+)\d* .*? gyre_cell) .*$", re.M)
 CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp1=([\d.]+)u wp2=([\d.]+)u np=(\d+)$", re.M)
-# damping: a cell's delay follows about the 0.65 power of its width here, and each pmos sets half an edge
-SCALE_POWER = 0.65
-SKEW_POWER = 0.7
+# a cell's own delay and the path after it (mux and schmitt, which slow with its edge)
+# follow its width at about the -1.2 power, and updates are damped below that
+SCALE_POWER = 0.7
+SKEW_POWER = 0.5
+# share of the wanted change that a damped step is expected to give
+MOVE_SHARE = 0.84
 
 
 def read_cells(text):
@@ -31,19 +37,46 @@ def write_cells(text, cells):
     return CELL.sub(line, text)
 
 
+def cell_parameters(match):
+    return " ".join(match.group(0).split()[-5:])
+
+
+def sync_copies():
+    parameters = {int(m.group(2)): cell_parameters(m) for m in CELL.finditer(CHAIN.read_text())}
+    for path, prefixes in COPIES.items():
+        def line(match):
+            if match.group(2) not in prefixes:
+                raise SystemExit(f"{path.name}: no chain cell for {match.group(1)}")
+            return f"{match.group(1)} {parameters[prefixes[match.group(2)]]}"
+        path.write_text(COPY.sub(line, path.read_text()))
+
+
 def cells_of_tap(tap):
     return [1, 2, 3, 4, 5] if tap == 1 else [tap + 4]
 
 
+def probes_of(tap):
+    # the nodes before and after the tap's own cells
+    return ("xdut.n5",) if tap == 1 else (f"xdut.n{tap + 3}", f"xdut.n{tap + 4}")
+
+
 def update(cells, delays, range_name):
-    previous = {"rise": 0.0, "fall": 0.0}
+    # cumulative: each tap aims at its nominal from where the cells before it are expected to move the node
+    moved = {"rise": 0.0, "fall": 0.0}
     for tap in range(1, TAPS + 1):
-        target = nominal_ns(tap, range_name) - (nominal_ns(tap - 1, range_name) if tap > 1 else 0.0)
-        rise = delays[tap]["rise"] - previous["rise"]
-        fall = delays[tap]["fall"] - previous["fall"]
-        previous = delays[tap]
-        scale = ((rise + fall) / 2 / target) ** SCALE_POWER
-        skew = (rise / fall) ** SKEW_POWER
+        ratios = {}
+        for edge in ("rise", "fall"):
+            times = delays[tap]
+            before = 0.0 if tap == 1 else times[f"xdut.n{tap + 3}_{edge}"]
+            after = times[f"xdut.n{tap + 4}_{edge}"]
+            own = times[edge] - before
+            wanted = nominal_ns(tap, range_name) - before - moved[edge]
+            if not wanted > 0.2 * own:
+                raise SystemExit(f"tap {tap} {edge}: wanted {wanted:.1f} ns of own delay {own:.1f} ns")
+            ratios[edge] = own / wanted
+            moved[edge] += (after - before) * (wanted / own - 1) * MOVE_SHARE
+        scale = (ratios["rise"] * ratios["fall"]) ** (SCALE_POWER / 2)
+        skew = (ratios["rise"] / ratios["fall"]) ** SKEW_POWER
         for index in cells_of_tap(tap):
             cell = cells[index]
             cell["wn"] *= scale
@@ -57,17 +90,22 @@ def main():
     parser.add_argument("--rounds", type=int, default=3)
     parser.add_argument("--code", type=int, default=12)
     parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--sync", action="store_true", help="only copy the chain's sizes into the cell benches")
     args = parser.parse_args()
+    if args.sync:
+        sync_copies()
+        return
 
     header, vdd = kit_header("tt")
     for round_number in range(1, args.rounds + 1):
         line = Line(header, vdd, ROOT / "build" / "fit" / f"round{round_number}", "slow", args.jobs)
-        delays = line.all_taps(args.code, 1, scale=1.6 if round_number == 1 else 1.3)
+        delays = line.all_taps(args.code, 1, scale=1.3, probes=probes_of)
         print(f"round {round_number}")
         for text in table_lines(delays, "slow", args.code, 1):
             print(text)
         text = CHAIN.read_text()
         CHAIN.write_text(write_cells(text, update(read_cells(text), delays, "slow")))
+        sync_copies()
         sys.stdout.flush()
 
 

@@ -56,7 +56,7 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
@@ -84,7 +84,7 @@ class Line:
         self.jobs = max(1, jobs)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None):
+    def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None, probes=()):
         select = tap - 1
         step = nominal_ns(tap, self.range_name) / STEPS
         vdd = "{vdd}"
@@ -100,17 +100,17 @@ class Line:
             f"vin in_src 0 pwl({wave})",
             *[f"vsel{bit} sel{bit}_src 0 {vdd if (select >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)],
             ".control",
-            "save v(in) v(out)",
+            "save v(in) v(out)" + "".join(f" v({node})" for node in probes),
             f"tran {step:.4f}n {stop_ns:.3f}n",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata {name}.txt v(in) v(out)",
+            f"wrdata {name}.txt v(in) v(out)" + "".join(f" v({node})" for node in probes),
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, text):
+    def simulate(self, name, text, probes=()):
         run = self.folder / name
         run.mkdir(parents=True, exist_ok=True)
         spiceinit(run)
@@ -122,22 +122,26 @@ class Line:
             for word in ("Error:", "Timestep too small", "simulation(s) aborted", "Fatal"))
         if failed:
             raise SimulationError(f"ngspice failed in {run}, see {name}.log")
-        return read_table(run / f"{name}.txt", ["v(in)", "v(out)"])
+        return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])
 
-    def tap_delays(self, tap, code, trimh, scale=1.0):
+    def tap_delays(self, tap, code, trimh, scale=1.0, probes=()):
         nominal = nominal_ns(tap, self.range_name)
         fall = LAUNCH_NS + HIGH_SPAN * nominal
         stop = fall + scale * nominal
         name = f"tap{tap:02d}_code{code:02d}_{trimh}"
-        table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall))
-        time, vin, vout = table["time"], table["v(in)"], table["v(out)"]
-        rise = edge_delay(time, vin, vout, self.vdd, "rise")
-        fall_delay = edge_delay(time, vin, vout, self.vdd, "fall", start=(fall - 1) * 1e-9)
-        return {"rise": rise * 1e9, "fall": fall_delay * 1e9}
+        table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall, probes), probes)
+        delays = {}
+        outputs = {"": "v(out)", **{f"{probe}_": f"v({probe})" for probe in probes}}
+        for prefix, signal in outputs.items():
+            for edge, start in (("rise", 0.0), ("fall", (fall - 1) * 1e-9)):
+                delays[prefix + edge] = 1e9 * edge_delay(
+                    table["time"], table["v(in)"], table[signal], self.vdd, edge, start=start)
+        return delays
 
-    def all_taps(self, code, trimh, scale=1.0):
+    def all_taps(self, code, trimh, scale=1.0, probes=None):
         with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
-            futures = {tap: pool.submit(self.tap_delays, tap, code, trimh, scale) for tap in range(1, TAPS + 1)}
+            futures = {tap: pool.submit(self.tap_delays, tap, code, trimh, scale, probes(tap) if probes else ())
+                       for tap in range(1, TAPS + 1)}
             return {tap: future.result() for tap, future in futures.items()}
 
     def late(self, code):

@@ -104,3 +104,21 @@ def test_signoff_header_needs_files(monkeypatch, tmp_path):
 ])
 def test_bad_arguments_exit_nonzero(argv, tmp_path):
     assert line.main(argv + ["--folder", str(tmp_path / "run")]) == 1
+
+
+def test_deck_saves_and_writes_probes(tmp_path):
+    bench = line.Line(["* header"], 1.2, tmp_path, "slow")
+    text = bench.deck("probe", 4, 12, 1, 1200.0, 655.0, probes=("xdut.n7", "xdut.n8"))
+    save = next(row for row in text.splitlines() if row.startswith("save "))
+    wrdata = next(row for row in text.splitlines() if row.startswith("wrdata "))
+    assert save == "save v(in) v(out) v(xdut.n7) v(xdut.n8)"
+    assert wrdata == "wrdata probe.txt v(in) v(out) v(xdut.n7) v(xdut.n8)"
+    assert "vsel1 sel1_src 0 {vdd}" in text and "vsel0 sel0_src 0 {vdd}" in text
+    assert "vsel2 sel2_src 0 0" in text
+
+
+def test_deck_without_probes_saves_in_and_out(tmp_path):
+    bench = line.Line(["* header"], 1.2, tmp_path, "fast")
+    text = bench.deck("plain", 16, 31, 0, 1000.0)
+    assert "save v(in) v(out)\n" in text
+    assert "pwl(0 0 50.0n 0 52.0n {vdd})" in text

@@ -1,0 +1,35 @@
+import pathlib
+import re
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PARAMETERS = re.compile(r"gyre_cell (wn=\S+ nn=\d+ wp1=\S+ wp2=\S+ np=\d+)$", re.M)
+
+
+def chain_cell(index):
+    text = (ROOT / "cells" / "chain.spice").read_text()
+    match = re.search(rf"^xc{index} .*?{PARAMETERS.pattern}", text, re.M)
+    assert match, f"xc{index} not found in chain.spice"
+    return match.group(1)
+
+
+def bench_cells(name, prefix):
+    text = (ROOT / "benches" / name).read_text()
+    found = re.findall(rf"^{prefix}\d* .*?{PARAMETERS.pattern}", text, re.M)
+    assert found, f"no {prefix} cells in {name}"
+    return found
+
+
+def test_cell_bench_c20_row_is_chain_c20():
+    assert set(bench_cells("cell.sp", "xs")) == {chain_cell(20)}
+
+
+def test_cell_bench_c5_row_is_chain_c5():
+    assert set(bench_cells("cell.sp", "xf")) == {chain_cell(5)}
+
+
+def test_leakage_cell_is_chain_c20():
+    assert bench_cells("leakage.sp", "xcell") == [chain_cell(20)]
+
+
+def test_c20_and_c5_differ():
+    assert chain_cell(20) != chain_cell(5)
