@@ -1,6 +1,5 @@
 * cell: middle of three c20 cells in the slow range and of three c5 cells in the fast range, typical code
 .include benches/typical_code.inc
-.param code={code_slow} trimh=1
 .csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -13,18 +12,24 @@ iref_fast iref_fast 0 20n
 riref_fast iref_fast 0 1g
 ciref_fast iref_fast 0 1p
 
-* trim code and range as static levels
-vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
-vtrimh trimh 0 {vdd*trimh}
+* trim code and range as static levels, each row at its own typical code
+vtrim4_slow trim4_slow 0 {vdd*(floor(code_slow/16)-2*floor(code_slow/32))}
+vtrim3_slow trim3_slow 0 {vdd*(floor(code_slow/8)-2*floor(code_slow/16))}
+vtrim2_slow trim2_slow 0 {vdd*(floor(code_slow/4)-2*floor(code_slow/8))}
+vtrim1_slow trim1_slow 0 {vdd*(floor(code_slow/2)-2*floor(code_slow/4))}
+vtrim0_slow trim0_slow 0 {vdd*(floor(code_slow/1)-2*floor(code_slow/2))}
+vtrimh_slow trimh_slow 0 {vdd}
+vtrim4_fast trim4_fast 0 {vdd*(floor(code_fast/16)-2*floor(code_fast/32))}
+vtrim3_fast trim3_fast 0 {vdd*(floor(code_fast/8)-2*floor(code_fast/16))}
+vtrim2_fast trim2_fast 0 {vdd*(floor(code_fast/4)-2*floor(code_fast/8))}
+vtrim1_fast trim1_fast 0 {vdd*(floor(code_fast/2)-2*floor(code_fast/4))}
+vtrim0_fast trim0_fast 0 {vdd*(floor(code_fast/1)-2*floor(code_fast/2))}
+vtrimh_fast trimh_fast 0 {vdd}
 vslow range_slow 0 0
 vfast range_fast 0 {vdd}
 
-xdac_slow iref_slow trim4 trim3 trim2 trim1 trim0 trimh range_slow vp_slow vn_slow vdd 0 bias_dac
-xdac_fast iref_fast trim4 trim3 trim2 trim1 trim0 trimh range_fast vp_fast vn_fast vdd 0 bias_dac
+xdac_slow iref_slow trim4_slow trim3_slow trim2_slow trim1_slow trim0_slow trimh_slow range_slow vp_slow vn_slow vdd 0 bias_dac
+xdac_fast iref_fast trim4_fast trim3_fast trim2_fast trim1_fast trim0_fast trimh_fast range_fast vp_fast vn_fast vdd 0 bias_dac
 
 * c20 row
 vin_slow in_slow_src 0 pwl(0 0 100n 0 102n {vdd} 3100n {vdd} 3102n 0)

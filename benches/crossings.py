@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ladder.delays import TAPS, nominal_ns
 from ladder.line import Line, SimulationError, kit_header
+from ladder.search import span_covers
 from ladder.waveform import MeasurementError
 
 CORNERS = ("ss", "ss_bcs", "ff", "ff_wcs")
@@ -47,13 +48,12 @@ def main(argv=None):
                 ratio = results[corner, code]
                 writer.writerow([corner, code, 1, f"{ratio['rise']:.4f}", f"{ratio['fall']:.4f}", "schematic"])
 
-    # the span covers a corner when code 0 is still long and code 31 already short
     for corner in CORNERS:
         if (corner, 0) in results and (corner, 31) in results:
-            longest = min(results[corner, 0].values())
-            shortest = max(results[corner, 31].values())
-            verdict = "covered" if longest >= 1 >= shortest else "NOT covered"
-            print(f"{corner:7s} code 0: {longest:.3f}  code 31: {shortest:.3f}  of nominal, {verdict}")
+            slowest, fastest = results[corner, 0], results[corner, 31]
+            verdict = "covered" if span_covers(slowest, fastest) else "NOT covered"
+            print(f"{corner:7s} code 0: {min(slowest.values()):.3f}  code 31: {max(fastest.values()):.3f}  "
+                  f"of nominal, {verdict}")
     return 1 if failed else 0
 
 

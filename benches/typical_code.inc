@@ -1,1 +1,2 @@
 .param code_slow=12
+.param code_fast=13

@@ -1,6 +1,6 @@
 from .waveform import MeasurementError, crossings, read_table
 from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
-from .search import is_late, sar_search
+from .search import is_late, sar_search, span_covers
 
 __all__ = [
     "MeasurementError",
@@ -12,6 +12,7 @@ __all__ = [
     "nominal_ns",
     "read_table",
     "sar_search",
+    "span_covers",
     "step_pct",
     "worst",
 ]

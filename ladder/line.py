@@ -38,6 +38,16 @@ class SimulationError(Exception):
     pass
 
 
+def stdcell_library():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk, KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise SimulationError(f"missing kit file {path}")
+    return path
+
+
 def kit_header(corner_name):
     known = {**CORNERS, **CROSSINGS}
     if corner_name not in known:
@@ -47,8 +57,8 @@ def kit_header(corner_name):
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
     models = pathlib.Path(pdk, KIT, "libs.tech/ngspice/models")
-    cells = pathlib.Path(pdk, KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    for path in (models / "cornerMOSlv.lib", models / "cornerCAP.lib", cells):
+    cells = stdcell_library()
+    for path in (models / "cornerMOSlv.lib", models / "cornerCAP.lib"):
         if not path.is_file():
             raise SimulationError(f"missing kit file {path}")
     return [
@@ -212,7 +222,8 @@ def signoff_header():
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise SimulationError("SIGNOFF_VDD is not set")
-    return [f".include {path}" for path in paths], float(vdd)
+    # the bench's own buffers come from the kit library; its copies of cells in the netlist are ignored
+    return [f".include {path}" for path in paths] + [f".include {stdcell_library()}"], float(vdd)
 
 
 def main(argv=None):

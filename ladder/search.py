@@ -25,3 +25,12 @@ def sar_search(late, bits=5):
         if answer:
             code = trial
     return code
+
+
+def span_covers(slowest, fastest):
+    # delays over nominal at code 0 and at code 31: the search reaches nominal only if
+    # both edges are still long at code 0 and both already short at code 31
+    values = [*slowest.values(), *fastest.values()]
+    if len(slowest) != 2 or len(fastest) != 2 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"ratios {slowest!r} and {fastest!r} are not two positive edges each")
+    return min(slowest.values()) >= 1.0 >= max(fastest.values())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ladder import MeasurementError, is_late, sar_search
+from ladder import MeasurementError, is_late, sar_search, span_covers
 
 
 def model_delay_ns(code):
@@ -88,3 +88,29 @@ def test_non_bool_answer_fails(answer):
 def test_bad_bits_fails(bits):
     with pytest.raises(MeasurementError):
         sar_search(lambda code: True, bits=bits)
+
+
+# span_covers
+
+def test_span_covers_a_corner_inside_it():
+    assert span_covers({"rise": 1.21, "fall": 1.19}, {"rise": 0.81, "fall": 0.83}) is True
+
+
+def test_span_misses_a_short_code_zero_either_edge():
+    assert span_covers({"rise": 0.97, "fall": 1.05}, {"rise": 0.8, "fall": 0.8}) is False
+    assert span_covers({"rise": 1.05, "fall": 0.97}, {"rise": 0.8, "fall": 0.8}) is False
+
+
+def test_span_misses_a_long_code_31_either_edge():
+    assert span_covers({"rise": 1.2, "fall": 1.2}, {"rise": 1.02, "fall": 0.9}) is False
+    assert span_covers({"rise": 1.2, "fall": 1.2}, {"rise": 0.9, "fall": 1.02}) is False
+
+
+def test_span_swapped_codes_fail_to_cover():
+    assert span_covers({"rise": 0.8, "fall": 0.8}, {"rise": 1.2, "fall": 1.2}) is False
+
+
+@pytest.mark.parametrize("slowest", [{"rise": 1.2}, {"rise": float("nan"), "fall": 1.2}, {"rise": -1.2, "fall": 1.2}])
+def test_span_garbled_ratios_fail(slowest):
+    with pytest.raises(MeasurementError):
+        span_covers(slowest, {"rise": 0.8, "fall": 0.8})
