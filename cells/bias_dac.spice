@@ -53,6 +53,11 @@ xdd dump dump VSS VSS sg13_lv_nmos w=2u l=1u ng=4
 xmn VCTRLP VCTRLN VSS VSS sg13_lv_nmos w=2u l=1u ng=4
 xdp VCTRLP VCTRLP VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
+* bias line decoupling, about 3 pf each
+* edge kicks through the starvers' overlap rectify in the nanoamp diodes, so without these the bias drifts with activity
+xcdn VCTRLN VSS cap_cmim w=44.7u l=44.7u
+xcdp VCTRLP VDD cap_cmim w=44.7u l=44.7u
+
 * wire estimates
 cwref IREF VSS 20f
 cwrefs refs VSS 2f

@@ -41,31 +41,31 @@ cwna2 na2 vss 0.2f
 * wp1 is the pmos of the first inverter, so it sets the falling edge, and wp2 the rising one
 
 * lead cells, 52.1 ns, shortened by the bias-scaled delay of mux and buffer
-xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=10.459u nn=21 wp1=20.26u wp2=21.17u np=5
-xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.768u nn=24 wp1=22.81u wp2=23.80u np=6
-xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.768u nn=24 wp1=22.18u wp2=23.16u np=6
-xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.768u nn=24 wp1=22.48u wp2=23.47u np=6
+xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.118u nn=22 wp1=21.65u wp2=22.38u np=5
+xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=24.38u wp2=25.16u np=6
+xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=23.70u wp2=24.48u np=6
+xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=24.02u wp2=24.81u np=6
 
 * last cell of each tap, one sixth of the tap delay
 * tap 1, 41.7 ns
-xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=13.731u nn=27 wp1=25.83u wp2=26.97u np=6
+xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=14.595u nn=29 wp1=27.60u wp2=28.52u np=7
 * taps 2 to 16, 50 ns x 1.2^(k-2)
-xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.505u nn=23 wp1=22.86u wp2=22.12u np=6
-xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=9.814u nn=20 wp1=20.31u wp2=19.07u np=5
-xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=8.529u nn=17 wp1=17.97u wp2=16.93u np=4
-xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=7.326u nn=15 wp1=16.37u wp2=14.79u np=4
-xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.555u nn=13 wp1=12.67u wp2=12.96u np=3
-xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=5.947u nn=12 wp1=10.88u wp2=11.03u np=3
-xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.791u nn=10 wp1=11.59u wp2=9.67u np=3
-xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.211u nn=8 wp1=8.99u wp2=8.58u np=2
-xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.611u nn=7 wp1=7.86u wp2=7.33u np=2
-xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.052u nn=6 wp1=6.93u wp2=6.24u np=2
-xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.457u nn=5 wp1=6.19u wp2=5.34u np=2
-xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.351u nn=5 wp1=4.17u wp2=4.50u np=2
-xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.800u nn=4 wp1=4.55u wp2=3.67u np=2
-xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.754u nn=4 wp1=2.85u wp2=3.13u np=1
+xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.046u nn=24 wp1=23.77u wp2=23.32u np=6
+xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=10.152u nn=20 wp1=20.79u wp2=19.94u np=5
+xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=8.670u nn=17 wp1=18.20u wp2=17.28u np=5
+xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=7.431u nn=15 wp1=16.21u wp2=15.36u np=4
+xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.656u nn=13 wp1=12.69u wp2=13.33u np=3
+xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.004u nn=12 wp1=10.83u wp2=11.29u np=3
+xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.809u nn=10 wp1=11.46u wp2=9.86u np=3
+xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.222u nn=8 wp1=8.87u wp2=8.74u np=2
+xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.610u nn=7 wp1=7.75u wp2=7.44u np=2
+xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.045u nn=6 wp1=6.82u wp2=6.31u np=2
+xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.450u nn=5 wp1=6.11u wp2=5.38u np=2
+xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.295u nn=5 wp1=4.03u wp2=4.44u np=1
+xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.827u nn=4 wp1=4.46u wp2=3.86u np=1
+xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.751u nn=4 wp1=2.84u wp2=3.12u np=1
 * 642 ns, the unit cell: its starvers match the bias diodes
-xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.255u nn=3 wp1=3.57u wp2=2.70u np=1
+xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.259u nn=3 wp1=3.61u wp2=2.70u np=1
 
 * load cell gives N20 the same gates as every other node
 xload N20 nload VCTRLP VCTRLN VDD VSS gyre_cell wn=1.000u nn=2 wp1=2u wp2=2u np=1

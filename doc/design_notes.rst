@@ -39,6 +39,14 @@ Sizing each cell by 1/I from the c20 cell left the high-current cells slow: c1 t
 starvers see less drain voltage than the bias diodes. The widths are fitted instead, at OUT, at tt,
 with the typical code, by benches/fit_chain.py, which rewrites the cell lines of cells/chain.spice.
 
+The first fit scaled each tap's cells by the error of that tap's increment over the tap before. It
+oscillated, with single taps jumping by 5 to 7 % from one round to the next, because a tap's increment
+at OUT holds its own cell and the mux and Schmitt delay after it, and that path delay follows the
+last cell's edge rate (72 ns of the 432 ns of tap 4). Full steps on the increment overshot by about
+1.9 times. The fit now reads the chain nodes before and after each tap's own cells in the same run,
+aims every tap at its nominal from where the cells before it are expected to move, and damps the
+step. Three rounds brought every tap within 0.6 % on both edges at code 12 (runs/fit.txt).
+
 Bias diodes against the starvers
 --------------------------------
 
@@ -62,14 +70,21 @@ and the feedback devices are 4 um long. At tt, ss and ff the hysteresis is then 
 and the centre is +22, +42 and -47 mV from VDD/2 (schmitt bench, runs/review.csv). The ss hysteresis
 and the centres at ss and ff are outside the plan's 60 to 140 mV and 30 mV.
 
-Bias-line decoupling
---------------------
+Bias drift with activity
+------------------------
 
 Every switching cell kicks VCTRLP and VCTRLN through the starvers' overlap capacitance. A tap-16 run at
 tt moved VCTRLN by 5.9 mV peak to peak, several percent of the starving current. A 1 pF kit capacitor on
-each line cut that to 2.6 mV and left tap 16's rise and fall asymmetry unchanged, but made tap 1 slower
-(+55 % instead of +47 % at code 12) and delayed its falling edge further, because a kick then takes a
-bias time constant to recover. The capacitors were left out, and the kick is still open.
+each line was tried first. It cut the kick to 2.6 mV, but tap 1 became slower (+55 % instead of +47 % at
+code 12, before the widths were fitted), and the capacitors were left out.
+
+The function deck then showed the cost of leaving them out. With the widths fitted on one edge pair per
+run, taps 4 to 9 came out +4 to +7 % late at tt when every tap ran in one transient, because the kicks
+are rectified by the exponential diodes and the bias drifts down with the number of edges in flight
+(VCTRLN fell by 2.4 mV over six taps). Tap 6 run alone was within 0.2 % of nominal. With 1 pF on each
+line the same sequence left tap 6 2.5 to 3.7 % later than alone, and with 3 pF within 1.1 %. Both lines
+now carry about 3 pF of cap_cmim, VCTRLN to VSS and VCTRLP to VDD, and the widths were fitted again with
+them in place. The lines then settle more slowly after a trim step (bias_step bench, runs/review.csv).
 
 Simulation time
 ---------------
@@ -78,6 +93,14 @@ With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, becaus
 1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
 nominal delay over 800, which cost 4.3 s per microsecond on tap 16 and moved its delays by less than
 0.1 %. The function, power and mismatch decks use a 5 ns limit.
+
+Time step too small on IREF
+---------------------------
+
+One tap run stopped with "timestep too small" on node iref at the falling edge of IN. Trapezoidal
+integration, a smaller step limit and tighter absolute tolerances each cleared it, and all three gave
+delays within 0.02 % of each other. The benches and the sign-off configuration keep gear and add
+abstol=1e-13 and chgtol=1e-16, which suit the nanoampere currents of the line.
 
 ngspice integration method
 --------------------------

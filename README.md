@@ -1,0 +1,96 @@
+# gyre-ladder
+
+gyre-ladder is a nanowatt tapped delay line for the inductor on-time of an energy-harvesting power-management
+chip, in IHP SG13G2 with sg13_lv devices, for 1.08 to 1.32 V and 0 to 70 C. Sixteen non-inverting taps follow a
+1.2 geometric progression. In the slow range tap k is 250 x 1.2^(k-1) ns (250 to 3851.8 ns). RANGE quadruples
+the starving current, so the fast range runs 62.5 to 962.9 ns. A 5-bit trim of the reference mirror, with a
+half-unit leg (TRIMH), takes out process, supply and temperature.
+
+Every cell of the chain is one pair of current-starved inverters with the same inner devices and the same node
+capacitor, so a cell's delay is set only by the width of its starving devices. The last cell before each tap
+is one sixth of that tap's delay, so the selected tap's mux load changes every tap by the same fraction.
+
+```
+ IREF (20 nA)           TRIM[4:0] TRIMH RANGE
+   |                       |       |     |
+ +-v-----------------------v-------v-----v-+   VCTRLP, VCTRLN
+ | bias_dac                                |-----------------------+-------------------+
+ | pmos reference diode, steered legs,     |                       |                   |
+ | nmos diode (VCTRLN), pmos diode (VCTRLP)|                       |                   |
+ +-----------------------------------------+                       |                   |
+          +------------------------------------------------+       |                   |
+ IN ----->| chain                                          |<------+                   |
+          | c1..c4 (52.1 ns), c5 (41.7 ns), c6 (50 ns) ... |                           |
+          | c20 (642 ns), load cell                        |                           |
+          +--N1..N4 (dummy inputs)----T1..T16 (N5..N20)----+                           |
+                 |                      |                                              |
+          +------v----------------------v-----------------+    SEL[3:0]                |
+          | tap_mux                                       |<---------                  |
+          | stacked one-hot level 1, 4:1 level 2,         |                            |
+          | decoder of sg13g2 cells                       |                            |
+          +-----------------------+-----------------------+                            |
+                                  | MUXOUT                                             |
+                         +--------v--------------------------+                         |
+                         | out_schmitt                       |<------------------------+
+                         | starved Schmitt input, inverters  |------> OUT
+                         +-----------------------------------+
+```
+
+## Results
+
+Figures are schematic simulations in ngspice 45 (no layout exists yet, and neither the Verilog-A model nor
+the trim logic is built). Each names the run that made it.
+
+RESULTS
+
+Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and reasons.
+
+## Use
+
+Set-up and the main job, the whole line at tt in the slow range with the stand-in trim search:
+
+    make sim
+
+`make sim CORNER=tt|ss|ff RANGE=slow|fast TRIM=auto|0..31` prints each tap's rising and falling delay against
+nominal with the code used. A fixed code runs with TRIMH set, as after a search. `make trim CORNER=ff` prints the
+code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs
+tap 16 at the passive crossings into runs/crossings.csv, and `make fit` refits the chain widths at tt.
+
+Tests, the sign-off run and the pending list:
+
+    make check
+
+`make test` runs the pytest suite alone. `.ci/run` installs what it uses, then runs `make check` and prints
+its duration.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, with the kit's compiled PSP models |
+| IHP SG13G2 PDK under PDK_ROOT | sg13_lv devices, cap_cmim, sg13g2 standard cells |
+| signoff | the project's sign-off, `signoff run signoff/gyre_ladder.toml` |
+| Python 3.11 with numpy and pytest | measurement package `ladder`, benches, tests |
+
+numpy and pytest are installed from PyPI by `.ci/run`. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
+
+## Blocks
+
+| block | file | ports, in SPICE order |
+|---|---|---|
+| gyre_ladder | cells/gyre_ladder.spice | IN OUT SEL3 SEL2 SEL1 SEL0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMH RANGE IREF VDD VSS |
+| bias_dac | cells/bias_dac.spice | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMH RANGE VCTRLP VCTRLN VDD VSS |
+| chain | cells/chain.spice | IN N1 ... N20 VCTRLP VCTRLN VDD VSS |
+| tap_mux | cells/tap_mux.spice | N1 ... N20 SEL3 SEL2 SEL1 SEL0 MUXOUT VDD VSS |
+| out_schmitt | cells/out_schmitt.spice | MUXOUT OUT VCTRLP VCTRLN VDD VSS |
+
+The DAC is a PMOS mirror rather than the NMOS mirror of the specification, because an NMOS reference diode at
+0.39 nA a unit is out of saturation at ff 1.32 V 70 C (doc/design_notes.rst). I_dac is
+IREF (40 + code + TRIMH/2) / 52 in the slow range and four times that in the fast range.
+
+The starving widths in cells/chain.spice are fitted by benches/fit_chain.py at tt with the typical code, at OUT
+(runs/fit.txt), and the script copies the c20 and c5 sizes into the cell and leakage benches. The typical codes
+are in benches/typical_code.inc, and benches/function.sp is generated by benches/gen_function.py.
+
+The design review of the plan, with each finding's run and figure, is doc/design_review.rst.
