@@ -37,6 +37,7 @@ FAILURES = (
     (re.compile(r"\bmeas(?:ure)?\b.*\bfailed\b", re.IGNORECASE), "failed measure"),
     (re.compile(r"Timestep too small", re.IGNORECASE), "time step too small"),
     (re.compile(r"simulation\(s\) aborted|\bFatal\b", re.IGNORECASE), "aborted"),
+    (re.compile(r"Transient op started", re.IGNORECASE), "operating point failed"),
 )
 
 

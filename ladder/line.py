@@ -72,6 +72,17 @@ def kit_header(corner_name):
     ], corner["vdd"]
 
 
+# a failed operating point falls back to a transient start, which leaves the bias lines unsettled
+FAILURES = ("Error:", "Timestep too small", "simulation(s) aborted", "Fatal", "Transient op started")
+
+
+def failure_of(log):
+    for word in FAILURES:
+        if word.lower() in log.lower():
+            return word.rstrip(":").lower()
+    return None
+
+
 def spiceinit(folder):
     pdk = os.environ["PDK_ROOT"]
     osdi = sorted(pathlib.Path(pdk, KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
@@ -127,11 +138,10 @@ class Line:
         (run / f"{name}.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
         (run / f"{name}.log").write_text(result.stdout + result.stderr)
-        failed = result.returncode != 0 or any(
-            word in result.stdout + result.stderr
-            for word in ("Error:", "Timestep too small", "simulation(s) aborted", "Fatal"))
-        if failed:
-            raise SimulationError(f"ngspice failed in {run}, see {name}.log")
+        reason = "exit status {}".format(result.returncode) if result.returncode else failure_of(
+            result.stdout + result.stderr)
+        if reason:
+            raise SimulationError(f"ngspice failed in {run} ({reason}), see {name}.log")
         return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])
 
     def tap_delays(self, tap, code, trimh, scale=1.0, probes=()):

@@ -122,3 +122,18 @@ def test_deck_without_probes_saves_in_and_out(tmp_path):
     text = bench.deck("plain", 16, 31, 0, 1000.0)
     assert "save v(in) v(out)\n" in text
     assert "pwl(0 0 50.0n 0 52.0n {vdd})" in text
+
+
+def test_clean_log_has_no_failure():
+    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 120\n"
+    assert line.failure_of(text) is None
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     "transient op started"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.09e-06\n", "timestep too small"),
+    ("Error: unknown subckt: xbin in in_src vbench 0 sg13g2_buf_1\n", "error"),
+])
+def test_failed_runs_are_caught(text, reason):
+    assert line.failure_of(text) == reason

@@ -103,6 +103,7 @@ def test_empty_output_fails():
     "Error: Could not find include file /work/main/cells/out_schmitt.spice",
     "ERROR: fatal error in ngspice, exit(1)",
     "tran simulation(s) aborted",
+    "Note: Transient op started",
 ])
 def test_ngspice_failure_fails(line):
     with pytest.raises(ReviewError):
