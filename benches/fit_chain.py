@@ -14,12 +14,12 @@ CHAIN = ROOT / "cells" / "chain.spice"
 COPIES = {ROOT / "benches" / "cell.sp": {"xs": 20, "xf": 5}, ROOT / "benches" / "leakage.sp": {"xcell": 20}}
 COPY = re.compile(r"^((x[a-z]+)\d* .*? gyre_cell) .*$", re.M)
 CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp1=([\d.]+)u wp2=([\d.]+)u np=(\d+)$", re.M)
-# a cell's own delay and the path after it (mux and schmitt, which slow with its edge)
-# follow its width at about the -1.2 power, and updates are damped below that
-SCALE_POWER = 0.7
+# a tap's own delay, its cell and the mux and schmitt path after it, follows the cell's width at
+# about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short
+SCALE_POWER = 1.2
 SKEW_POWER = 0.5
 # share of the wanted change that a damped step is expected to give
-MOVE_SHARE = 0.84
+MOVE_SHARE = 0.85
 
 
 def read_cells(text):
@@ -99,7 +99,7 @@ def main():
     header, vdd = kit_header("tt")
     for round_number in range(1, args.rounds + 1):
         line = Line(header, vdd, ROOT / "build" / "fit" / f"round{round_number}", "slow", args.jobs)
-        delays = line.all_taps(args.code, 1, scale=1.3, probes=probes_of)
+        delays = line.all_taps(args.code, 1, scale=1.8 if round_number == 1 else 1.3, probes=probes_of)
         print(f"round {round_number}")
         for text in table_lines(delays, "slow", args.code, 1):
             print(text)

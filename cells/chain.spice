@@ -41,31 +41,31 @@ cwna2 na2 vss 0.2f
 * wp1 is the pmos of the first inverter, so it sets the falling edge, and wp2 the rising one
 
 * lead cells, 52.1 ns, shortened by the bias-scaled delay of mux and buffer
-xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.118u nn=22 wp1=21.65u wp2=22.38u np=5
-xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=24.38u wp2=25.16u np=6
-xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=23.70u wp2=24.48u np=6
-xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.509u nn=25 wp1=24.02u wp2=24.81u np=6
+xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.824u nn=26 wp1=24.89u wp2=25.90u np=6
+xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=14.428u nn=29 wp1=28.03u wp2=29.12u np=7
+xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=14.428u nn=29 wp1=27.25u wp2=28.33u np=7
+xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=14.428u nn=29 wp1=27.62u wp2=28.71u np=7
 
 * last cell of each tap, one sixth of the tap delay
 * tap 1, 41.7 ns
-xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=14.595u nn=29 wp1=27.60u wp2=28.52u np=7
+xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=16.835u nn=34 wp1=31.73u wp2=33.01u np=8
 * taps 2 to 16, 50 ns x 1.2^(k-2)
-xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=12.046u nn=24 wp1=23.77u wp2=23.32u np=6
-xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=10.152u nn=20 wp1=20.79u wp2=19.94u np=5
-xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=8.670u nn=17 wp1=18.20u wp2=17.28u np=5
-xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=7.431u nn=15 wp1=16.21u wp2=15.36u np=4
-xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.656u nn=13 wp1=12.69u wp2=13.33u np=3
-xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.004u nn=12 wp1=10.83u wp2=11.29u np=3
-xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.809u nn=10 wp1=11.46u wp2=9.86u np=3
-xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.222u nn=8 wp1=8.87u wp2=8.74u np=2
-xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.610u nn=7 wp1=7.75u wp2=7.44u np=2
-xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.045u nn=6 wp1=6.82u wp2=6.31u np=2
-xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.450u nn=5 wp1=6.11u wp2=5.38u np=2
-xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.295u nn=5 wp1=4.03u wp2=4.44u np=1
-xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.827u nn=4 wp1=4.46u wp2=3.86u np=1
-xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.751u nn=4 wp1=2.84u wp2=3.12u np=1
+xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=13.859u nn=28 wp1=27.93u wp2=26.28u np=7
+xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.797u nn=24 wp1=24.60u wp2=22.75u np=6
+xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=10.194u nn=20 wp1=21.81u wp2=19.93u np=5
+xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=8.782u nn=18 wp1=19.49u wp2=17.82u np=5
+xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=8.062u nn=16 wp1=15.65u wp2=15.86u np=4
+xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=7.400u nn=15 wp1=13.65u wp2=13.62u np=4
+xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.053u nn=12 wp1=14.43u wp2=12.42u np=4
+xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=5.294u nn=11 wp1=11.36u wp2=10.72u np=3
+xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.594u nn=9 wp1=10.04u wp2=9.30u np=3
+xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.983u nn=8 wp1=8.89u wp2=8.27u np=2
+xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.275u nn=7 wp1=8.18u wp2=7.17u np=2
+xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.098u nn=6 wp1=5.66u wp2=5.76u np=2
+xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.430u nn=5 wp1=6.05u wp2=5.02u np=2
+xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.322u nn=5 wp1=3.89u wp2=3.99u np=1
 * 642 ns, the unit cell: its starvers match the bias diodes
-xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.259u nn=3 wp1=3.61u wp2=2.70u np=1
+xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.689u nn=3 wp1=4.91u wp2=3.57u np=2
 
 * load cell gives N20 the same gates as every other node
 xload N20 nload VCTRLP VCTRLN VDD VSS gyre_cell wn=1.000u nn=2 wp1=2u wp2=2u np=1

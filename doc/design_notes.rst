@@ -91,8 +91,29 @@ Simulation time
 
 With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, because the step limit of
 1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
-nominal delay over 800, which cost 4.3 s per microsecond on tap 16 and moved its delays by less than
-0.1 %. The function, power and mismatch decks use a 5 ns limit.
+nominal delay over 800, and the function, power and mismatch decks use a 5 ns limit. Once the bias lines
+carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
+and 800 steps per nominal delay), the local truncation error did. At 8 cores the sign-off run was then
+near 30 minutes of CPU per core. reltol was relaxed from 1e-4 to 1e-3, which made a tap-16 run 1.7 times
+faster and moved its delays by 0.03 %, and abstol=1e-13 and chgtol=1e-16 stay, for the nanoampere
+currents (see Time step too small on IREF).
+
+Mismatch runs and the bias diodes
+---------------------------------
+
+The first 30-sample mismatch run gave a tap-16 sigma over mean of 10.9 % (rise) and 10.2 % (fall). Two
+samples had failed their operating point, and ngspice had fallen back to a transient start. One of them
+gave 1813 ns, because the bias lines were still far from their settled values when IN rose, and the
+other gave no figure. Without those two the spread was near 2 %. The line decks now give ngspice a
+starting guess for VCTRLN and VCTRLP (benches/fixture.inc), with which both failing draws converge, and
+the project's own benches fail any run whose log shows the fallback.
+
+The same run showed that the bias chain was sized for ratio and not for matching. The NMOS diode, its
+copy into the PMOS branch and the PMOS diode were single devices of 2 to 4 um2. In weak inversion their
+offset of 1.1 to 2.8 mV moves the current of every cell together by 3 to 8 %. Each is now a stack of
+ten units of the starvers' 1 um length and finger width (200 um2 NMOS, 400 um2 PMOS), with the w/l of the
+old device, which brings their offset to about 0.3 mV (NMOS) and 0.1 mV (PMOS). A run with mismatch on
+the bias_dac devices alone gave 1.3 % over six seeds, before the chain was fitted again.
 
 Time step too small on IREF
 ---------------------------

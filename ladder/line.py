@@ -66,7 +66,7 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16",
+        ".option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
