@@ -34,16 +34,16 @@ xdac_fast iref_fast trim4_fast trim3_fast trim2_fast trim1_fast trim0_fast trimh
 * c20 row
 vin_slow in_slow_src 0 pwl(0 0 100n 0 102n {vdd} 3100n {vdd} 3102n 0)
 xbuf_slow s0 in_slow_src vdd 0 sg13g2_buf_1
-xs1 s0 s1 vp_slow vn_slow vdd 0 gyre_cell wn=1.689u nn=3 wp1=4.91u wp2=3.57u np=2
-xs2 s1 s2 vp_slow vn_slow vdd 0 gyre_cell wn=1.689u nn=3 wp1=4.91u wp2=3.57u np=2
-xs3 s2 s3 vp_slow vn_slow vdd 0 gyre_cell wn=1.689u nn=3 wp1=4.91u wp2=3.57u np=2
+xs1 s0 s1 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
+xs2 s1 s2 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
+xs3 s2 s3 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
 
 * c5 row
 vin_fast in_fast_src 0 pwl(0 0 100n 0 102n {vdd} 300n {vdd} 302n 0)
 xbuf_fast f0 in_fast_src vdd 0 sg13g2_buf_1
-xf1 f0 f1 vp_fast vn_fast vdd 0 gyre_cell wn=16.835u nn=34 wp1=31.73u wp2=33.01u np=8
-xf2 f1 f2 vp_fast vn_fast vdd 0 gyre_cell wn=16.835u nn=34 wp1=31.73u wp2=33.01u np=8
-xf3 f2 f3 vp_fast vn_fast vdd 0 gyre_cell wn=16.835u nn=34 wp1=31.73u wp2=33.01u np=8
+xf1 f0 f1 vp_fast vn_fast vdd 0 gyre_cell wn=16.804u nn=34 wp1=28.18u wp2=37.03u np=9
+xf2 f1 f2 vp_fast vn_fast vdd 0 gyre_cell wn=16.804u nn=34 wp1=28.18u wp2=37.03u np=9
+xf3 f2 f3 vp_fast vn_fast vdd 0 gyre_cell wn=16.804u nn=34 wp1=28.18u wp2=37.03u np=9
 
 .control
 let c5_fast_ns = 0

@@ -17,7 +17,8 @@ CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp1=([\d.]+)u
 # a tap's own delay, its cell and the mux and schmitt path after it, follows the cell's width at
 # about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short
 SCALE_POWER = 1.2
-SKEW_POWER = 0.5
+# each pmos starver sets about half of one edge
+SKEW_POWER = 1.2
 # share of the wanted change that a damped step is expected to give
 MOVE_SHARE = 0.85
 
@@ -76,7 +77,8 @@ def update(cells, delays, range_name):
             ratios[edge] = own / wanted
             moved[edge] += (after - before) * (wanted / own - 1) * MOVE_SHARE
         scale = (ratios["rise"] * ratios["fall"]) ** (SCALE_POWER / 2)
-        skew = (ratios["rise"] / ratios["fall"]) ** SKEW_POWER
+        # tap 1 skews all five of its cells, so its edges move about 2.5 times as far
+        skew = (ratios["rise"] / ratios["fall"]) ** (SKEW_POWER * (0.4 if tap == 1 else 1.0))
         for index in cells_of_tap(tap):
             cell = cells[index]
             cell["wn"] *= scale

@@ -3,10 +3,11 @@
 * the mirror is pmos: an nmos finger at 0.39 na sits at vgs = 19 mv at ff 70 c, far out of saturation as a diode
 * every finger is 0.3u x 20u, so all ratios are finger counts and area gives 0.9 mv of vt mismatch a finger
 
-* reference diode, n0 + typical code = 52 fingers in the slow range, 13 in the fast range
-xref IREF IREF VDD VDD sg13_lv_pmos w=3.9u l=20u ng=13
-xrefs refs IREF VDD VDD sg13_lv_pmos w=11.7u l=20u ng=39
-* range switch drops 39 fingers; its drop at 15 na is microvolts
+* reference diode, n0 + typical code = 60 fingers in the slow range, 15 in the fast range
+* the typical code sits at 19 so that the span reaches ss 1.08 v 0 c at code 4 and ff 1.32 v 70 c at code 25
+xref IREF IREF VDD VDD sg13_lv_pmos w=4.5u l=20u ng=15
+xrefs refs IREF VDD VDD sg13_lv_pmos w=13.5u l=20u ng=45
+* range switch drops 45 fingers, and its drop at 15 na is microvolts
 xrange refs RANGE IREF VDD sg13_lv_pmos w=1u l=0.13u
 
 * legs, always on and steered, so no unit is ever gated off

@@ -1,9 +1,9 @@
 .subckt out_schmitt MUXOUT OUT VCTRLP VCTRLN VDD VSS
 
 * starvers at about twenty times the c20 current, so a slow tap edge draws no more than that as crowbar
-* the pmos side is weaker on purpose: the trip points are a fight of the two starved currents,
-* and this ratio centres them on vdd/2 at tt
-xps sp VCTRLP VDD VDD sg13_lv_pmos w=25u l=1u ng=5
+* the trip points are a fight of the two starved currents, and the pmos width centres them on vdd/2 at tt
+* a 20 mv move of vctrlp shifts the centre by about 100 mv
+xps sp VCTRLP VDD VDD sg13_lv_pmos w=47u l=1u ng=10
 xns sn VCTRLN VSS VSS sg13_lv_nmos w=20u l=1u ng=40
 
 * schmitt stack

@@ -65,10 +65,13 @@ Schmitt trip points
 
 In the starved Schmitt the trip points are set by the fight of the two starved currents, not by the
 input devices. With equal PMOS and NMOS starving currents both thresholds sat high (1.09 V rising,
-0.71 V falling at tt). The PMOS starver is made weaker, at 0.625 of the NMOS starver's width ratio,
-and the feedback devices are 4 um long. At tt, ss and ff the hysteresis is then 138, 233 and 120 mV
-and the centre is +22, +42 and -47 mV from VDD/2 (schmitt bench, runs/review.csv). The ss hysteresis
-and the centres at ss and ff are outside the plan's 60 to 140 mV and 30 mV.
+0.71 V falling at tt). The PMOS starver was made weaker, at 0.625 of the NMOS starver's width ratio, and
+the feedback devices 4 um long. The stacked bias diodes (see Mismatch runs and the bias diodes) then
+raised VCTRLP by 17 mV, and the centre fell to -271 mV at tt, because the PMOS starved current dropped
+by about 1.6 times against the NMOS one. The PMOS starver is now 47 um (from 25 um). At tt, ss and ff
+the hysteresis is 139, 243 and 95 mV and the centre is +17, +56 and -54 mV from VDD/2 (schmitt bench,
+runs/review.csv). The ss hysteresis and the centres at ss and ff are outside the plan's 60 to 140 mV
+and 30 mV, because the balance of two exponential currents moves with the corner.
 
 Bias drift with activity
 ------------------------
@@ -95,8 +98,7 @@ nominal delay over 800, and the function, power and mismatch decks use a 5 ns li
 carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
 and 800 steps per nominal delay), the local truncation error did. At 8 cores the sign-off run was then
 near 30 minutes of CPU per core. reltol was relaxed from 1e-4 to 1e-3, which made a tap-16 run 1.7 times
-faster and moved its delays by 0.03 %, and abstol=1e-13 and chgtol=1e-16 stay, for the nanoampere
-currents (see Time step too small on IREF).
+faster and moved its delays by 0.03 %.
 
 Mismatch runs and the bias diodes
 ---------------------------------
@@ -118,10 +120,13 @@ the bias_dac devices alone gave 1.3 % over six seeds, before the chain was fitte
 Time step too small on IREF
 ---------------------------
 
-One tap run stopped with "timestep too small" on node iref at the falling edge of IN. Trapezoidal
-integration, a smaller step limit and tighter absolute tolerances each cleared it, and all three gave
-delays within 0.02 % of each other. The benches and the sign-off configuration keep gear and add
-abstol=1e-13 and chgtol=1e-16, which suit the nanoampere currents of the line.
+Tap runs stopped now and then with "timestep too small" on node iref at an edge of IN, on different
+taps and corners as the circuit changed. Tighter absolute tolerances (abstol=1e-13, chgtol=1e-16)
+cleared the first case and later caused one of their own, and a 1e13 Ohm shunt on every node cleared
+only some. On the last failing run, trapezoidal integration, reltol 1e-4, vntol 1e-7 and the default
+tolerances with itl4=100 all finished, with tap-16 delays within 0.2 % of each other. The benches and the
+sign-off configuration use gear, reltol 1e-3 and itl4=100, and the line benches run a deck that still
+stops that way once more with trapezoidal integration before they report a failure.
 
 ngspice integration method
 --------------------------

@@ -66,14 +66,15 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16",
+        ".option method=gear reltol=1e-3 itl4=100",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
 
 
 # a failed operating point falls back to a transient start, which leaves the bias lines unsettled
-FAILURES = ("Error:", "Timestep too small", "simulation(s) aborted", "Fatal", "Transient op started")
+# the most specific reason first, since a stopped run also prints a general error
+FAILURES = ("Timestep too small", "Transient op started", "simulation(s) aborted", "Fatal", "Error:")
 
 
 def failure_of(log):
@@ -81,6 +82,14 @@ def failure_of(log):
         if word.lower() in log.lower():
             return word.rstrip(":").lower()
     return None
+
+
+def with_trap(text):
+    lines = text.splitlines()
+    if ".control" not in lines:
+        raise SimulationError("deck has no .control line")
+    at = lines.index(".control")
+    return "\n".join(lines[:at] + [".option method=trap"] + lines[at:]) + "\n"
 
 
 def spiceinit(folder):
@@ -135,14 +144,21 @@ class Line:
         run = self.folder / name
         run.mkdir(parents=True, exist_ok=True)
         spiceinit(run)
-        (run / f"{name}.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
-        (run / f"{name}.log").write_text(result.stdout + result.stderr)
-        reason = "exit status {}".format(result.returncode) if result.returncode else failure_of(
-            result.stdout + result.stderr)
+        reason = self.run_deck(run, name, text)
+        if reason == "timestep too small":
+            # gear can stall on iref at an input edge; trapezoidal runs agree within 0.2 %
+            reason = self.run_deck(run, name, with_trap(text))
         if reason:
             raise SimulationError(f"ngspice failed in {run} ({reason}), see {name}.log")
         return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])
+
+    @staticmethod
+    def run_deck(run, name, text):
+        (run / f"{name}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (run / f"{name}.log").write_text(log)
+        return failure_of(log) or (f"exit status {result.returncode}" if result.returncode else None)
 
     def tap_delays(self, tap, code, trimh, scale=1.0, probes=()):
         nominal = nominal_ns(tap, self.range_name)

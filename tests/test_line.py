@@ -133,7 +133,21 @@ def test_clean_log_has_no_failure():
     ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
      "transient op started"),
     ("doAnalyses: TRAN:  Timestep too small; time = 1.09e-06\n", "timestep too small"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 6.6e-07\ntran simulation(s) aborted\n"
+     "Error: incomplete or empty netlist\n", "timestep too small"),
     ("Error: unknown subckt: xbin in in_src vbench 0 sg13g2_buf_1\n", "error"),
 ])
 def test_failed_runs_are_caught(text, reason):
     assert line.failure_of(text) == reason
+
+
+def test_trap_retry_sets_the_method_before_control(tmp_path):
+    bench = line.Line(["* header", ".option method=gear reltol=1e-3"], 1.2, tmp_path, "slow")
+    rows = line.with_trap(bench.deck("retry", 16, 12, 1, 9000.0, 5400.0)).splitlines()
+    assert rows.index(".option method=trap") == rows.index(".control") - 1
+    assert rows.index(".option method=trap") > rows.index(".option method=gear reltol=1e-3")
+
+
+def test_trap_retry_needs_a_control_section():
+    with pytest.raises(line.SimulationError):
+        line.with_trap("* deck\n.tran 1n 10n\n.end\n")
