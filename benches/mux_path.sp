@@ -1,5 +1,5 @@
 * mux_path
-.option method=gear reltol=1e-3 itl4=100
+.option method=trap reltol=1e-4 itl4=100
 .csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}

@@ -66,7 +66,7 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=gear reltol=1e-3 itl4=100",
+        ".option method=trap reltol=1e-4 itl4=100",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
@@ -84,12 +84,12 @@ def failure_of(log):
     return None
 
 
-def with_trap(text):
+def with_gear(text):
     lines = text.splitlines()
     if ".control" not in lines:
         raise SimulationError("deck has no .control line")
     at = lines.index(".control")
-    return "\n".join(lines[:at] + [".option method=trap"] + lines[at:]) + "\n"
+    return "\n".join(lines[:at] + [".option method=gear"] + lines[at:]) + "\n"
 
 
 def spiceinit(folder):
@@ -146,8 +146,8 @@ class Line:
         spiceinit(run)
         reason = self.run_deck(run, name, text)
         if reason == "timestep too small":
-            # gear can stall on iref at an input edge; trapezoidal runs agree within 0.2 %
-            reason = self.run_deck(run, name, with_trap(text))
+            # a stall at an input edge has each time cleared with the other integration method
+            reason = self.run_deck(run, name, with_gear(text))
         if reason:
             raise SimulationError(f"ngspice failed in {run} ({reason}), see {name}.log")
         return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])
@@ -161,8 +161,16 @@ class Line:
         return failure_of(log) or (f"exit status {result.returncode}" if result.returncode else None)
 
     def tap_delays(self, tap, code, trimh, scale=1.0, probes=()):
+        try:
+            return self.tap_run(tap, code, trimh, HIGH_SPAN, scale, probes)
+        except MeasurementError:
+            # a line far from nominal (ff at the mid code) can miss an edge, so it runs again twice as long;
+            # its falling edge then follows a longer high time
+            return self.tap_run(tap, code, trimh, 2 * HIGH_SPAN, 2 * scale, probes)
+
+    def tap_run(self, tap, code, trimh, span, scale, probes):
         nominal = nominal_ns(tap, self.range_name)
-        fall = LAUNCH_NS + HIGH_SPAN * nominal
+        fall = LAUNCH_NS + span * nominal
         stop = fall + scale * nominal
         name = f"tap{tap:02d}_code{code:02d}_{trimh}"
         table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall, probes), probes)

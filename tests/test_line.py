@@ -141,13 +141,13 @@ def test_failed_runs_are_caught(text, reason):
     assert line.failure_of(text) == reason
 
 
-def test_trap_retry_sets_the_method_before_control(tmp_path):
-    bench = line.Line(["* header", ".option method=gear reltol=1e-3"], 1.2, tmp_path, "slow")
-    rows = line.with_trap(bench.deck("retry", 16, 12, 1, 9000.0, 5400.0)).splitlines()
-    assert rows.index(".option method=trap") == rows.index(".control") - 1
-    assert rows.index(".option method=trap") > rows.index(".option method=gear reltol=1e-3")
+def test_retry_sets_the_method_before_control(tmp_path):
+    bench = line.Line(["* header", ".option method=trap reltol=1e-4"], 1.2, tmp_path, "slow")
+    rows = line.with_gear(bench.deck("retry", 16, 12, 1, 9000.0, 5400.0)).splitlines()
+    assert rows.index(".option method=gear") == rows.index(".control") - 1
+    assert rows.index(".option method=gear") > rows.index(".option method=trap reltol=1e-4")
 
 
-def test_trap_retry_needs_a_control_section():
+def test_retry_needs_a_control_section():
     with pytest.raises(line.SimulationError):
-        line.with_trap("* deck\n.tran 1n 10n\n.end\n")
+        line.with_gear("* deck\n.tran 1n 10n\n.end\n")
