@@ -26,8 +26,6 @@ fit:
 signoff:
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	signoff run signoff/gyre_ladder.toml
-	@echo "pending:"
-	@cat signoff/pending
 
 check: test signoff
 

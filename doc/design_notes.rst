@@ -96,6 +96,40 @@ With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, becaus
 1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
 nominal delay over 800, and the function, power and mismatch decks use a 5 ns limit. Once the bias lines
 carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
+and 800 steps per nominal delay), the local truncation error did. The integration settings were then
+chosen by run time and by agreement with gear at reltol 1e-5 on the first three taps of the function
+deck (see the next entry but one).
+
+Mismatch runs and the bias diodes) then
+raised VCTRLP by 17 mV, and the centre fell to -271 mV at tt, because the PMOS starved current dropped
+by about 1.6 times against the NMOS one. The PMOS starver is now 47 um (from 25 um). At tt, ss and ff
+the hysteresis is 139, 243 and 95 mV and the centre is +17, +56 and -54 mV from VDD/2 (schmitt bench,
+runs/review.csv). The ss hysteresis and the centres at ss and ff are outside the plan's 60 to 140 mV
+and 30 mV, because the balance of two exponential currents moves with the corner.
+
+Bias drift with activity
+------------------------
+
+Every switching cell kicks VCTRLP and VCTRLN through the starvers' overlap capacitance. A tap-16 run at
+tt moved VCTRLN by 5.9 mV peak to peak, several percent of the starving current. A 1 pF kit capacitor on
+each line was tried first. It cut the kick to 2.6 mV, but tap 1 became slower (+55 % instead of +47 % at
+code 12, before the widths were fitted), and the capacitors were left out.
+
+The function deck then showed the cost of leaving them out. With the widths fitted on one edge pair per
+run, taps 4 to 9 came out +4 to +7 % late at tt when every tap ran in one transient, because the kicks
+are rectified by the exponential diodes and the bias drifts down with the number of edges in flight
+(VCTRLN fell by 2.4 mV over six taps). Tap 6 run alone was within 0.2 % of nominal. With 1 pF on each
+line the same sequence left tap 6 2.5 to 3.7 % later than alone, and with 3 pF within 1.1 %. Both lines
+now carry about 3 pF of cap_cmim, VCTRLN to VSS and VCTRLP to VDD, and the widths were fitted again with
+them in place. The lines then settle more slowly after a trim step (bias_step bench, runs/review.csv).
+
+Simulation time
+---------------
+
+With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, because the step limit of
+1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
+nominal delay over 800, and the function, power and mismatch decks use a 5 ns limit. Once the bias lines
+carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
 and 800 steps per nominal delay), the local truncation error did. At 8 cores the sign-off run was then
 near 30 minutes of CPU per core. reltol was relaxed from 1e-4 to 1e-3, which made a tap-16 run 1.7 times
 faster and moved its delays by 0.03 %.
@@ -120,15 +154,40 @@ the bias_dac devices alone gave 1.3 % over six seeds, before the chain was fitte
 Time step too small on IREF
 ---------------------------
 
-Tap runs stopped now and then with "timestep too small" on node iref at an edge of IN, on different
-taps and corners as the circuit changed. Tighter absolute tolerances (abstol=1e-13, chgtol=1e-16)
-cleared the first case and later caused one of their own, and a 1e13 Ohm shunt on every node cleared
-only some. On the last failing run, trapezoidal integration, reltol 1e-4, vntol 1e-7 and the default
-tolerances with itl4=100 all finished, with tap-16 delays within 0.2 % of each other. The benches and the
-sign-off configuration use gear, reltol 1e-3 and itl4=100, and the line benches run a deck that still
-stops that way once more with trapezoidal integration before they report a failure.
+Runs stopped now and then with "timestep too small" on node iref at an edge of IN, on different taps and
+corners as the circuit changed. Tighter absolute tolerances, a 1e13 Ohm shunt on every node and a higher
+transient iteration limit each cleared one case and not the next. Relaxing reltol to 1e-3 under gear,
+tried for speed, made it common: the function deck stopped at all three corners. On the first 4 us of
+that deck, against gear at reltol 1e-5, the settings compare as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - CPU, s
+     - worst delay difference, first three taps
+   * - gear, reltol 1e-3
+     - stopped
+     -
+   * - gear, reltol 1e-3, trtol 3
+     - 32
+     - 1.4 %
+   * - trapezoidal, reltol 1e-3
+     - 28
+     - 1.8 %
+   * - trapezoidal, reltol 1e-4
+     - 39
+     - 0.6 %
+   * - gear, reltol 1e-4
+     - 54
+     - 0.7 %
+
+The benches and the sign-off configuration use trapezoidal integration at reltol 1e-4 with itl4=100. A
+line-bench run that still stops that way is run once more with gear before it counts as failed. The
+chain widths were fitted under gear at reltol 1e-3, and the change moves the fitted delays by up to
+about 1 %.
 
 ngspice integration method
 --------------------------
 
-ngspice 45 ignores `.option gear`, so the benches and the sign-off configuration set `method=gear`.
+ngspice 45 ignores `.option gear`, so the benches and the sign-off configuration set the method as `method=`.

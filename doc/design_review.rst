@@ -28,14 +28,14 @@ Findings
      - breaks power_slow
      - reference diode of N0 + typical code units (60 slow, 15 fast), so I_dac at the typical code is IREF
      - power bench, dac bench
-     - line power POWER_FIGURE nW at tt (power bench); I_dac at the typical code is 1.13 IREF at tt, 1.23 at ss and 1.08 at ff (dac bench)
+     - line power 246 nW at tt (power bench); I_dac at the typical code is 1.13 IREF at tt, 1.23 at ss and 1.08 at ff (dac bench)
      - power met, ratio open
    * - R2
      - ff 1.32 V 70 C: DAC units of 0.3 nA under switch leakage
      - breaks trim rows at ff
      - PMOS legs steered to VCTRLN or to a replica dump, none gated off
      - dac bench at tt, ss and ff
-     - monotonic at tt, ss and ff; DNL 0.33 LSB and INL 0.25 LSB at ff; span 1.78 to 1.82
+     - monotonic at tt, ss and ff, DNL 0.33 LSB and INL 0.25 LSB at ff, span 1.78 to 1.82
      - fixed
    * - R3
      - ff 1.32 V 70 C: node leakage against I_c20
@@ -49,21 +49,21 @@ Findings
      - breaks trim rows
      - none beyond the plan's shared 0.5 um x 0.13 um stacked inner devices
      - cell bench, line benches at ss and ff
-     - c5 fast over c20 slow against the design ratio: -41.0 % at tt, +1.5 % at ss, -4.5 % at ff
+     - c5 fast over c20 slow against the design ratio: -40.9 % at tt, +1.5 % at ss, -4.1 % at ff
      - open
    * - R5
      - ff 1.32 V 70 C: the search rails at code 31
      - breaks trim rows at ff
      - 1.75:1 span with N0 = 40 and TRIMH, typical code 19 (see C3)
      - codes found by the line benches at every corner
-     - CODES_FIGURE
-     - CODES_STATUS
+     - codes found: 19 at tt, 8 at ss, 18 at ff (slow range), 15, 7 and 31 (fast range); the fast range rails at ff
+     - open
    * - R6
      - every search step: the bias is still moving
      - wrong code on chip
      - wait per step taken from the bias_step bench, to be a parameter of trim_sar
      - bias_step bench at tt and ss
-     - code 15 to 16: settles to a quarter LSB in 27.8 us at tt and 25.9 us at ss, time constant 10.9 and 9.7 us; RANGE step 60.1 and 56.8 us
+     - code 15 to 16: settles to a quarter LSB in 28.4 us at tt and 26.0 us at ss, time constant 11.4 and 9.9 us, RANGE step 60.1 and 56.8 us
      - measured, trim_sar not built yet
    * - R7
      - model_slow at tt: the model has no trim input
@@ -91,8 +91,8 @@ Findings
      - CI over its time
      - per-tap stop times, one-edge search, step limits and reltol set from the measured speed
      - duration printed by .ci/run
-     - R10_FIGURE
-     - R10_STATUS
+     - the whole sign-off run took 1600 s on 8 cores (second run); .ci/run prints its own duration
+     - open, near the 30 minute aim
    * - C1
      - trim_sar has one range port, so the code stored for the other range is wrong
      - wrong fast-range code on chip
@@ -135,7 +135,7 @@ explained. Because the chain widths are fitted at OUT, including the mux and Sch
 ratio is not the design figure. The shape over the corners is read from the line benches instead.
 
 **R6.** The 3 pF decoupling of each bias line and the stacked diodes raised the time constant after a
-trim step from 2.7 us to 10.9 us at tt. Five time constants, 55 us, fit the plan's step of 80 us.
+trim step from 2.7 us to 11.4 us at tt. Five time constants, 57 us, fit the plan's step of 80 us.
 The first trial after power-up needs a longer wait (C2).
 
 **R9.** The level-2 switches were widened to 0.3 um NMOS and 0.6 um PMOS, which left 2.6 to 2.9 ns of

@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -66,7 +67,7 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=trap reltol=1e-4 itl4=100",
+        ".option method=trap reltol=1e-4 itl4=100 gmin=1e-13",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
@@ -90,6 +91,16 @@ def with_gear(text):
         raise SimulationError("deck has no .control line")
     at = lines.index(".control")
     return "\n".join(lines[:at] + [".option method=gear"] + lines[at:]) + "\n"
+
+
+def with_finer_step(text):
+    lines = text.splitlines()
+    for index, row in enumerate(lines):
+        match = re.fullmatch(r"tran ([\d.]+)n (\S+)", row)
+        if match:
+            lines[index] = f"tran {0.6 * float(match.group(1)):.4f}n {match.group(2)}"
+            return "\n".join(lines) + "\n"
+    raise SimulationError("deck has no tran line")
 
 
 def spiceinit(folder):
@@ -145,9 +156,11 @@ class Line:
         run.mkdir(parents=True, exist_ok=True)
         spiceinit(run)
         reason = self.run_deck(run, name, text)
-        if reason == "timestep too small":
-            # a stall at an input edge has each time cleared with the other integration method
-            reason = self.run_deck(run, name, with_gear(text))
+        # a stall at an input edge has cleared with the other integration method or a finer step limit
+        for retry in (with_gear, with_finer_step):
+            if reason != "timestep too small":
+                break
+            reason = self.run_deck(run, name, retry(text))
         if reason:
             raise SimulationError(f"ngspice failed in {run} ({reason}), see {name}.log")
         return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])

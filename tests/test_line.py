@@ -151,3 +151,18 @@ def test_retry_sets_the_method_before_control(tmp_path):
 def test_retry_needs_a_control_section():
     with pytest.raises(line.SimulationError):
         line.with_gear("* deck\n.tran 1n 10n\n.end\n")
+
+
+def test_finer_step_shortens_only_the_step(tmp_path):
+    bench = line.Line(["* header"], 1.2, tmp_path, "slow")
+    text = bench.deck("retry", 7, 16, 0, 2100.0, 1095.1)
+    step = float(next(row for row in text.splitlines() if row.startswith("tran ")).split()[1][:-1])
+    rows = line.with_finer_step(text).splitlines()
+    tran = next(row for row in rows if row.startswith("tran ")).split()
+    assert float(tran[1][:-1]) == pytest.approx(0.6 * step, rel=1e-3)
+    assert tran[2] == "2100.000n"
+
+
+def test_finer_step_needs_a_tran_line():
+    with pytest.raises(line.SimulationError):
+        line.with_finer_step("* deck\n.op\n.end\n")

@@ -41,7 +41,23 @@ is one sixth of that tap's delay, so the selected tap's mux load changes every t
 Figures are schematic simulations in ngspice 45 (no layout exists yet, and neither the Verilog-A model nor
 the trim logic is built). Each names the run that made it.
 
-RESULTS
+| row | limit | tt | ss | ff | kind, run |
+|---|---|---|---|---|---|
+| function_tt, every tap at OUT, typical code | 5 % | see runs/signoff_table.md | | | schematic, signoff run |
+| trim_slow, after trim | 5 % | 1.8 % (code 19) | 16.2 % (code 8) | 35.6 % (code 18) | schematic, signoff run |
+| trim_fast, after trim | 5 % | 3.3 % (code 15) | 25.8 % (code 7) | 19.1 % (code 31) | schematic, signoff run |
+| step_slow, before trim | 12 to 28 % | 18.2 to 22.5 % | 16.7 to 21.3 % | 16.3 to 22.5 % | schematic, signoff run |
+| step_fast, before trim | 12 to 28 % | 18.2 to 22.1 % | 16.0 to 24.3 % | 17.1 to 22.7 % | schematic, signoff run |
+| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 2.2 % rise, 2.0 % fall | | | schematic, signoff run |
+| line power, 100 kHz | 300 nW | 246 nW | | | schematic, signoff run |
+| untrimmed at the mid code (stretch) | 7 % | 8.6 % slow, 4.2 % fast | | | schematic, signoff run |
+| trim search and model rows | | not built yet | | | |
+
+The tt figure of trim_slow and the slow steps at tt come from the first of two sign-off runs, because in
+the second one tap run at tt stopped in ngspice (doc/design_notes.rst, Time step too small on IREF). The
+ss and ff figures show that the corners are not closed yet: the early taps drift against tap 16 and the
+falling edge against the rising one (doc/design_review.rst). runs/signoff_table.md holds the figures of
+the last whole sign-off run.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and reasons.
 
@@ -87,7 +103,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list, w
 
 The DAC is a PMOS mirror rather than the NMOS mirror of the specification, because an NMOS reference diode at
 0.39 nA a unit is out of saturation at ff 1.32 V 70 C (doc/design_notes.rst). I_dac is
-IREF (40 + code + TRIMH/2) / 52 in the slow range and four times that in the fast range.
+IREF (40 + code + TRIMH/2) / 60 in the slow range and four times that in the fast range.
 
 The starving widths in cells/chain.spice are fitted by benches/fit_chain.py at tt with the typical code, at OUT
 (runs/fit.txt), and the script copies the c20 and c5 sizes into the cell and leakage benches. The typical codes
