@@ -183,9 +183,15 @@ that deck, against gear at reltol 1e-5, the settings compare as follows.
      - 0.7 %
 
 The benches and the sign-off configuration use trapezoidal integration at reltol 1e-4 with itl4=100. A
-line-bench run that still stops that way is run once more with gear before it counts as failed. The
-chain widths were fitted under gear at reltol 1e-3, and the change moves the fitted delays by up to
-about 1 %.
+line-bench run that still stops that way is run once more with gear, and then with a step limit of 0.6
+times, before it counts as failed. The chain widths were fitted under gear at reltol 1e-3, and the change
+moves the fitted delays by up to about 1 %.
+
+This is not closed. With gmin=1e-13 added, which cleared the first 5.6 us of the function deck, the last
+sign-off run still stopped the function deck at tt at 16.49 us and mismatch sample 29 at 5.10 us, both
+on iref, both a fraction of a nanosecond into a falling edge of IN. Every stop seen so far lies in that
+place, so the next step is the IN edge and its path into the bias (the buffer's edge into c1, and the
+coupling from the starvers through VCTRLN and the DAC legs onto IREF), not another tolerance.
 
 ngspice integration method
 --------------------------

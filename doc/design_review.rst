@@ -91,8 +91,8 @@ Findings
      - CI over its time
      - per-tap stop times, one-edge search, step limits and reltol set from the measured speed
      - duration printed by .ci/run
-     - the whole sign-off run took 1600 s on 8 cores (second run); .ci/run prints its own duration
-     - open, near the 30 minute aim
+     - the last .ci/run took 1807 s on 8 cores, and the ff line benches ran past their 30 minute limit
+     - open
    * - C1
      - trim_sar has one range port, so the code stored for the other range is wrong
      - wrong fast-range code on chip

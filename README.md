@@ -43,21 +43,24 @@ the trim logic is built). Each names the run that made it.
 
 | row | limit | tt | ss | ff | kind, run |
 |---|---|---|---|---|---|
-| function_tt, every tap at OUT, typical code | 5 % | see runs/signoff_table.md | | | schematic, signoff run |
-| trim_slow, after trim | 5 % | 1.8 % (code 19) | 16.2 % (code 8) | 35.6 % (code 18) | schematic, signoff run |
+| function_tt, every tap at OUT, typical code | 5 % | not measured, ngspice stopped | not measured | not measured | schematic, signoff run |
+| trim_slow, after trim | 5 % | 1.7 % (code 19) | 16.2 % (code 8) | 35.6 % (code 18) | schematic, signoff run |
 | trim_fast, after trim | 5 % | 3.3 % (code 15) | 25.8 % (code 7) | 19.1 % (code 31) | schematic, signoff run |
-| step_slow, before trim | 12 to 28 % | 18.2 to 22.5 % | 16.7 to 21.3 % | 16.3 to 22.5 % | schematic, signoff run |
+| step_slow, before trim | 12 to 28 % | 18.2 to 22.6 % | 16.7 to 21.3 % | 16.3 to 22.5 % | schematic, signoff run |
 | step_fast, before trim | 12 to 28 % | 18.2 to 22.1 % | 16.0 to 24.3 % | 17.1 to 22.7 % | schematic, signoff run |
 | mismatch of tap 16, sigma over mean, 30 samples | 3 % | 2.2 % rise, 2.0 % fall | | | schematic, signoff run |
 | line power, 100 kHz | 300 nW | 246 nW | | | schematic, signoff run |
-| untrimmed at the mid code (stretch) | 7 % | 8.6 % slow, 4.2 % fast | | | schematic, signoff run |
+| untrimmed at the mid code (stretch) | 7 % | 8.4 % slow, 4.2 % fast | | | schematic, signoff run |
 | trim search and model rows | | not built yet | | | |
 
-The tt figure of trim_slow and the slow steps at tt come from the first of two sign-off runs, because in
-the second one tap run at tt stopped in ngspice (doc/design_notes.rst, Time step too small on IREF). The
-ss and ff figures show that the corners are not closed yet: the early taps drift against tap 16 and the
-falling edge against the rising one (doc/design_review.rst). runs/signoff_table.md holds the figures of
-the last whole sign-off run.
+The tt figures are from the last whole sign-off run, the ss and ff figures and the mismatch figures from
+the run before it, because in the last run the ff line benches ran past their 30 minute limit and one
+mismatch sample stopped in ngspice. The function deck stopped at every corner in both runs with
+"timestep too small" on node iref (doc/design_notes.rst, Time step too small on IREF), so the whole
+circuit has no function figure yet and the sign-off run ends SIGNOFF FAIL. The ss and ff figures show
+that the corners are not closed either: the early taps drift against tap 16 and the falling edge against
+the rising one (doc/design_review.rst). runs/signoff_table.md is the table that `signoff run` writes
+(build/signoff/gyre_ladder/spec/table.md), copied from the last whole sign-off run.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and reasons.
 

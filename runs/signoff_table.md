@@ -1,13 +1,13 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Slow range: every tap within 5% of nominal after trim, both edges, every corner (extracted) | at most 5 |  | % |  |  |  | not measured |
-| Fast range: every tap within 5% of nominal after trim, both edges, every corner (extracted) | at most 5 | 25.84 | % | ss | 3.252 | 25.84 | missed on the schematic |
+| Fast range: every tap within 5% of nominal after trim, both edges, every corner (extracted) | at most 5 |  | % |  |  |  | not measured |
 | Slow range, before trim: each tap exceeds the one before by at least 12%, both edges (schematic) | at least 12 |  | % |  |  |  | not measured |
 | Slow range, before trim: each tap exceeds the one before by at most 28%, both edges (schematic) | at most 28 |  | % |  |  |  | not measured |
-| Fast range, before trim: each tap exceeds the one before by at least 12%, both edges (schematic) | at least 12 | 15.976 | % | ss | 15.976 | 18.193 | met on the schematic |
-| Fast range, before trim: each tap exceeds the one before by at most 28%, both edges (schematic) | at most 28 | 24.258 | % | ss | 22.055 | 24.258 | met on the schematic |
-| Tap 16 rising delay, slow range, typical code, no re-trim: mismatch sigma over mean (extracted) | at most 0.03 | 0.021753 |  | tt, sigma/mean of 30 samples | 0.021753 | 0.021753 | met on the schematic |
-| Tap 16 falling delay, slow range, typical code, no re-trim: mismatch sigma over mean (extracted) | at most 0.03 | 0.020388 |  | tt, sigma/mean of 30 samples | 0.020388 | 0.020388 | met on the schematic |
+| Fast range, before trim: each tap exceeds the one before by at least 12%, both edges (schematic) | at least 12 |  | % |  |  |  | not measured |
+| Fast range, before trim: each tap exceeds the one before by at most 28%, both edges (schematic) | at most 28 |  | % |  |  |  | not measured |
+| Tap 16 rising delay, slow range, typical code, no re-trim: mismatch sigma over mean (extracted) | at most 0.03 |  |  |  |  |  | not measured |
+| Tap 16 falling delay, slow range, typical code, no re-trim: mismatch sigma over mean (extracted) | at most 0.03 |  |  |  |  |  | not measured |
 | Slow-range line power, 100 kHz input, without bench current and trim logic (schematic) | at most 300 | 246.5 | nW | tt | 246.5 | 246.5 | met on the schematic |
 | Slow range: the trim search settles within one code of the best code (model) | at most 1 |  | codes |  |  |  | not measured |
 | Fast range: the trim search settles within one code of the best code (model) | at most 1 |  | codes |  |  |  | not measured |
@@ -21,5 +21,5 @@
 | Worst setup slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Stretch: slow-range line power at most 100 nW at typical | at most 100 | 246.5 | nW | tt | 246.5 | 246.5 | missed on the schematic (stretch) |
-| Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code | at most 7 |  | % |  |  |  | not measured (stretch) |
+| Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code | at most 7 | 8.445 | % | tt | 8.445 | 8.445 | missed on the schematic (stretch) |
 | Stretch: every fast-range tap within 7% of nominal before trim, typical, mid code | at most 7 | 4.167 | % | tt | 4.167 | 4.167 | met on the schematic (stretch) |
