@@ -13,6 +13,14 @@ vsel0 sel0_src 0 {vdd}
 
 .control
 let hi = vdd_level
+* each 2 ns edge in eight pieces, to keep ngspice's step short across the input buffers
+let r1 = hi/8
+let r2 = 2*hi/8
+let r3 = 3*hi/8
+let r4 = 4*hi/8
+let r5 = 5*hi/8
+let r6 = 6*hi/8
+let r7 = 7*hi/8
 let step_time = 10u
 let settle = vector(2)
 let tau = vector(2)
@@ -25,11 +33,11 @@ let run = 0
 while run < 2
   if run = 0
     * code 15 to 16, every bit changes
-    alter @vtrim4[pwl] = [ 0 0 10u 0 10.002u $&hi ]
-    alter @vtrim3[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
-    alter @vtrim2[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
-    alter @vtrim1[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
-    alter @vtrim0[pwl] = [ 0 $&hi 10u $&hi 10.002u 0 ]
+    alter @vtrim4[pwl] = [ 0 0 10u 0 10.00025u $&r1 10.0005u $&r2 10.00075u $&r3 10.001u $&r4 10.00125u $&r5 10.0015u $&r6 10.00175u $&r7 10.002u $&hi ]
+    alter @vtrim3[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
+    alter @vtrim2[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
+    alter @vtrim1[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
+    alter @vtrim0[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
   else
     * range 0 to 1 at code 16
     alter @vtrim4[pwl] = [ 0 $&hi 1 $&hi ]
@@ -37,7 +45,7 @@ while run < 2
     alter @vtrim2[pwl] = [ 0 0 1 0 ]
     alter @vtrim1[pwl] = [ 0 0 1 0 ]
     alter @vtrim0[pwl] = [ 0 0 1 0 ]
-    alter @vrange[pwl] = [ 0 0 10u 0 10.002u $&hi ]
+    alter @vrange[pwl] = [ 0 0 10u 0 10.00025u $&r1 10.0005u $&r2 10.00075u $&r3 10.001u $&r4 10.00125u $&r5 10.0015u $&r6 10.00175u $&r7 10.002u $&hi ]
   end
   tran 100n 200u
 

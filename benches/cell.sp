@@ -32,14 +32,19 @@ xdac_slow iref_slow trim4_slow trim3_slow trim2_slow trim1_slow trim0_slow trimh
 xdac_fast iref_fast trim4_fast trim3_fast trim2_fast trim1_fast trim0_fast trimh_fast range_fast vp_fast vn_fast vdd 0 bias_dac
 
 * c20 row
-vin_slow in_slow_src 0 pwl(0 0 100n 0 102n {vdd} 3100n {vdd} 3102n 0)
+* edges in eight pieces, to keep ngspice's step short across the buffer
+vin_slow in_slow_src 0 pwl(0 0
++ 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5} 101.25n {vdd*0.625} 101.5n {vdd*0.75} 101.75n {vdd*0.875} 102n {vdd}
++ 3100n {vdd} 3100.25n {vdd*0.875} 3100.5n {vdd*0.75} 3100.75n {vdd*0.625} 3101n {vdd*0.5} 3101.25n {vdd*0.375} 3101.5n {vdd*0.25} 3101.75n {vdd*0.125} 3102n 0)
 xbuf_slow s0 in_slow_src vdd 0 sg13g2_buf_1
 xs1 s0 s1 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
 xs2 s1 s2 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
 xs3 s2 s3 vp_slow vn_slow vdd 0 gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
 
 * c5 row
-vin_fast in_fast_src 0 pwl(0 0 100n 0 102n {vdd} 300n {vdd} 302n 0)
+vin_fast in_fast_src 0 pwl(0 0
++ 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5} 101.25n {vdd*0.625} 101.5n {vdd*0.75} 101.75n {vdd*0.875} 102n {vdd}
++ 300n {vdd} 300.25n {vdd*0.875} 300.5n {vdd*0.75} 300.75n {vdd*0.625} 301n {vdd*0.5} 301.25n {vdd*0.375} 301.5n {vdd*0.25} 301.75n {vdd*0.125} 302n 0)
 xbuf_fast f0 in_fast_src vdd 0 sg13g2_buf_1
 xf1 f0 f1 vp_fast vn_fast vdd 0 gyre_cell wn=16.804u nn=34 wp1=28.18u wp2=37.03u np=9
 xf2 f1 f2 vp_fast vn_fast vdd 0 gyre_cell wn=16.804u nn=34 wp1=28.18u wp2=37.03u np=9

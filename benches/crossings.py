@@ -18,7 +18,7 @@ CODES = (0, 31)
 def tap16(corner, code):
     header, vdd = kit_header(corner)
     line = Line(header, vdd, ROOT / "build" / "crossings" / f"{corner}_code{code:02d}", "slow", jobs=1)
-    delays = line.tap_delays(TAPS, code, 1, scale=1.6)
+    delays = line.tap_delays(TAPS, code, 1)
     return {edge: value / nominal_ns(TAPS, "slow") for edge, value in delays.items()}
 
 

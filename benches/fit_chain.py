@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ladder.delays import TAPS, nominal_ns
-from ladder.line import Line, kit_header, table_lines
+from ladder.line import Line, kit_header, table_lines, typical_code
 
 CHAIN = ROOT / "cells" / "chain.spice"
 # bench copies of chain cells: instance prefix to chain cell
@@ -90,7 +90,7 @@ def update(cells, delays, range_name):
 def main():
     parser = argparse.ArgumentParser(prog="fit_chain.py")
     parser.add_argument("--rounds", type=int, default=3)
-    parser.add_argument("--code", type=int, default=12)
+    parser.add_argument("--code", type=int, default=typical_code("slow"))
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--sync", action="store_true", help="only copy the chain's sizes into the cell benches")
     args = parser.parse_args()
@@ -101,7 +101,7 @@ def main():
     header, vdd = kit_header("tt")
     for round_number in range(1, args.rounds + 1):
         line = Line(header, vdd, ROOT / "build" / "fit" / f"round{round_number}", "slow", args.jobs)
-        delays = line.all_taps(args.code, 1, scale=1.8 if round_number == 1 else 1.3, probes=probes_of)
+        delays = line.all_taps(args.code, 1, probes=probes_of)
         print(f"round {round_number}")
         for text in table_lines(delays, "slow", args.code, 1):
             print(text)

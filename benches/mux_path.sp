@@ -1,14 +1,14 @@
 * mux_path
-.option method=trap reltol=1e-4 itl4=100 gmin=1e-13
+.option method=trap reltol=1e-4 itl4=100
 .csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}
 
-* select, code 15 then code 0 (tap 1)
-vsel3 sel3_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
-vsel2 sel2_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
-vsel1 sel1_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
-vsel0 sel0_in 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+* select, code 15 then code 0 (tap 1), edges in eight pieces
+vsel3 sel3_in 0 pwl(0 {vdd} 5n {vdd} 5.25n {vdd*0.875} 5.5n {vdd*0.75} 5.75n {vdd*0.625} 6n {vdd*0.5} 6.25n {vdd*0.375} 6.5n {vdd*0.25} 6.75n {vdd*0.125} 7n 0)
+vsel2 sel2_in 0 pwl(0 {vdd} 5n {vdd} 5.25n {vdd*0.875} 5.5n {vdd*0.75} 5.75n {vdd*0.625} 6n {vdd*0.5} 6.25n {vdd*0.375} 6.5n {vdd*0.25} 6.75n {vdd*0.125} 7n 0)
+vsel1 sel1_in 0 pwl(0 {vdd} 5n {vdd} 5.25n {vdd*0.875} 5.5n {vdd*0.75} 5.75n {vdd*0.625} 6n {vdd*0.5} 6.25n {vdd*0.375} 6.5n {vdd*0.25} 6.75n {vdd*0.125} 7n 0)
+vsel0 sel0_in 0 pwl(0 {vdd} 5n {vdd} 5.25n {vdd*0.875} 5.5n {vdd*0.75} 5.75n {vdd*0.625} 6n {vdd*0.5} 6.25n {vdd*0.375} 6.5n {vdd*0.25} 6.75n {vdd*0.125} 7n 0)
 xsel3 sel3 sel3_in vdd 0 sg13g2_buf_1
 xsel2 sel2 sel2_in vdd 0 sg13g2_buf_1
 xsel1 sel1 sel1_in vdd 0 sg13g2_buf_1

@@ -4,7 +4,13 @@
 .param code={code_slow} trimh=1 rng=0
 .include benches/fixture.inc
 
-vin in_src 0 pulse(0 {vdd} 500n 2n 2n 4998n 10u)
+* 100 khz with 2 ns edges, each drawn in eight pieces to keep ngspice's step short across the input buffer
+vin in_src 0 pwl(0 0
++ 500n 0 500.25n {vdd*0.125} 500.5n {vdd*0.25} 500.75n {vdd*0.375} 501n {vdd*0.5}
++ 501.25n {vdd*0.625} 501.5n {vdd*0.75} 501.75n {vdd*0.875} 502n {vdd}
++ 5500n {vdd} 5500.25n {vdd*0.875} 5500.5n {vdd*0.75} 5500.75n {vdd*0.625} 5501n {vdd*0.5}
++ 5501.25n {vdd*0.375} 5501.5n {vdd*0.25} 5501.75n {vdd*0.125} 5502n 0
++ 10500n 0) r=500n
 vsel3 sel3_src 0 {vdd}
 vsel2 sel2_src 0 {vdd}
 vsel1 sel1_src 0 {vdd}

@@ -45,7 +45,10 @@ at OUT holds its own cell and the mux and Schmitt delay after it, and that path 
 last cell's edge rate (72 ns of the 432 ns of tap 4). Full steps on the increment overshot by about
 1.9 times. The fit now reads the chain nodes before and after each tap's own cells in the same run,
 aims every tap at its nominal from where the cells before it are expected to move, and damps the
-step. Three rounds brought every tap within 0.6 % on both edges at code 12 (runs/fit.txt).
+step. The widths were fitted at the typical code 19 in two rounds (runs/fit.txt). The second round
+measured every tap within 2.4 % on both edges, and the step it computed was written into the cell
+lines, so runs/fit.txt does not hold a run of the widths now in cells/chain.spice. The line bench at tt
+measures them within 1.8 % after trim.
 
 Bias diodes against the starvers
 --------------------------------
@@ -69,7 +72,7 @@ input devices. With equal PMOS and NMOS starving currents both thresholds sat hi
 the feedback devices 4 um long. The stacked bias diodes (see Mismatch runs and the bias diodes) then
 raised VCTRLP by 17 mV, and the centre fell to -271 mV at tt, because the PMOS starved current dropped
 by about 1.6 times against the NMOS one. The PMOS starver is now 47 um (from 25 um). At tt, ss and ff
-the hysteresis is 139, 243 and 95 mV and the centre is +17, +56 and -54 mV from VDD/2 (schmitt bench,
+the hysteresis is 140, 244 and 96 mV and the centre is +17, +56 and -55 mV from VDD/2 (schmitt bench,
 runs/review.csv). The ss hysteresis and the centres at ss and ff are outside the plan's 60 to 140 mV
 and 30 mV, because the balance of two exponential currents moves with the corner.
 
@@ -92,47 +95,21 @@ them in place. The lines then settle more slowly after a trim step (bias_step be
 Simulation time
 ---------------
 
-With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, because the step limit of
-1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
-nominal delay over 800, and the function, power and mismatch decks use a 5 ns limit. Once the bias lines
-carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
-and 800 steps per nominal delay), the local truncation error did. The integration settings were then
-chosen by run time and by agreement with gear at reltol 1e-5 on the first three taps of the function
-deck (see the next entry but one).
+A Newton iteration of the whole line costs about 4 ms of CPU, nearly all of it in the PSP device
+evaluation, so a run's time follows its number of time points. With `tran 1n` the line cost 18 s of CPU
+per simulated microsecond, because the step limit held through the long quiet spans between edges.
 
-Mismatch runs and the bias diodes) then
-raised VCTRLP by 17 mV, and the centre fell to -271 mV at tt, because the PMOS starved current dropped
-by about 1.6 times against the NMOS one. The PMOS starver is now 47 um (from 25 um). At tt, ss and ff
-the hysteresis is 139, 243 and 95 mV and the centre is +17, +56 and -54 mV from VDD/2 (schmitt bench,
-runs/review.csv). The ss hysteresis and the centres at ss and ff are outside the plan's 60 to 140 mV
-and 30 mV, because the balance of two exponential currents moves with the corner.
+Each tap's run now limits its step to its nominal delay over 200, at most 10 ns, and ends as soon as OUT
+has fallen, by an ngspice `stop when` on OUT below a tenth of VDD after IN fell. Against a limit of one
+800th, taps 1, 8 and 16 at tt moved by under 0.3 % at a third of the CPU time. A run that has no falling
+OUT edge two nominal delays after IN fell fails, and so does one whose rising OUT edge comes after IN has
+fallen. The first cut instead ran a tap again at twice the length when an edge was missing, which at ff
+doubled the longest runs. A search trial ends at the nominal delay or at the rising OUT edge, whichever
+comes first. The function, power and mismatch decks use a 5 ns limit.
 
-Bias drift with activity
-------------------------
-
-Every switching cell kicks VCTRLP and VCTRLN through the starvers' overlap capacitance. A tap-16 run at
-tt moved VCTRLN by 5.9 mV peak to peak, several percent of the starving current. A 1 pF kit capacitor on
-each line was tried first. It cut the kick to 2.6 mV, but tap 1 became slower (+55 % instead of +47 % at
-code 12, before the widths were fitted), and the capacitors were left out.
-
-The function deck then showed the cost of leaving them out. With the widths fitted on one edge pair per
-run, taps 4 to 9 came out +4 to +7 % late at tt when every tap ran in one transient, because the kicks
-are rectified by the exponential diodes and the bias drifts down with the number of edges in flight
-(VCTRLN fell by 2.4 mV over six taps). Tap 6 run alone was within 0.2 % of nominal. With 1 pF on each
-line the same sequence left tap 6 2.5 to 3.7 % later than alone, and with 3 pF within 1.1 %. Both lines
-now carry about 3 pF of cap_cmim, VCTRLN to VSS and VCTRLP to VDD, and the widths were fitted again with
-them in place. The lines then settle more slowly after a trim step (bias_step bench, runs/review.csv).
-
-Simulation time
----------------
-
-With `tran 1n` the whole line cost 18 s of CPU per simulated microsecond, because the step limit of
-1 ns held even through the long quiet spans between edges. Each tap's run now limits its step to its
-nominal delay over 800, and the function, power and mismatch decks use a 5 ns limit. Once the bias lines
-carried their capacitors the step limit no longer set the run time (tap 16 took 45 to 49 s at 100, 200
-and 800 steps per nominal delay), the local truncation error did. At 8 cores the sign-off run was then
-near 30 minutes of CPU per core. reltol was relaxed from 1e-4 to 1e-3, which made a tap-16 run 1.7 times
-faster and moved its delays by 0.03 %.
+A line bench runs its 37 transients one after another, so that the number of runs that signoff starts
+side by side is also the number of ngspice processes. Each line bench then takes 8 to 9 minutes of CPU
+at each corner and range (signoff sim of line_slow and line_fast at tt, ss and ff, six at once on 8 cores).
 
 Mismatch runs and the bias diodes
 ---------------------------------
@@ -154,11 +131,30 @@ the bias_dac devices alone gave 1.3 % over six seeds, before the chain was fitte
 Time step too small on IREF
 ---------------------------
 
-Runs stopped now and then with "timestep too small" on node iref at an edge of IN, on different taps and
-corners as the circuit changed. Tighter absolute tolerances, a 1e13 Ohm shunt on every node and a higher
-transient iteration limit each cleared one case and not the next. Relaxing reltol to 1e-3 under gear,
-tried for speed, made it common: the function deck stopped at all three corners. On the first 4 us of
-that deck, against gear at reltol 1e-5, the settings compare as follows.
+Runs stopped now and then with "timestep too small" on node iref, on different taps and corners as the
+circuit changed, and in the last sign-off runs of the first cut the function deck stopped at every corner
+(at 16.49 us at tt) and one mismatch sample at 5.10 us. Tighter absolute tolerances, a 1e13 Ohm shunt
+on every node, a higher transient iteration limit, gmin=1e-13, gear and a finer step limit each moved
+the stop and did not remove it.
+
+The stop is a Newton failure about 0.6 to 0.8 ns into a 2 ns edge of a bench source that drives a kit
+buffer (IN, a SEL bit or a TRIM bit). 16.49 us in the function deck is a SEL0 edge, not an IN edge. After
+the breakpoint at the start of the ramp ngspice steps 0.2 ns, then 0.4 ns, then tries 0.8 ns, which spans
+the buffer's whole switch. Newton diverges on that step and on every retry down to a step of 6e-21 s,
+and with `set ngdebug` the iterate reads "node iref is nan". The node named is only the first device
+node of the netlist. With the buffers listed first the same stop names the buffer's inner node.
+
+Every edge of a bench source is now drawn as eight straight pieces, a PWL corner every 0.25 ns on the
+same line (ladder/schedule.py for the function deck and the line benches, written out in the other
+decks and in the alter lines of the bias_step bench). The waveform and the circuit are unchanged. gmin is
+back at its default, and the line benches no longer run a stopped tap again with gear or a finer step,
+so a stop is a failure. With the split the function deck runs at tt, ss and ff, and the six line benches,
+the power bench and the 30 mismatch samples run without a stop.
+
+A step of 77 ns, at a step limit of tap 16's delay over 50, stopped the same way at the output edge, so
+the step limit of the tap runs is capped at 10 ns.
+
+The integration method was chosen on the first 4 us of the function deck, against gear at reltol 1e-5.
 
 .. list-table::
    :header-rows: 1
@@ -182,16 +178,7 @@ that deck, against gear at reltol 1e-5, the settings compare as follows.
      - 54
      - 0.7 %
 
-The benches and the sign-off configuration use trapezoidal integration at reltol 1e-4 with itl4=100. A
-line-bench run that still stops that way is run once more with gear, and then with a step limit of 0.6
-times, before it counts as failed. The chain widths were fitted under gear at reltol 1e-3, and the change
-moves the fitted delays by up to about 1 %.
-
-This is not closed. With gmin=1e-13 added, which cleared the first 5.6 us of the function deck, the last
-sign-off run still stopped the function deck at tt at 16.49 us and mismatch sample 29 at 5.10 us, both
-on iref, both a fraction of a nanosecond into a falling edge of IN. Every stop seen so far lies in that
-place, so the next step is the IN edge and its path into the bias (the buffer's edge into c1, and the
-coupling from the starvers through VCTRLN and the DAC legs onto IREF), not another tolerance.
+The benches and the sign-off configuration use trapezoidal integration at reltol 1e-4 with itl4=100.
 
 ngspice integration method
 --------------------------

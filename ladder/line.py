@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
+from .schedule import edges_pwl
 from .search import is_late, sar_search
 from .waveform import MeasurementError, read_table
 
@@ -30,13 +31,26 @@ EDGE_NS = 2.0
 # the falling edge always starts 1.4 nominal delays after the rising one: each edge kicks the bias lines,
 # so the falling delay depends on that spacing, and every bench keeps the same one
 HIGH_SPAN = 1.4
-# steps per nominal delay: the step limit sets the run time, and 800 moves a delay by under 0.05 %
-STEPS = 800
+# a run ends once OUT has fallen, and fails if that has not happened this many nominal delays after IN fell
+FALL_LIMIT = 2.0
+# step limit per nominal delay: 200 moves a delay by under 0.3 % against 800 at a third of the time, and the
+# cap keeps ngspice off steps across the output edge (77 ns steps stopped tap 16)
+STEPS = 200
+MAX_STEP_NS = 10.0
 CELLS = ("bias_dac", "chain", "tap_mux", "out_schmitt")
+OPTIONS = "method=trap reltol=1e-4 itl4=100"
 
 
 class SimulationError(Exception):
     pass
+
+
+def typical_code(range_name):
+    text = (ROOT / "benches" / "typical_code.inc").read_text()
+    match = re.search(rf"^\.param code_{range_name}=(\d+)$", text, re.M)
+    if match is None:
+        raise SimulationError(f"benches/typical_code.inc has no code for the {range_name} range")
+    return int(match.group(1))
 
 
 def stdcell_library():
@@ -67,7 +81,7 @@ def kit_header(corner_name):
         f".lib {models}/cornerCAP.lib cap_{corner['passives']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
-        ".option method=trap reltol=1e-4 itl4=100 gmin=1e-13",
+        f".option {OPTIONS}",
         f".include {cells}",
         *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
     ], corner["vdd"]
@@ -83,24 +97,6 @@ def failure_of(log):
         if word.lower() in log.lower():
             return word.rstrip(":").lower()
     return None
-
-
-def with_gear(text):
-    lines = text.splitlines()
-    if ".control" not in lines:
-        raise SimulationError("deck has no .control line")
-    at = lines.index(".control")
-    return "\n".join(lines[:at] + [".option method=gear"] + lines[at:]) + "\n"
-
-
-def with_finer_step(text):
-    lines = text.splitlines()
-    for index, row in enumerate(lines):
-        match = re.fullmatch(r"tran ([\d.]+)n (\S+)", row)
-        if match:
-            lines[index] = f"tran {0.6 * float(match.group(1)):.4f}n {match.group(2)}"
-            return "\n".join(lines) + "\n"
-    raise SimulationError("deck has no tran line")
 
 
 def spiceinit(folder):
@@ -125,23 +121,22 @@ class Line:
         self.jobs = max(1, jobs)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None, probes=()):
+    def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None, probes=(), until=None):
         select = tap - 1
-        step = nominal_ns(tap, self.range_name) / STEPS
+        step = min(nominal_ns(tap, self.range_name) / STEPS, MAX_STEP_NS)
         vdd = "{vdd}"
-        wave = f"0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + EDGE_NS}n {vdd}"
-        if fall_ns is not None:
-            wave += f" {fall_ns:.3f}n {vdd} {fall_ns + EDGE_NS:.3f}n 0"
+        edges = [(LAUNCH_NS, 1)] + ([(fall_ns, 0)] if fall_ns is not None else [])
         lines = [
             f"* {name}",
             *self.header,
             f".include {ROOT}/cells/gyre_ladder.spice",
             f".param code={code} trimh={trimh} rng={RANGES[self.range_name]}",
             f".include {ROOT}/benches/fixture.inc",
-            f"vin in_src 0 pwl({wave})",
+            f"vin in_src 0 pwl({edges_pwl(edges)})",
             *[f"vsel{bit} sel{bit}_src 0 {vdd if (select >> bit) & 1 else 0}" for bit in (3, 2, 1, 0)],
             ".control",
             "save v(in) v(out)" + "".join(f" v({node})" for node in probes),
+            *([until] if until else []),
             f"tran {step:.4f}n {stop_ns:.3f}n",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -156,11 +151,6 @@ class Line:
         run.mkdir(parents=True, exist_ok=True)
         spiceinit(run)
         reason = self.run_deck(run, name, text)
-        # a stall at an input edge has cleared with the other integration method or a finer step limit
-        for retry in (with_gear, with_finer_step):
-            if reason != "timestep too small":
-                break
-            reason = self.run_deck(run, name, retry(text))
         if reason:
             raise SimulationError(f"ngspice failed in {run} ({reason}), see {name}.log")
         return read_table(run / f"{name}.txt", ["v(in)", "v(out)", *[f"v({node})" for node in probes]])
@@ -173,20 +163,19 @@ class Line:
         (run / f"{name}.log").write_text(log)
         return failure_of(log) or (f"exit status {result.returncode}" if result.returncode else None)
 
-    def tap_delays(self, tap, code, trimh, scale=1.0, probes=()):
-        try:
-            return self.tap_run(tap, code, trimh, HIGH_SPAN, scale, probes)
-        except MeasurementError:
-            # a line far from nominal (ff at the mid code) can miss an edge, so it runs again twice as long;
-            # its falling edge then follows a longer high time
-            return self.tap_run(tap, code, trimh, 2 * HIGH_SPAN, 2 * scale, probes)
-
-    def tap_run(self, tap, code, trimh, span, scale, probes):
+    def tap_delays(self, tap, code, trimh, probes=()):
         nominal = nominal_ns(tap, self.range_name)
-        fall = LAUNCH_NS + span * nominal
-        stop = fall + scale * nominal
+        fall = LAUNCH_NS + HIGH_SPAN * nominal
+        stop = fall + FALL_LIMIT * nominal
         name = f"tap{tap:02d}_code{code:02d}_{trimh}"
-        table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall, probes), probes)
+        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * self.vdd:.4f}"
+        table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall, probes, until), probes)
+
+        # the rising edge must be through before IN falls, or the falling delay means nothing
+        rise = edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise")
+        if LAUNCH_NS * 1e-9 + rise > fall * 1e-9:
+            raise MeasurementError(f"tap {tap} code {code}: OUT rose {1e9 * rise:.1f} ns after IN, "
+                                   f"after IN had fallen")
         delays = {}
         outputs = {"": "v(out)", **{f"{probe}_": f"v({probe})" for probe in probes}}
         for prefix, signal in outputs.items():
@@ -195,17 +184,19 @@ class Line:
                     table["time"], table["v(in)"], table[signal], self.vdd, edge, start=start)
         return delays
 
-    def all_taps(self, code, trimh, scale=1.0, probes=None):
+    def all_taps(self, code, trimh, probes=None):
         with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
-            futures = {tap: pool.submit(self.tap_delays, tap, code, trimh, scale, probes(tap) if probes else ())
+            futures = {tap: pool.submit(self.tap_delays, tap, code, trimh, probes(tap) if probes else ())
                        for tap in range(1, TAPS + 1)}
             return {tap: future.result() for tap, future in futures.items()}
 
     def late(self, code):
         nominal = nominal_ns(TAPS, self.range_name)
         name = f"search_code{code:02d}"
-        # the counter ends at exactly the nominal delay, so the run need not go further
-        table = self.simulate(name, self.deck(name, TAPS, code, 0, LAUNCH_NS + EDGE_NS + 1.02 * nominal))
+        # the counter ends at exactly the nominal delay, so the run need not go further, and an early edge ends it
+        until = f"stop when v(out) > {0.9 * self.vdd:.4f}"
+        stop = LAUNCH_NS + EDGE_NS + 1.02 * nominal
+        table = self.simulate(name, self.deck(name, TAPS, code, 0, stop, until=until))
         try:
             delay = edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise") * 1e9
         except MeasurementError:
@@ -238,12 +229,8 @@ def table_lines(delays, range_name, code, trimh):
     return lines
 
 
-def scale_of(delays, range_name):
-    return max(delays[TAPS][edge] for edge in ("rise", "fall")) / nominal_ns(TAPS, range_name)
-
-
 def bench(line):
-    mid = line.all_taps(MID_CODE, 0, scale=1.3)
+    mid = line.all_taps(MID_CODE, 0)
     for text in table_lines(mid, line.range_name, MID_CODE, 0):
         print(text)
     step_min, step_max = steps_of(mid)
@@ -253,7 +240,7 @@ def bench(line):
 
     code = line.search()
     print(f"code = {code}")
-    trimmed = line.all_taps(code, 1, scale=1.1)
+    trimmed = line.all_taps(code, 1)
     for text in table_lines(trimmed, line.range_name, code, 1):
         print(text)
     print(f"trim_err_pct = {abs(worst(errors_of(trimmed, line.range_name))[1]):.3f}")
@@ -308,7 +295,7 @@ def main(argv=None):
                 code = int(args.trim)
             else:
                 raise SimulationError(f"TRIM={args.trim} is not auto or a code from 0 to 31")
-            delays = line.all_taps(code, 1, scale=1.3)
+            delays = line.all_taps(code, 1)
             for text in table_lines(delays, args.range_name, code, 1):
                 print(text)
             key, value = worst(errors_of(delays, args.range_name))

@@ -4,6 +4,9 @@ SETTLE_NS = 100.0
 HIGH_SPAN = 1.4
 LOW_SPAN = 1.3
 EDGE_NS = 2.0
+# a 2 ns edge into a kit buffer is drawn as eight straight pieces: with one piece ngspice tries a step across
+# the buffer's whole switch, Newton diverges and every retry fails down to a step of 1e-20 s
+SEGMENTS = 8
 
 
 def function_schedule(range_name="slow", start_ns=200.0):
@@ -22,6 +25,33 @@ def function_schedule(range_name="slow", start_ns=200.0):
     return rows
 
 
+def level_text(fraction, vdd="{vdd}"):
+    if fraction == 0:
+        return "0"
+    if fraction == 1:
+        return vdd
+    if vdd.startswith("{") and vdd.endswith("}"):
+        return f"{{{vdd[1:-1]}*{fraction:g}}}"
+    return f"{float(vdd) * fraction:g}"
+
+
+def ramp(start_ns, low, high, edge_ns=EDGE_NS, segments=SEGMENTS):
+    # corners of one edge from level low to level high, as fractions of the supply, after its first point
+    return [(start_ns + edge_ns * k / segments, low + (high - low) * k / segments) for k in range(1, segments + 1)]
+
+
+def edges_pwl(edges, vdd="{vdd}", separator=" "):
+    # edges: (start_ns, level) in time order, the level starting at 0
+    pieces = ["0.000n 0"]
+    previous = 0
+    for start, level in edges:
+        if level != previous:
+            points = [(start, previous)] + ramp(start, previous, level)
+            pieces.append(pwl([(time, level_text(fraction, vdd)) for time, fraction in points]))
+            previous = level
+    return separator.join(pieces)
+
+
 def pwl(points):
     text = []
     for time, level in points:
@@ -30,23 +60,11 @@ def pwl(points):
 
 
 def stimulus(rows, vdd="{vdd}"):
-    levels = {name: [(0.0, 0)] for name in ("in", "sel3", "sel2", "sel1", "sel0")}
-
-    def step(name, at, value):
-        previous = levels[name][-1][1]
-        if value != previous:
-            levels[name].append((at, previous))
-            levels[name].append((at + EDGE_NS, value))
-
+    edges = {name: [] for name in ("in", "sel3", "sel2", "sel1", "sel0")}
     for row in rows:
         code = row["tap"] - 1
         for bit, name in zip((3, 2, 1, 0), ("sel3", "sel2", "sel1", "sel0")):
-            step(name, row["select_ns"], (code >> bit) & 1)
-        step("in", row["rise_ns"], 1)
-        step("in", row["fall_ns"], 0)
-
-    lines = []
-    for name, points in levels.items():
-        scaled = [(time, vdd if level else 0) for time, level in points]
-        lines.append(f"v{name} {name}_src 0 pwl({pwl(scaled)})")
-    return lines
+            edges[name].append((row["select_ns"], (code >> bit) & 1))
+        edges["in"] += [(row["rise_ns"], 1), (row["fall_ns"], 0)]
+    return [f"v{name} {name}_src 0 pwl({edges_pwl(points, vdd, separator=chr(10) + '+ ')})"
+            for name, points in edges.items()]

@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import re
 
@@ -33,3 +34,10 @@ def test_leakage_cell_is_chain_c20():
 
 def test_c20_and_c5_differ():
     assert chain_cell(20) != chain_cell(5)
+
+
+def test_function_deck_is_generated():
+    spec = importlib.util.spec_from_file_location("gen_function", ROOT / "benches" / "gen_function.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (ROOT / "benches" / "function.sp").read_text() == generator.deck_text()

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from ladder import line
@@ -47,15 +48,6 @@ def test_steps_of_picks_both_edges():
     swapped[16]["fall"] *= 1.1
     swapped[1]["rise"] *= 1.1
     assert line.steps_of(swapped) == pytest.approx((low, high))
-
-
-def test_scale_of_takes_the_longer_edge():
-    delays = nominal_delays("slow")
-    delays[16]["rise"] = 1.3 * nominal_ns(16, "slow")
-    delays[16]["fall"] = 1.1 * nominal_ns(16, "slow")
-    assert line.scale_of(delays, "slow") == pytest.approx(1.3)
-    delays[16]["rise"], delays[16]["fall"] = delays[16]["fall"], delays[16]["rise"]
-    assert line.scale_of(delays, "slow") == pytest.approx(1.3)
 
 
 def test_table_lines_print_every_tap():
@@ -121,7 +113,7 @@ def test_deck_without_probes_saves_in_and_out(tmp_path):
     bench = line.Line(["* header"], 1.2, tmp_path, "fast")
     text = bench.deck("plain", 16, 31, 0, 1000.0)
     assert "save v(in) v(out)\n" in text
-    assert "pwl(0 0 50.0n 0 52.0n {vdd})" in text
+    assert "pwl(0.000n 0 50.000n 0 50.250n {vdd*0.125}" in text
 
 
 def test_clean_log_has_no_failure():
@@ -141,28 +133,73 @@ def test_failed_runs_are_caught(text, reason):
     assert line.failure_of(text) == reason
 
 
-def test_retry_sets_the_method_before_control(tmp_path):
-    bench = line.Line(["* header", ".option method=trap reltol=1e-4"], 1.2, tmp_path, "slow")
-    rows = line.with_gear(bench.deck("retry", 16, 12, 1, 9000.0, 5400.0)).splitlines()
-    assert rows.index(".option method=gear") == rows.index(".control") - 1
-    assert rows.index(".option method=gear") > rows.index(".option method=trap reltol=1e-4")
+def edge_table(rise_ns, fall_ns, tap, range_name="slow", vdd=1.2):
+    # IN and OUT as 1 ns ramps, OUT following IN by the given delays
+    nominal = nominal_ns(tap, range_name)
+    launch, drop = line.LAUNCH_NS, line.LAUNCH_NS + line.HIGH_SPAN * nominal
+    stop = drop + line.FALL_LIMIT * nominal
+    time = np.linspace(0.0, stop, 200001)
+
+    def pulse(up, down):
+        return vdd * (np.clip(time - up, 0, 1) - np.clip(time - down, 0, 1))
+
+    return {"time": time * 1e-9, "v(in)": pulse(launch, drop), "v(out)": pulse(launch + rise_ns, drop + fall_ns)}
 
 
-def test_retry_needs_a_control_section():
-    with pytest.raises(line.SimulationError):
-        line.with_gear("* deck\n.tran 1n 10n\n.end\n")
-
-
-def test_finer_step_shortens_only_the_step(tmp_path):
+def test_tap_delays_known_answer(monkeypatch, tmp_path):
     bench = line.Line(["* header"], 1.2, tmp_path, "slow")
-    text = bench.deck("retry", 7, 16, 0, 2100.0, 1095.1)
-    step = float(next(row for row in text.splitlines() if row.startswith("tran ")).split()[1][:-1])
-    rows = line.with_finer_step(text).splitlines()
-    tran = next(row for row in rows if row.startswith("tran ")).split()
-    assert float(tran[1][:-1]) == pytest.approx(0.6 * step, rel=1e-3)
-    assert tran[2] == "2100.000n"
+    decks = []
+    def simulate(name, text, probes=()):
+        decks.append(text)
+        return edge_table(310.0, 290.0, 2)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    delays = bench.tap_delays(2, 19, 1)
+    assert delays["rise"] == pytest.approx(310.0, abs=0.05)
+    assert delays["fall"] == pytest.approx(290.0, abs=0.05)
+    assert "stop when time > " in decks[0] and "when v(out) < 0.1200" in decks[0]
 
 
-def test_finer_step_needs_a_tran_line():
+def test_tap_delays_rise_after_the_fall_fails(monkeypatch, tmp_path):
+    bench = line.Line(["* header"], 1.2, tmp_path, "slow")
+    late = 1.5 * nominal_ns(2, "slow")
+    monkeypatch.setattr(bench, "simulate", lambda name, text, probes=(): edge_table(late, late, 2))
+    with pytest.raises(MeasurementError):
+        bench.tap_delays(2, 19, 1)
+
+
+def test_tap_delays_without_a_falling_output_fail(monkeypatch, tmp_path):
+    bench = line.Line(["* header"], 1.2, tmp_path, "fast")
+    table = edge_table(60.0, 70.0, 1, "fast")
+    table["v(out)"] = np.where(table["time"] > 100e-9, 1.2, 0.0)
+    monkeypatch.setattr(bench, "simulate", lambda name, text, probes=(): table)
+    with pytest.raises(MeasurementError):
+        bench.tap_delays(1, 15, 1)
+
+
+def test_search_run_stops_at_the_output_edge(tmp_path):
+    bench = line.Line(["* header"], 1.32, tmp_path, "fast")
+    text = bench.deck("search", 16, 16, 0, 1000.0, until="stop when v(out) > 1.1880")
+    rows = text.splitlines()
+    assert rows.index("stop when v(out) > 1.1880") == rows.index(next(r for r in rows if r.startswith("tran "))) - 1
+
+
+def test_typical_codes(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "typical_code.inc").write_text(".param code_slow=7\n.param code_fast=23\n")
+    monkeypatch.setattr(line, "ROOT", tmp_path)
+    assert line.typical_code("slow") == 7
+    assert line.typical_code("fast") == 23
+
+
+def test_typical_code_missing_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "typical_code.inc").write_text(".param code_slow=19\n")
+    monkeypatch.setattr(line, "ROOT", tmp_path)
     with pytest.raises(line.SimulationError):
-        line.with_finer_step("* deck\n.op\n.end\n")
+        line.typical_code("fast")
+
+
+def test_own_runs_use_the_signoff_options():
+    text = (line.ROOT / "signoff" / "gyre_ladder.toml").read_text()
+    assert f'options = "{line.OPTIONS}"' in text

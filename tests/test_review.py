@@ -100,7 +100,7 @@ def test_empty_output_fails():
 
 @pytest.mark.parametrize("line", [
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-21: trouble with node \"y\"",
-    "Error: Could not find include file /work/main/cells/out_schmitt.spice",
+    "Error: Could not find include file cells/out_schmitt.spice",
     "ERROR: fatal error in ngspice, exit(1)",
     "tran simulation(s) aborted",
     "Note: Transient op started",

@@ -38,31 +38,29 @@ is one sixth of that tap's delay, so the selected tap's mux load changes every t
 
 ## Results
 
-Figures are schematic simulations in ngspice 45 (no layout exists yet, and neither the Verilog-A model nor
-the trim logic is built). Each names the run that made it.
+Figures are schematic simulations in ngspice 45 from the last whole sign-off run, `signoff run
+signoff/gyre_ladder.toml` (runs/signoff_table.md). No layout exists yet, and neither the Verilog-A model
+nor the trim logic is built.
 
-| row | limit | tt | ss | ff | kind, run |
-|---|---|---|---|---|---|
-| function_tt, every tap at OUT, typical code | 5 % | not measured, ngspice stopped | not measured | not measured | schematic, signoff run |
-| trim_slow, after trim | 5 % | 1.7 % (code 19) | 16.2 % (code 8) | 35.6 % (code 18) | schematic, signoff run |
-| trim_fast, after trim | 5 % | 3.3 % (code 15) | 25.8 % (code 7) | 19.1 % (code 31) | schematic, signoff run |
-| step_slow, before trim | 12 to 28 % | 18.2 to 22.6 % | 16.7 to 21.3 % | 16.3 to 22.5 % | schematic, signoff run |
-| step_fast, before trim | 12 to 28 % | 18.2 to 22.1 % | 16.0 to 24.3 % | 17.1 to 22.7 % | schematic, signoff run |
-| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 2.2 % rise, 2.0 % fall | | | schematic, signoff run |
-| line power, 100 kHz | 300 nW | 246 nW | | | schematic, signoff run |
-| untrimmed at the mid code (stretch) | 7 % | 8.4 % slow, 4.2 % fast | | | schematic, signoff run |
-| trim search and model rows | | not built yet | | | |
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| function_tt, every tap at OUT, typical code | 5 % | 2.5 % | | |
+| function, clean edges at OUT | 32 | 32 | 32 | 32 |
+| trim_slow, after trim | 5 % | 1.8 % (code 19) | 16.3 % (code 8) | 34.2 % (code 18) |
+| trim_fast, after trim | 5 % | 3.3 % (code 15) | 25.7 % (code 7) | 17.8 % (code 31) |
+| step_slow, before trim | 12 to 28 % | 18.2 to 22.6 % | 16.6 to 21.4 % | 16.3 to 22.5 % |
+| step_fast, before trim | 12 to 28 % | 18.2 to 22.0 % | 15.9 to 24.3 % | 17.1 to 22.7 % |
+| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 2.2 % rise, 2.0 % fall | | |
+| line power, 100 kHz | 300 nW | 246 nW | | |
+| untrimmed at the mid code (stretch) | 7 % | 8.5 % slow, 4.1 % fast | | |
+| line power (stretch) | 100 nW | 246 nW | | |
+| trim search and model rows | | not built yet | | |
 
-The tt figures are from the last whole sign-off run, the ss and ff figures and the mismatch figures from
-the run before it, because in the last run the ff line benches ran past their 30 minute limit and one
-mismatch sample stopped in ngspice. The function deck stopped at every corner in both runs with
-"timestep too small" on node iref (doc/design_notes.rst, Time step too small on IREF), so the whole
-circuit has no function figure yet and the sign-off run ends SIGNOFF FAIL. The ss and ff figures show
-that the corners are not closed either: the early taps drift against tap 16 and the falling edge against
-the rising one (doc/design_review.rst). runs/signoff_table.md is the table that `signoff run` writes
-(build/signoff/gyre_ladder/spec/table.md), copied from the last whole sign-off run.
-
-Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and reasons.
+The whole circuit does its job at every corner, and at tt every tap is within 5 % of nominal on both
+edges. The corners are not closed: after a trim on tap 16 the early taps drift against tap 16, and the
+falling edge against the rising one, by up to 34 % at ff in the slow range (doc/design_review.rst, F1 to
+F3). Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and
+reasons.
 
 ## Use
 
@@ -80,7 +78,8 @@ Tests, the sign-off run and the pending list:
     make check
 
 `make test` runs the pytest suite alone. `.ci/run` installs what it uses, then runs `make check` and prints
-its duration.
+the pending list, its duration and the CPU time of every process it ran. The whole sign-off run takes
+about 90 minutes of CPU, with one ngspice process for each run that signoff starts side by side.
 
 ## Tools
 
