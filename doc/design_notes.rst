@@ -101,7 +101,7 @@ per simulated microsecond, because the step limit held through the long quiet sp
 
 Each tap's run now limits its step to its nominal delay over 200, at most 10 ns, and ends as soon as OUT
 has fallen, by an ngspice `stop when` on OUT below a tenth of VDD after IN fell. Against a limit of one
-800th, taps 1, 8 and 16 at tt moved by under 0.3 % at a third of the CPU time. A run that has no falling
+800th, taps 1, 8 and 16 at tt moved by under 0.3 % at half the CPU time or less. A run that has no falling
 OUT edge two nominal delays after IN fell fails, and so does one whose rising OUT edge comes after IN has
 fallen. The first cut instead ran a tap again at twice the length when an edge was missing, which at ff
 doubled the longest runs. A search trial ends at the nominal delay or at the rising OUT edge, whichever
@@ -110,6 +110,8 @@ comes first. The function, power and mismatch decks use a 5 ns limit.
 A line bench runs its 37 transients one after another, so that the number of runs that signoff starts
 side by side is also the number of ngspice processes. Each line bench then takes 8 to 9 minutes of CPU
 at each corner and range (signoff sim of line_slow and line_fast at tt, ss and ff, six at once on 8 cores).
+The whole of .ci/run on a clean clone then took 860 s on 8 cores and 90 minutes of CPU, against 1430 to
+1807 s for the first cut.
 
 Mismatch runs and the bias diodes
 ---------------------------------

@@ -93,7 +93,7 @@ Findings
      - CI over its time
      - per-tap stop times, one-edge search, step limits and reltol set from the measured speed
      - duration printed by .ci/run
-     - each line bench takes 8 to 9 minutes of CPU at each corner and range (signoff sim), see F9
+     - .ci/run on a clean clone took 860 s on 8 cores and 90 minutes of CPU, see F9
      - fixed
    * - C1
      - trim_sar has one range port, so the code stored for the other range is wrong
@@ -177,7 +177,7 @@ Findings
      - CI over its time
      - one ngspice process for each run that signoff starts, tap runs that end at the falling output edge, no reruns, a step limit of the delay over 200 and at most 10 ns
      - duration and CPU time printed by .ci/run
-     - each line bench takes 8 to 9 minutes of CPU at each corner and range, with six of them at once on 8 cores (signoff sim)
+     - .ci/run on a clean clone took 860 s on 8 cores and 90 minutes of CPU, each line bench 8 to 9 minutes of CPU (signoff sim)
      - fixed
    * - F10
      - signoff/pending listed the four step rows as unmeasured although they had passed

@@ -33,7 +33,7 @@ EDGE_NS = 2.0
 HIGH_SPAN = 1.4
 # a run ends once OUT has fallen, and fails if that has not happened this many nominal delays after IN fell
 FALL_LIMIT = 2.0
-# step limit per nominal delay: 200 moves a delay by under 0.3 % against 800 at a third of the time, and the
+# step limit per nominal delay: 200 moves a delay by under 0.3 % against 800 at half the time, and the
 # cap keeps ngspice off steps across the output edge (77 ns steps stopped tap 16)
 STEPS = 200
 MAX_STEP_NS = 10.0
