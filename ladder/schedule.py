@@ -5,7 +5,7 @@ HIGH_SPAN = 1.4
 LOW_SPAN = 1.3
 EDGE_NS = 2.0
 # a 2 ns edge into a kit buffer is drawn as eight straight pieces: with one piece ngspice tries a step across
-# the buffer's whole switch, Newton diverges and every retry fails down to a step of 1e-20 s
+# the buffer's whole switch, Newton diverges and every retry fails down to a step of 6e-21 s
 SEGMENTS = 8
 
 
