@@ -14,8 +14,9 @@ xsel2 sel2 sel2_in vdd 0 sg13g2_buf_1
 xsel1 sel1 sel1_in vdd 0 sg13g2_buf_1
 xsel0 sel0 sel0_in vdd 0 sg13g2_buf_1
 
-* tap 1, 11 ns ramps through a small source resistance
-vtap tap_in 0 pwl(0 0 20n 0 31n {vdd} 60n {vdd} 71n 0)
+* tap 1, 11 ns ramps in eight pieces through a small source resistance
+vtap tap_in 0 pwl(0 0 20n 0 21.375n {vdd*0.125} 22.75n {vdd*0.25} 24.125n {vdd*0.375} 25.5n {vdd*0.5} 26.875n {vdd*0.625} 28.25n {vdd*0.75} 29.625n {vdd*0.875} 31n {vdd}
++ 60n {vdd} 61.375n {vdd*0.875} 62.75n {vdd*0.75} 64.125n {vdd*0.625} 65.5n {vdd*0.5} 66.875n {vdd*0.375} 68.25n {vdd*0.25} 69.625n {vdd*0.125} 71n 0)
 rtap tap_in n5 1k
 cchain n5 0 11f
 
@@ -43,8 +44,25 @@ vn20 n20 0 {vdd}
 xmux n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20
 + sel3 sel2 sel1 sel0 muxout vdd 0 tap_mux
 
-* trigger input
-cload muxout 0 2f
+* the real trigger, biased from the dac in the fast range at its typical code, and its own load
+.include benches/typical_code.inc
+vbench vbench 0 {vdd}
+iref iref 0 20n
+riref iref 0 1g
+ciref iref 0 1p
+vt4 trim4 0 {vdd*(floor(code_fast/16)-2*floor(code_fast/32))}
+vt3 trim3 0 {vdd*(floor(code_fast/8)-2*floor(code_fast/16))}
+vt2 trim2 0 {vdd*(floor(code_fast/4)-2*floor(code_fast/8))}
+vt1 trim1 0 {vdd*(floor(code_fast/2)-2*floor(code_fast/4))}
+vt0 trim0 0 {vdd*(code_fast-2*floor(code_fast/2))}
+vth trimh 0 {vdd}
+vrange range 0 {vdd}
+xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
+cwvp vctrlp 0 30f
+cwvn vctrln 0 30f
+xtrigger muxout out vctrlp vctrln vdd 0 out_schmitt
+xload out_load out vbench 0 sg13g2_buf_2
+cload out 0 10f
 
 .control
 tran 10p 90n 0 20p
