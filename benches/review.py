@@ -21,7 +21,8 @@ BENCHES = {
                                  "inl_max_lsb", "i_typ_over_iref")),
     "bias_step": (("tt", "ss"), ("settle_us", "tau_us", "range_settle_us")),
     "mux_path": (("tt", "ss", "ff"), ("lag_rise_ns", "lag_fall_ns")),
-    "schmitt": (("tt", "ss", "ff"), ("hysteresis_mv", "centre_mv", "rise_ns", "fall_ns", "edge_fj")),
+    "schmitt": (("tt", "ss", "ff"), ("hysteresis_mv", "centre_mv", "rise_ns", "fall_ns", "edge_fj",
+                                     "power_nw")),
 }
 # longest runs first, so the pool does not end on one long run
 ORDER = ("bias_step", "cell", "mux_path", "schmitt", "leakage", "dac")
