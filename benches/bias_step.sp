@@ -1,4 +1,5 @@
-* bias_step: settling of VCTRLN and VCTRLP after a trim step from code 15 to 16 and a range step, slow range
+* bias_step: settling of VCTRLN and VCTRLP after a trim step from code 15 to 16 and a range step, slow range, and the
+* reference loop's response to a step of bench current
 .include cells/gyre_ladder.spice
 .param code=15 trimh=0 rng=0
 .include benches/fixture.inc
@@ -27,7 +28,9 @@ let tau = vector(2)
 let drift = vector(2)
 let lsb_n = 0
 let lsb_p = 0
-save v(xdut.vctrln) v(xdut.vctrlp)
+save v(xdut.vctrln) v(xdut.vctrlp) v(xdut.xbias.ref)
+let ref_overshoot = 0
+let ref_rise = 0
 
 let run = 0
 while run < 2
@@ -47,7 +50,7 @@ while run < 2
     alter @vtrim0[pwl] = [ 0 0 1 0 ]
     alter @vrange[pwl] = [ 0 0 10u 0 10.00025u $&r1 10.0005u $&r2 10.00075u $&r3 10.001u $&r4 10.00125u $&r5 10.0015u $&r6 10.00175u $&r7 10.002u $&hi ]
   end
-  tran 100n 200u
+  tran 100n 400u
 
   let vn = v(xdut.vctrln)
   let vp = v(xdut.vctrlp)
@@ -86,13 +89,38 @@ while run < 2
   end
 
   * the end value is taken as final, so the last 50 us must not move by more than a small part of an LSB
-  let tail = time gt 150u
+  let tail = time gt 350u
   let const.drift[run] = max(vecmax(tail*abs(vn - vn_end))/lsb_n, vecmax(tail*abs(vp - vp_end))/lsb_p)
 
   let run = run + 1
 end
 
+* bench current from 20 to 21 nA at code 16 in the slow range; the unit gate line must settle without ringing
+alter @vrange[pwl] = [ 0 0 1 0 ]
+let i1 = 20n + 1n/8
+let i2 = 20n + 2n/8
+let i3 = 20n + 3n/8
+let i4 = 20n + 4n/8
+let i5 = 20n + 5n/8
+let i6 = 20n + 6n/8
+let i7 = 20n + 7n/8
+alter @iref[pwl] = [ 0 20n 10u 20n 10.00025u $&i1 10.0005u $&i2 10.00075u $&i3 10.001u $&i4 10.00125u $&i5 10.0015u $&i6 10.00175u $&i7 10.002u 21n ]
+tran 100n 150u
+let gate = v(xdut.xbias.ref)
+let last = length(time) - 1
+let before = vecmax((time lt step_time)*vector(length(time)))
+let rise = gate[last] - gate[before]
+let const.ref_overshoot = 100*(vecmax((time gt step_time)*gate) - gate[last])/rise
+let const.ref_rise = rise
+
 setplot const
+let ref_step_mv = ref_rise*1e3
+if ref_step_mv gt 0.1
+  let ref_overshoot_pct = ref_overshoot
+  print ref_step_mv ref_overshoot_pct
+else
+  echo ref_overshoot_pct = failed
+end
 let lsb_n_mv = lsb_n*1e3
 let lsb_p_mv = lsb_p*1e3
 let end_drift_lsb = max(drift[0], drift[1])

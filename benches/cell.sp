@@ -4,11 +4,12 @@
 
 vdd vdd 0 {vdd}
 
-* one bias per row, bench current drawn from IREF through its source impedance
-iref_slow iref_slow 0 20n
+* one bias per row, bench current into IREF through its source impedance
+vbench vbench 0 {vdd}
+iref_slow vbench iref_slow 20n
 riref_slow iref_slow 0 1g
 ciref_slow iref_slow 0 1p
-iref_fast iref_fast 0 20n
+iref_fast vbench iref_fast 20n
 riref_fast iref_fast 0 1g
 ciref_fast iref_fast 0 1p
 

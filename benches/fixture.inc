@@ -4,8 +4,8 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* bench current drawn from IREF through its source impedance
-iref iref 0 20n
+* bench current into IREF through its source impedance
+iref vbench iref 20n
 riref iref 0 1g
 ciref iref 0 1p
 
@@ -34,7 +34,7 @@ xbrange range range_src vbench 0 sg13g2_buf_1
 
 * starting guess for the bias lines: without it some mismatch draws fail the operating point, and ngspice
 * then falls back to a transient start that leaves the bias unsettled
-.nodeset v(xdut.vctrln)=0.14 v(xdut.vctrlp)={vdd-0.26}
+.nodeset v(xdut.vctrln)=0.12 v(xdut.vctrlp)={vdd-0.25} v(iref)=0.45
 
 xdut in out sel3 sel2 sel1 sel0 trim4 trim3 trim2 trim1 trim0 trimh range iref vdd 0 gyre_ladder
 

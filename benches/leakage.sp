@@ -5,8 +5,9 @@
 
 vdd vdd 0 {vdd}
 
-* bench current drawn from IREF through its source impedance
-iref iref 0 20n
+* bench current into IREF through its source impedance
+vbench vbench 0 {vdd}
+iref vbench iref 20n
 riref iref 0 1g
 ciref iref 0 1p
 

@@ -17,14 +17,17 @@ from ladder.line import SimulationError, kit_header, spiceinit
 BENCHES = {
     "cell": (("tt", "ss", "ff"), ("c20_slow_ns", "c5_fast_ns", "ratio_pct")),
     "leakage": (("ff",), ("i_c20_na", "node_leak_na", "node_leak_pct")),
-    "dac": (("tt", "ss", "ff"), ("i_code0_na", "i_code31_na", "span_ratio", "monotonic", "dnl_max_lsb",
-                                 "inl_max_lsb", "i_typ_over_iref")),
-    "bias_step": (("tt", "ss"), ("settle_us", "tau_us", "range_settle_us")),
+    "dac": (("tt", "ss", "ff", "ff_lowv"), ("i_code0_na", "i_code31_na", "span_ratio", "span_ratio_fast",
+                                            "monotonic", "dnl_max_lsb", "inl_max_lsb", "dev_max_pct",
+                                            "i_typ_over_iref", "i_typ_over_iref_fast", "iref_v", "vctrlp_v",
+                                            "vctrln_v", "bias_nw")),
+    "bias": (("tt", "ss", "ff"), ("pn_ratio_min", "pn_ratio_max", "pn_ratio_dev_pct", "pn_supply_dev_pct")),
+    "bias_step": (("tt", "ss"), ("settle_us", "tau_us", "range_settle_us", "range_tau_us", "ref_overshoot_pct")),
     "mux_path": (("tt", "ss", "ff"), ("lag_rise_ns", "lag_fall_ns")),
     "schmitt": (("tt", "ss", "ff"), ("hysteresis_mv", "centre_mv", "rise_ns", "fall_ns", "edge_fj")),
 }
 # longest runs first, so the pool does not end on one long run
-ORDER = ("bias_step", "cell", "mux_path", "schmitt", "leakage", "dac")
+ORDER = ("bias_step", "cell", "mux_path", "schmitt", "leakage", "dac", "bias")
 KIND = "schematic"
 TIMEOUT_S = 3600
 

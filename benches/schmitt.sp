@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vsch vsch 0 {vdd}
 vbench vbench 0 {vdd}
-iref iref 0 20n
+iref vbench iref 20n
 riref iref 0 1g
 ciref iref 0 1p
 vt4 trim4 0 {vdd*(floor(code_slow/16)-2*floor(code_slow/32))}

@@ -23,6 +23,7 @@ CORNERS = {
 CROSSINGS = {
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "bcs"},
     "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "wcs"},
+    "ff_lowv": {"process": "ff", "vdd": 1.08, "temp": 70, "passives": "bcs"},
 }
 RANGES = {"slow": 0, "fast": 1}
 MID_CODE = 16
