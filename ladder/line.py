@@ -19,7 +19,7 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "wcs"},
     "ff": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "bcs"},
 }
-# passives crossed against supply and transistors, run outside sign-off
+# passives and supply crossed against transistors, run outside sign-off
 CROSSINGS = {
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "bcs"},
     "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "wcs"},
