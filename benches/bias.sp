@@ -24,17 +24,21 @@ xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 * c20 starvers on their own supply, drains held at half supply as at the middle of an edge
 ehalf half 0 vsup 0 0.5
 vn half nd 0
-xn nd vctrln 0 0 sg13_lv_nmos w=2u l=1u ng=4
+xn nd vctrln 0 0 sg13_lv_nmos w=0.5u l=1u ng=1
 vp pd half 0
-xp pd vctrlp vsup vsup sg13_lv_pmos w=4u l=1u ng=1
+xp pd vctrlp vsup vsup sg13_lv_pmos w=0.5u l=1u ng=1
 
 * I_dac from a copy of the pmos diode whose drain is held at VCTRLP
 esense hold 0 vctrlp 0 1
 vsense sense hold 0
-xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense4 sense vctrlp sense3 vsup sg13_lv_pmos w=16u l=1u ng=4
+xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense8 sense vctrlp sense7 vsup sg13_lv_pmos w=4u l=1u ng=8
 
 .control
 * the diodes are sized for a ratio of exactly 1 at tt 1.2 V, so 1 is the reference at every corner

@@ -6,20 +6,24 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ladder.delays import TAPS, nominal_ns
-from ladder.line import Line, SimulationError, kit_header
-from ladder.search import span_covers
+from ladder.delays import TAPS, error_pct, nominal_ns
+from ladder.line import CROSSINGS, RANGES, Line, SimulationError, kit_header
 from ladder.waveform import MeasurementError
 
-CORNERS = ("ss", "ss_bcs", "ff", "ff_wcs")
-CODES = (0, 31)
+# codes kept clear of each rail for three sigma of the bias chain's mismatch, about 3.3 % of delay
+MARGIN_CODES = 2
 
 
-def tap16(corner, code):
+def crossing(corner, range_name):
     header, vdd = kit_header(corner)
-    line = Line(header, vdd, ROOT / "build" / "crossings" / f"{corner}_code{code:02d}", "slow", jobs=1)
-    delays = line.tap_delays(TAPS, code, 1)
-    return {edge: value / nominal_ns(TAPS, "slow") for edge, value in delays.items()}
+    line = Line(header, vdd, ROOT / "build" / "crossings" / f"{corner}_{range_name}", range_name, jobs=1)
+    code = line.search()
+    row = {"code": code}
+    for tap in (1, TAPS):
+        delays = line.tap_delays(tap, code, 1)
+        for edge, value in delays.items():
+            row[f"tap{tap}_{edge}_pct"] = error_pct(value, nominal_ns(tap, range_name))
+    return row
 
 
 def main(argv=None):
@@ -27,33 +31,41 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    runs = [(corner, code) for corner in CORNERS for code in CODES]
-    results, failed = {}, False
+    runs = [(corner, range_name) for corner in CROSSINGS for range_name in RANGES]
+    results, failed = {}, {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {pool.submit(tap16, corner, code): (corner, code) for corner, code in runs}
+        futures = {pool.submit(crossing, *run): run for run in runs}
         for future in concurrent.futures.as_completed(futures):
-            key = futures[future]
+            run = futures[future]
             try:
-                results[key] = future.result()
+                results[run] = future.result()
             except (SimulationError, MeasurementError) as error:
-                print(f"{key[0]} code {key[1]}: FAILED, {error}", file=sys.stderr)
-                failed = True
+                failed[run] = str(error)
 
     table = ROOT / "runs" / "crossings.csv"
+    columns = ["code", "tap1_rise_pct", "tap1_fall_pct", f"tap{TAPS}_rise_pct", f"tap{TAPS}_fall_pct"]
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "code", "trimh", "tap16_rise_ratio", "tap16_fall_ratio", "kind"])
-        for corner, code in runs:
-            if (corner, code) in results:
-                ratio = results[corner, code]
-                writer.writerow([corner, code, 1, f"{ratio['rise']:.4f}", f"{ratio['fall']:.4f}", "schematic"])
+        writer.writerow(["corner", "range", *columns, "status", "kind"])
+        for corner, range_name in runs:
+            if (corner, range_name) in results:
+                row = results[corner, range_name]
+                code = row["code"]
+                status = "inside" if MARGIN_CODES <= code <= 31 - MARGIN_CODES else "near a rail"
+                writer.writerow([corner, range_name, code, *(f"{row[name]:+.2f}" for name in columns[1:]),
+                                 status, "schematic"])
+            else:
+                writer.writerow([corner, range_name, "", "", "", "", "", f"failed: {failed[corner, range_name]}",
+                                 "schematic"])
 
-    for corner in CORNERS:
-        if (corner, 0) in results and (corner, 31) in results:
-            slowest, fastest = results[corner, 0], results[corner, 31]
-            verdict = "covered" if span_covers(slowest, fastest) else "NOT covered"
-            print(f"{corner:7s} code 0: {min(slowest.values()):.3f}  code 31: {max(fastest.values()):.3f}  "
-                  f"of nominal, {verdict}")
+    for corner, range_name in runs:
+        if (corner, range_name) in results:
+            row = results[corner, range_name]
+            worst = max(abs(row[name]) for name in columns[1:])
+            print(f"{corner:9s} {range_name:5s} code {row['code']:2d}  worst of taps 1 and {TAPS} {worst:5.2f} %")
+        else:
+            print(f"{corner:9s} {range_name:5s} FAILED, {failed[corner, range_name]}", file=sys.stderr)
+    print(f"written to {table.relative_to(ROOT)}")
     return 1 if failed else 0
 
 

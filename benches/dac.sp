@@ -25,10 +25,14 @@ xdac iref_pin trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias
 * and loads VCTRLP with nothing but its gates
 esense hold 0 vctrlp 0 1
 vsense sense hold 0
-xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=16u l=1u ng=4
-xsense4 sense vctrlp sense3 vsup sg13_lv_pmos w=16u l=1u ng=4
+xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense8 sense vctrlp sense7 vsup sg13_lv_pmos w=4u l=1u ng=8
 
 .control
 * unit counts: n0 legs, reference in the slow range, and the code at which I_dac equals IREF

@@ -1,5 +1,4 @@
 import argparse
-import math
 import pathlib
 import re
 import sys
@@ -11,35 +10,42 @@ from ladder.line import Line, kit_header, table_lines, typical_code
 
 CHAIN = ROOT / "cells" / "chain.spice"
 # bench copies of chain cells: instance prefix to chain cell
-COPIES = {ROOT / "benches" / "cell.sp": {"xs": 20, "xf": 5}, ROOT / "benches" / "leakage.sp": {"xcell": 20}}
-COPY = re.compile(r"^((x[a-z]+)\d* .*? gyre_cell) .*$", re.M)
-CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp1=([\d.]+)u wp2=([\d.]+)u np=(\d+)$", re.M)
+COPIES = {ROOT / "benches" / "cell.sp": {"xs20_": 20, "xf20_": 20, "xs5_": 5, "xf5_": 5, "xg5_": 5},
+          ROOT / "benches" / "leakage.sp": {"xcell": 20}}
+COPY = re.compile(r"^((x[a-z]+(?:\d+_)?)\d* .*? gyre_cell) .*$", re.M)
+CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp=([\d.]+)u np=(\d+)((?: wi=\S+ wpi=\S+)?)$", re.M)
+# finger widths of the c20 starvers, which every cell repeats
+FINGER_N = 0.5
+FINGER_P = 0.5
 # a tap's own delay, its cell and the mux and schmitt path after it, follows the cell's width at
 # about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short
 SCALE_POWER = 1.2
-# each pmos starver sets about half of one edge
-SKEW_POWER = 1.2
 # share of the wanted change that a damped step is expected to give
 MOVE_SHARE = 0.85
 
 
 def read_cells(text):
-    return {int(m.group(2)): {"wn": float(m.group(3)), "wp1": float(m.group(5)), "wp2": float(m.group(6))}
+    return {int(m.group(2)): {"wn": float(m.group(3)), "wp": float(m.group(5)), "inner": m.group(7)}
             for m in CELL.finditer(text)}
+
+
+def fingers(width, finger):
+    # each finger on the 10 nm grid, so the drawn width equals the netlist's
+    count = max(1, round(width / finger))
+    return count, count * round(width / count, 2)
 
 
 def write_cells(text, cells):
     def line(match):
         cell = cells[int(match.group(2))]
-        nn = max(1, round(cell["wn"] / 0.5))
-        np = max(1, math.ceil(max(cell["wp1"], cell["wp2"]) / 4.5 - 1e-9))
-        return (f"{match.group(1)} wn={cell['wn']:.3f}u nn={nn} wp1={cell['wp1']:.2f}u "
-                f"wp2={cell['wp2']:.2f}u np={np}")
+        nn, wn = fingers(cell["wn"], FINGER_N)
+        np, wp = fingers(cell["wp"], FINGER_P)
+        return f"{match.group(1)} wn={wn:.2f}u nn={nn} wp={wp:.2f}u np={np}{match.group(7)}"
     return CELL.sub(line, text)
 
 
 def cell_parameters(match):
-    return " ".join(match.group(0).split()[-5:])
+    return " ".join(word for word in match.group(0).split() if "=" in word)
 
 
 def sync_copies():
@@ -77,13 +83,9 @@ def update(cells, delays, range_name):
             ratios[edge] = own / wanted
             moved[edge] += (after - before) * (wanted / own - 1) * MOVE_SHARE
         scale = (ratios["rise"] * ratios["fall"]) ** (SCALE_POWER / 2)
-        # tap 1 skews all five of its cells, so its edges move about 2.5 times as far
-        skew = (ratios["rise"] / ratios["fall"]) ** (SKEW_POWER * (0.4 if tap == 1 else 1.0))
         for index in cells_of_tap(tap):
-            cell = cells[index]
-            cell["wn"] *= scale
-            cell["wp1"] *= scale / skew
-            cell["wp2"] *= scale * skew
+            cells[index]["wn"] *= scale
+            cells[index]["wp"] *= scale
     return cells
 
 

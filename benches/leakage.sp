@@ -26,7 +26,7 @@ xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 vin a 0 0
 vcell_vdd vdd cell_vdd 0
 vcell_vss cell_vss 0 0
-xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=1.706u nn=3 wp1=4.39u wp2=4.08u np=1
+xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=0.78u nn=2 wp=0.78u np=2
 
 * copy of the c20 nmos starver, drain at half supply as at the middle of a falling edge
 vsense sense 0 {vdd/2}

@@ -47,7 +47,7 @@ xmux n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20
 * the real trigger, biased from the dac in the fast range at its typical code, and its own load
 .include benches/typical_code.inc
 vbench vbench 0 {vdd}
-iref iref 0 20n
+iref vbench iref 20n
 riref iref 0 1g
 ciref iref 0 1p
 vt4 trim4 0 {vdd*(floor(code_fast/16)-2*floor(code_fast/32))}

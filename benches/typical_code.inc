@@ -1,2 +1,2 @@
-.param code_slow=19
-.param code_fast=15
+.param code_slow=12
+.param code_fast=12

@@ -147,24 +147,35 @@ xonh dh TRIMH VCTRLP VSS sg13_lv_nmos w=0.15u l=0.13u
 xoffh dh TRIMH offh VDD sg13_lv_pmos w=0.15u l=0.13u
 xoffbh offh TRIMH dump VDD sg13_lv_pmos w=0.15u l=0.13u
 
-* pmos diode: w/l 4 in four stacked 16u x 1u rows of 4u fingers, the c20 pmos starver's finger and length,
-* 64 um2 for matching. a c20 pmos starver with its drain at vdd/2 carries 1.008 I_dac at tt
-xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=16u l=1u ng=4
-xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=16u l=1u ng=4
-xdp4 VCTRLP VCTRLP dp3 VDD sg13_lv_pmos w=16u l=1u ng=4
+* pmos diode: w/l 0.5 in eight stacked 4u x 1u rows of 0.5u fingers, the c20 pmos starver's finger and length
+xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp4 dp4 VCTRLP dp3 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp5 dp5 VCTRLP dp4 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp6 dp6 VCTRLP dp5 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp7 dp7 VCTRLP dp6 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdp8 VCTRLP VCTRLP dp7 VDD sg13_lv_pmos w=4u l=1u ng=8
 * dump, a replica of the diode
-xdd1 dd1 dump VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=16u l=1u ng=4
-xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=16u l=1u ng=4
-xdd4 dump dump dd3 VDD sg13_lv_pmos w=16u l=1u ng=4
+xdd1 dd1 dump VDD VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd4 dd4 dump dd3 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd5 dd5 dump dd4 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd6 dd6 dump dd5 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd7 dd7 dump dd6 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd8 dump dump dd7 VDD sg13_lv_pmos w=4u l=1u ng=8
 
 * half copy of I_dac for the nmos diode, cascoded so that its drain stays near VCTRLP at every supply
-xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=8u l=1u ng=2
-xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=8u l=1u ng=2
-xpc4 pcd VCTRLP pc3 VDD sg13_lv_pmos w=8u l=1u ng=2
-xpcc VCTRLN vcasp pcd VDD sg13_lv_pmos w=4u l=1u
+xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc4 pc4 VCTRLP pc3 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc5 pc5 VCTRLP pc4 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc6 pc6 VCTRLP pc5 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc7 pc7 VCTRLP pc6 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc8 pcd VCTRLP pc7 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpcc VCTRLN vcasp pcd VDD sg13_lv_pmos w=0.5u l=1u
 * cascode gate, two pmos diodes over two units, so about two gate voltages below vdd
 xvb1 vb1 vb1 VDD VDD sg13_lv_pmos w=0.3u l=1u
 xvb2 vcasp vcasp vb1 VDD sg13_lv_pmos w=0.3u l=1u
@@ -177,16 +188,24 @@ xvbc2 vbu2 ref vbu1 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xvbc3 vbu3 ref vbu2 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xvbc4 vcasp ref vbu3 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 
-* nmos diode: w/l 1.625 in eight stacked 13u x 1u rows of 0.5u fingers, 104 um2. at half of I_dac it sets a
-* c20 nmos starver with its drain at vdd/2 to I_dac at tt 1.2 v
-xdn1 dn1 VCTRLN VSS VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn2 dn2 VCTRLN dn1 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn3 dn3 VCTRLN dn2 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn4 dn4 VCTRLN dn3 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn5 dn5 VCTRLN dn4 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn6 dn6 VCTRLN dn5 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn7 dn7 VCTRLN dn6 VSS sg13_lv_nmos w=13u l=1u ng=26
-xdn8 VCTRLN VCTRLN dn7 VSS sg13_lv_nmos w=13u l=1u ng=26
+* nmos diode: w/l 0.405 in sixteen stacked 6.48u x 1u rows of 0.54u fingers, 104 um2. at half of I_dac it sets a
+* c20 nmos starver (0.5u x 1u) with its drain at vdd/2 to about I_dac at tt 1.2 v
+xdn1 dn1 VCTRLN VSS VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn2 dn2 VCTRLN dn1 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn3 dn3 VCTRLN dn2 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn4 dn4 VCTRLN dn3 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn5 dn5 VCTRLN dn4 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn6 dn6 VCTRLN dn5 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn7 dn7 VCTRLN dn6 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn8 dn8 VCTRLN dn7 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn9 dn9 VCTRLN dn8 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn10 dn10 VCTRLN dn9 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn11 dn11 VCTRLN dn10 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn12 dn12 VCTRLN dn11 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn13 dn13 VCTRLN dn12 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn14 dn14 VCTRLN dn13 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn15 dn15 VCTRLN dn14 VSS sg13_lv_nmos w=6.48u l=1u ng=12
+xdn16 VCTRLN VCTRLN dn15 VSS sg13_lv_nmos w=6.48u l=1u ng=12
 
 * bias line decoupling, about 3 pf each
 * edge kicks through the starvers' overlap rectify in the nanoamp diodes, so without these the bias drifts with activity
@@ -325,4 +344,24 @@ cwdn4 dn4 VSS 0.2f
 cwdn5 dn5 VSS 0.2f
 cwdn6 dn6 VSS 0.2f
 cwdn7 dn7 VSS 0.2f
+cwdp4 dp4 VSS 0.2f
+cwdp5 dp5 VSS 0.2f
+cwdp6 dp6 VSS 0.2f
+cwdp7 dp7 VSS 0.2f
+cwdd4 dd4 VSS 0.2f
+cwdd5 dd5 VSS 0.2f
+cwdd6 dd6 VSS 0.2f
+cwdd7 dd7 VSS 0.2f
+cwpc4 pc4 VSS 0.2f
+cwpc5 pc5 VSS 0.2f
+cwpc6 pc6 VSS 0.2f
+cwpc7 pc7 VSS 0.2f
+cwdn8 dn8 VSS 0.2f
+cwdn9 dn9 VSS 0.2f
+cwdn10 dn10 VSS 0.2f
+cwdn11 dn11 VSS 0.2f
+cwdn12 dn12 VSS 0.2f
+cwdn13 dn13 VSS 0.2f
+cwdn14 dn14 VSS 0.2f
+cwdn15 dn15 VSS 0.2f
 .ends bias_dac

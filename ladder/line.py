@@ -24,6 +24,12 @@ CROSSINGS = {
     "ss_bcs": {"process": "ss", "vdd": 1.08, "temp": 0, "passives": "bcs"},
     "ff_wcs": {"process": "ff", "vdd": 1.32, "temp": 70, "passives": "wcs"},
     "ff_lowv": {"process": "ff", "vdd": 1.08, "temp": 70, "passives": "bcs"},
+    "ss_hot": {"process": "ss", "vdd": 1.08, "temp": 70, "passives": "wcs"},
+    "ff_cold": {"process": "ff", "vdd": 1.32, "temp": 0, "passives": "bcs"},
+    "sf_lowv": {"process": "sf", "vdd": 1.08, "temp": 27, "passives": "typ"},
+    "sf_highv": {"process": "sf", "vdd": 1.32, "temp": 27, "passives": "typ"},
+    "fs_lowv": {"process": "fs", "vdd": 1.08, "temp": 27, "passives": "typ"},
+    "fs_highv": {"process": "fs", "vdd": 1.32, "temp": 27, "passives": "typ"},
 }
 RANGES = {"slow": 0, "fast": 1}
 MID_CODE = 16

@@ -3,7 +3,7 @@ import pathlib
 import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARAMETERS = re.compile(r"gyre_cell (wn=\S+ nn=\d+ wp1=\S+ wp2=\S+ np=\d+)$", re.M)
+PARAMETERS = re.compile(r"gyre_cell (wn=\S+ nn=\d+ wp=\S+ np=\d+(?: wi=\S+ wpi=\S+)?)$", re.M)
 
 
 def chain_cell(index):
@@ -20,12 +20,14 @@ def bench_cells(name, prefix):
     return found
 
 
-def test_cell_bench_c20_row_is_chain_c20():
-    assert set(bench_cells("cell.sp", "xs")) == {chain_cell(20)}
+def test_cell_bench_c20_rows_are_chain_c20():
+    assert set(bench_cells("cell.sp", "xs20_") + bench_cells("cell.sp", "xf20_")) == {chain_cell(20)}
 
 
-def test_cell_bench_c5_row_is_chain_c5():
-    assert set(bench_cells("cell.sp", "xf")) == {chain_cell(5)}
+def test_cell_bench_c5_rows_are_chain_c5():
+    rows = bench_cells("cell.sp", "xs5_") + bench_cells("cell.sp", "xf5_") + bench_cells("cell.sp", "xg5_")
+    assert len(rows) == 9
+    assert set(rows) == {chain_cell(5)}
 
 
 def test_leakage_cell_is_chain_c20():
