@@ -29,6 +29,20 @@ signoff:
 
 check: test signoff
 
-layout pex model-check datasheet:
+layout:
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/chain.py
+	$(PYTHON) layout/rules.py build/gds/chain.gds
+
+# wiring capacitance of every net, coupling counted on both sides
+pex: layout
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	signoff extract signoff/chain.toml chain
+	@awk '/^C/ { value = $$4 + 0; total += value; net[$$2] += value; net[$$3] += value } \
+	    END { if (total <= 0) { print "error: no wiring capacitance in build/extracted/chain.spice"; exit 1 } \
+	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \
+	          close("sort -V"); printf "total    %7.2f fF\n", total * 1e15 }' build/extracted/chain.spice
+
+model-check datasheet:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)"
 	@exit 1
