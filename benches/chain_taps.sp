@@ -32,14 +32,15 @@ xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 * input edges in eight pieces, to keep ngspice's step short across the buffer
 vin in_src 0 pwl(0 0
 + 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5} 101.25n {vdd*0.625} 101.5n {vdd*0.75} 101.75n {vdd*0.875} 102n {vdd}
-+ 5500n {vdd} 5500.25n {vdd*0.875} 5500.5n {vdd*0.75} 5500.75n {vdd*0.625} 5501n {vdd*0.5} 5501.25n {vdd*0.375} 5501.5n {vdd*0.25} 5501.75n {vdd*0.125} 5502n 0)
++ 50000n {vdd} 50000.25n {vdd*0.875} 50000.5n {vdd*0.75} 50000.75n {vdd*0.625} 50001n {vdd*0.5} 50001.25n {vdd*0.375} 50001.5n {vdd*0.25} 50001.75n {vdd*0.125} 50002n 0)
 xbin in in_src vdd 0 sg13g2_buf_1
 
 xchain in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 vctrlp vctrln vdd 0 chain
 
 .control
 save v(in) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17) v(n18) v(n19) v(n20)
-tran 1n 11u 0 2n
+* the falling edge waits 50 us, so that tap 16 has risen even well below the nominal bias current
+tran 1n 100u 0 20n
 
 foreach node 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran rise$node trig v(in) val=$&vhalf rise=1 targ v(n$node) val=$&vhalf rise=1

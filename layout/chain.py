@@ -18,13 +18,13 @@ LAYERS = {
 LABEL_PURPOSE = 25
 
 # track plan, um
-TRACK_PITCH = 0.5
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.22
 WIRE = 0.2
 VIA = 0.19
 DEVICE_GAP = 0.6
-RISER_ZONE = 3.2
-RISER_X = {"x": 0.6, "a": 1.6, "y": 2.6}
+RISER_ZONE = 5.2
+RISER_X = {"x": 0.6, "a": 2.6, "y": 4.6}
 CAP_PITCH = 3.4
 RAIL_HALF = 0.6
 ISLAND_Y = 1.81
