@@ -33,29 +33,29 @@ xcy y vss cap_cmim w=1.5u l=1.5u
 * benches/fit_chain.py, which rewrites the lines below
 
 * lead cells, 52.1 ns, inner devices sized for c5 of the fast range at ss
-xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.12u nn=12 wp=12.36u np=12 wi=1u wpi=2u
-xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.12u nn=12 wp=12.36u np=12 wi=1u wpi=2u
-xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.12u nn=12 wp=12.36u np=12 wi=1u wpi=2u
-xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.12u nn=12 wp=12.36u np=12 wi=1u wpi=2u
+xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=9.31u nn=19 wp=18.81u np=19 wi=1u wpi=2u
+xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=9.31u nn=19 wp=18.81u np=19 wi=1u wpi=2u
+xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=9.31u nn=19 wp=18.81u np=19 wi=1u wpi=2u
+xc4 N3 N4 VCTRLP VCTRLN VDD VSS gyre_cell wn=9.31u nn=19 wp=18.81u np=19 wi=1u wpi=2u
 
 * last cell of each tap, one sixth of the tap delay
-xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=7.65u nn=15 wp=15.45u np=15 wi=1u wpi=2u
-xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.37u nn=13 wp=12.87u np=13
-xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=5.39u nn=11 wp=10.67u np=11
-xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.50u nn=9 wp=8.91u np=9
-xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.71u nn=7 wp=7.42u np=7
-xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.12u nn=6 wp=6.18u np=6
-xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.60u nn=5 wp=5.15u np=5
-xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.16u nn=4 wp=4.32u np=4
-xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.80u nn=4 wp=3.60u np=4
-xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.50u nn=3 wp=3.00u np=3
-xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.24u nn=2 wp=2.48u np=2
-xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.04u nn=2 wp=2.08u np=2
-xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.86u nn=2 wp=1.72u np=2
-xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.72u nn=1 wp=1.44u np=1
-xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.60u nn=1 wp=1.20u np=1
+xc5 N4 N5 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.73u nn=23 wp=23.76u np=24 wi=1u wpi=2u
+xc6 N5 N6 VCTRLP VCTRLN VDD VSS gyre_cell wn=6.86u nn=14 wp=13.86u np=14
+xc7 N6 N7 VCTRLP VCTRLN VDD VSS gyre_cell wn=5.28u nn=11 wp=10.67u np=11
+xc8 N7 N8 VCTRLP VCTRLN VDD VSS gyre_cell wn=4.41u nn=9 wp=8.73u np=9
+xc9 N8 N9 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.71u nn=7 wp=7.52u np=8
+xc10 N9 N10 VCTRLP VCTRLN VDD VSS gyre_cell wn=3.24u nn=6 wp=6.30u np=6
+xc11 N10 N11 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.76u nn=6 wp=5.35u np=5
+xc12 N11 N12 VCTRLP VCTRLN VDD VSS gyre_cell wn=2.25u nn=5 wp=4.55u np=5
+xc13 N12 N13 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.92u nn=4 wp=3.84u np=4
+xc14 N13 N14 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.65u nn=3 wp=3.27u np=3
+xc15 N14 N15 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.35u nn=3 wp=2.73u np=3
+xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.18u nn=2 wp=2.36u np=2
+xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.96u nn=2 wp=1.94u np=2
+xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.78u nn=2 wp=1.60u np=2
+xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.71u nn=1 wp=1.41u np=1
 * 642 ns, the unit cell: its starvers match the bias diodes
-xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.50u nn=1 wp=1.00u np=1
+xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.58u nn=1 wp=1.17u np=1
 
 * load cell gives N20 the same gates as every other node
 xload N20 nload VCTRLP VCTRLN VDD VSS gyre_cell
