@@ -40,7 +40,7 @@ pex: layout
 	signoff extract signoff/chain.toml chain
 	@awk '/^C/ { value = $$4 + 0; total += value; net[$$2] += value; net[$$3] += value } \
 	    END { if (total <= 0) { print "error: no wiring capacitance in build/extracted/chain.spice"; exit 1 } \
-	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \
+	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN|xc[0-9]+_x|xload_x)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \
 	          close("sort -V"); printf "total    %7.2f fF\n", total * 1e15 }' build/extracted/chain.spice
 
 model-check datasheet:

@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -17,18 +18,20 @@ LAYERS = {
 }
 LABEL_PURPOSE = 25
 
-# track plan, um
-TRACK_PITCH = 1.0
-TRACK_WIDTH = 0.22
+# placement, um
+# starvers fold into rows of at most eight fingers, so that a cell is hardly wider than its inner
+# devices and each output wire stays a few microns long
+FINGERS_PER_ROW = 8
+COLUMN_PITCH = 1.3
+CELL_MARGIN = 0.9
+LINE_HALF = 0.15
+RAIL_HALF = 0.6
+STRIP_GAP = 0.36
+GATE_REACH = 0.4
 WIRE = 0.2
 VIA = 0.19
-DEVICE_GAP = 0.6
-RISER_ZONE = 5.2
-RISER_X = {"x": 0.6, "a": 2.6, "y": 4.6}
-CAP_PITCH = 3.4
-RAIL_HALF = 0.6
-ISLAND_Y = 1.81
 PAD_HALF = 0.225
+MIM_RISE = 1.21
 
 
 def value(text, params):
@@ -132,281 +135,311 @@ def microns(number):
 
 
 class Device:
-    def __init__(self, drawing, spec, sizes, counts, nets):
-        self.name = spec["name"]
-        self.kind = "pmos" if "pmos" in spec["model"] else "nmos"
-        drain, gate, source, bulk = (nets.get(net, net) for net in spec["nets"])
-        width = value(spec["sizes"]["w"], sizes)
-        length = value(spec["sizes"]["l"], sizes)
-        fingers = int(spec["sizes"].get("ng", "1")) if spec["sizes"].get("ng", "1").isdigit() \
-            else counts[spec["sizes"]["ng"]]
+    def __init__(self, drawing, kind, width, length, fingers):
         params = {"w": microns(width), "l": microns(length), "ng": str(fingers)}
-        self.cell = drawing.pcell(self.kind, params)
-        self.activ = drawing.shapes_of(self.cell, "Activ")
-        left = min(box[0] for box in self.activ)
-        right = max(box[2] for box in self.activ)
-        self.width = right - left
-        self.height = max(box[3] for box in self.activ) - min(box[1] for box in self.activ)
-        strips = [box for box in drawing.shapes_of(self.cell, "Metal1")]
-        self.strips = [((box[0] + box[2]) / 2, box[1], box[3]) for box in strips]
+        self.kind = kind
+        self.cell = drawing.pcell(kind, params)
+        activ = drawing.shapes_of(self.cell, "Activ")
+        self.left = min(box[0] for box in activ)
+        self.width = max(box[2] for box in activ) - self.left
+        self.height = max(box[3] for box in activ) - min(box[1] for box in activ)
+        self.strips = [(box[0] + box[2]) / 2 for box in drawing.shapes_of(self.cell, "Metal1")]
         self.gates = [((box[0] + box[2]) / 2, box[2] - box[0], box[1], box[3])
                       for box in drawing.shapes_of(self.cell, "GatPoly")]
         if len(self.strips) != fingers + 1 or len(self.gates) != fingers:
-            raise RuntimeError(f"{self.name}: the PCell drew {len(self.strips)} contacts and {len(self.gates)} gates")
-        self.nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-        self.gate_net = gate
-        self.bulk = bulk
+            raise RuntimeError(f"{kind} {params}: the PCell drew {len(self.strips)} contacts and {len(self.gates)} gates")
 
 
-class Channel:
-    def __init__(self, name, base, direction):
-        self.name = name
-        self.base = base
-        self.direction = direction
-        self.points = {}
-        self.rows = {}
+CORE = [("xni1a", "xpi1a"), ("xni1b", "xpi1b"), ("xdxna", "xdxpa"), ("xdxnb", "xdxpb"), ("xni2a", "xpi2a"), ("xni2b", "xpi2b")]
+STARVERS = {"nmos": ("xns1", "xns2"), "pmos": ("xps1", "xps2")}
+CAPACITORS = ("xcx", "xcy")
 
-    def add(self, net, x):
-        self.points.setdefault(net, []).append(x)
 
-    def assign(self, fixed=()):
-        spans = {net: (min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.55)) for net, xs in self.points.items()}
-        taken = []
-        for row, net in enumerate(fixed):
-            self.rows[net] = row
-            taken.append([spans[net]])
-        for net in sorted((net for net in spans if net not in fixed), key=lambda item: spans[item][0]):
-            start, end = spans[net]
-            for row, used in enumerate(taken):
-                if row >= len(fixed) and all(start > other_end + 0.35 or end < other_start - 0.35
-                                             for other_start, other_end in used):
-                    used.append((start, end))
-                    self.rows[net] = row
-                    break
+def size_of(spec, instance):
+    width = value(spec["sizes"]["w"], instance["sizes"])
+    length = value(spec["sizes"]["l"], instance["sizes"])
+    fingers = spec["sizes"].get("ng", "1")
+    fingers = int(fingers) if fingers.isdigit() else instance["counts"][fingers]
+    return width, length, fingers
+
+
+def pieces(width, fingers):
+    rows = math.ceil(fingers / FINGERS_PER_ROW)
+    counts = [fingers // rows + (1 if row < fingers % rows else 0) for row in range(rows)]
+    return [(width * count / fingers, count) for count in counts]
+
+
+# starver rows by depth from their rail, two rows share each gate line
+class Zone:
+    def __init__(self, heights):
+        self.rows = []
+        self.lines = []
+        edge = RAIL_HALF
+        gate = None
+        for index, height in enumerate(heights):
+            if index % 2 == 0:
+                bottom = edge + STRIP_GAP
+                gate = bottom + height + GATE_REACH
+                self.rows.append({"bottom": bottom, "height": height, "source": edge - LINE_HALF, "gate": gate})
+                self.lines.append(("gate", gate))
             else:
-                self.rows[net] = len(taken)
-                taken.append([(start, end)])
-        self.count = len(taken)
-        self.spans = spans
+                bottom = gate + GATE_REACH
+                source = bottom + height + STRIP_GAP + LINE_HALF
+                self.rows.append({"bottom": bottom, "height": height, "source": source, "gate": gate})
+                self.lines.append(("source", source))
+                edge = source + LINE_HALF
+        if len(heights) % 2:
+            self.lines.append(("source", gate + 4 * LINE_HALF))
+        self.end = self.lines[-1][1]
+        self.rail = 0.0
+        self.sign = 1
 
-    def y(self, net):
-        return self.base + self.direction * self.rows[net] * TRACK_PITCH
+    def y(self, depth):
+        return self.rail + self.sign * depth
 
-    def extent(self):
-        return self.base + self.direction * (self.count - 1) * TRACK_PITCH
+    def box(self, drawing, layer, x0, d0, x1, d1):
+        drawing.box(layer, x0, self.y(d0), x1, self.y(d1))
 
-    def draw(self, drawing):
-        half = TRACK_WIDTH / 2
-        for net, (start, end) in self.spans.items():
-            drawing.box("Metal3", start, self.y(net) - half, end, self.y(net) + half)
+
+def draw_piece(drawing, zone, row, device, x, riser):
+    nmos = device.kind == "nmos"
+    bottom = row["bottom"]
+    origin = min(zone.y(bottom), zone.y(bottom + device.height))
+    drawing.place(device.cell, x - device.left, origin)
+    centre = bottom + device.height / 2
+    drains = []
+    for index, strip in enumerate(device.strips):
+        strip_x = x - device.left + strip
+        if index % 2 == 0:
+            zone.box(drawing, "Metal1", strip_x - 0.08, row["source"], strip_x + 0.08, centre)
+        else:
+            drawing.via1_pad(strip_x, zone.y(centre))
+            drains.append(strip_x)
+    for gate_x, gate_width, _, _ in device.gates:
+        gate_x += x - device.left
+        zone.box(drawing, "GatPoly", gate_x - gate_width / 2, centre, gate_x + gate_width / 2, row["gate"])
+        half = max(gate_width, 0.3) / 2
+        zone.box(drawing, "GatPoly", gate_x - half, row["gate"] - 0.15, gate_x + half, row["gate"] + 0.15)
+        zone.box(drawing, "Cont", gate_x - 0.08, row["gate"] - 0.08, gate_x + 0.08, row["gate"] + 0.08)
+    low, high = min(drains + [riser]) - 0.15, max(drains + [riser]) + 0.15
+    if high - low < 0.75:
+        low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+    zone.box(drawing, "Metal2", low, centre - WIRE / 2, high, centre + WIRE / 2)
+    drawing.via("Via2", riser, zone.y(centre))
+    return zone.y(centre)
+
+
+def via_stack(drawing, x, y, layers):
+    for metal, via in layers:
+        stub(drawing, metal, x, y, y)
+        drawing.via(via, x, y)
 
 
 def stub(drawing, layer, x, y_from, y_to):
     low, high = min(y_from, y_to) - 0.15, max(y_from, y_to) + 0.15
     if high - low < 0.75:
-        if y_to > y_from:
-            high = low + 0.75
-        else:
-            low = high - 0.75
+        middle = (low + high) / 2
+        low, high = middle - 0.375, middle + 0.375
     drawing.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
 
 
 def main():
     devices, instances = read_schematic(SCHEMATIC)
+    specs = {spec["name"]: spec for spec in devices}
+    expected = {name for pair in CORE for name in pair} | set(CAPACITORS) | {name for pair in STARVERS.values() for name in pair}
+    if set(specs) != expected:
+        raise ValueError(f"gyre_cell in {SCHEMATIC} has devices {sorted(set(specs) ^ expected)} that the layout does not place")
     drawing = Drawing()
-    transistors = [spec for spec in devices if "mos" in spec["model"]]
-    capacitors = [spec for spec in devices if "cap" in spec["model"]]
 
     # devices of every cell
     cells = []
     for instance in instances:
-        nets = {"vdd": "VDD", "vss": "VSS", "vctrlp": "VCTRLP", "vctrln": "VCTRLN"}
-        local = {}
-        for spec in transistors:
-            for net in spec["nets"]:
-                if net not in nets and net not in local:
-                    local[net] = f"{instance['name']}.{net}"
-        for pin, net in instance["nets"].items():
-            local[pin] = nets.get(pin, net)
-        local.update({key: item for key, item in nets.items()})
-        built = [Device(drawing, spec, instance["sizes"], instance["counts"], local) for spec in transistors]
-        cells.append({"instance": instance, "nets": local, "devices": built})
+        cell = {"instance": instance, "a": instance["nets"]["a"], "y": instance["nets"]["y"]}
+        cell["core"] = [tuple(Device(drawing, kind, *size_of(specs[name], instance))
+                              for kind, name in zip(("nmos", "pmos"), pair)) for pair in CORE]
+        for kind, names in STARVERS.items():
+            rows = []
+            for name in names:
+                width, length, fingers = size_of(specs[name], instance)
+                rows.append([Device(drawing, kind, part, length, count) for part, count in pieces(width, fingers)])
+            cell[kind] = rows
+        cells.append(cell)
 
-    # vertical plan
-    nmos_height = max(device.height for cell in cells for device in cell["devices"] if device.kind == "nmos")
-    pmos_height = max(device.height for cell in cells for device in cell["devices"] if device.kind == "pmos")
-    bottom = Channel("bottom", 1.0, 1)
-    nmos_y = None
-    middle = Channel("middle", 0, 1)
-    top = Channel("top", 0, 1)
+    # core columns
+    columns = [index * COLUMN_PITCH for index in range(len(CORE))]
+    core_right = columns[-1] + max(device.width for cell in cells for pair in cell["core"] for device in pair)
 
-    # horizontal plan
+    def strip(cell, column, side, kind=0):
+        device = cell["core"][column][kind]
+        return columns[column] - device.left + device.strips[side]
+
+    def gate(cell, column, kind=0):
+        device = cell["core"][column][kind]
+        return columns[column] - device.left + device.gates[0][0]
+
+    # starver rows and offsets
+    zones = {}
+    for kind in ("nmos", "pmos"):
+        heights = []
+        for cell in cells:
+            stacked = cell[kind][0] + cell[kind][1]
+            for row, device in enumerate(stacked):
+                if row == len(heights):
+                    heights.append(0.0)
+                heights[row] = max(heights[row], device.height)
+        zones[kind] = Zone(heights)
     cursor = 0.0
     for cell in cells:
-        cell["x"] = cursor
-        nmos_x = pmos_x = cursor + RISER_ZONE
-        for device in cell["devices"]:
-            if device.kind == "nmos":
-                device.x, nmos_x = nmos_x, nmos_x + device.width + DEVICE_GAP
-            else:
-                device.x, pmos_x = pmos_x, pmos_x + device.width + DEVICE_GAP
-        cursor = max(nmos_x, pmos_x) + 0.2
+        widest = max([core_right] + [device.width for kind in ("nmos", "pmos") for row in cell[kind] for device in row])
+        cell["x0"] = cursor
+        cell["xs"] = cursor + CELL_MARGIN
+        cell["offsets"] = {}
+
+        # the second starver moves toward its riser by whole finger pitches, so that the gate
+        # contacts of two rows on one gate line never sit closer than the poly spacing
+        for kind in ("nmos", "pmos"):
+            second = cell[kind][1]
+            pitch = second[0].gates[1][0] - second[0].gates[0][0] if len(second[0].gates) > 1 else 1.38
+            target = strip(cell, 4, 0) - (second[0].strips[1] - second[0].left)
+            steps = max(0, min(round(target / pitch), math.floor((widest - max(device.width for device in second)) / pitch)))
+            cell["offsets"][kind] = steps * pitch
+        cell["width"] = max([widest] + [cell["offsets"][kind] + device.width for kind in ("nmos", "pmos") for device in cell[kind][1]])
+        cursor = cell["xs"] + cell["width"]
     length = cursor
+    start, end = -1.5, length + 0.5
 
-    # channel points
-    for number, cell in enumerate(cells):
-        x0, nets = cell["x"], cell["nets"]
-        for device in cell["devices"]:
-            rail = "VSS" if device.kind == "nmos" else "VDD"
-            for (strip_x, _, _), net in zip(device.strips, device.nets):
-                if net != rail:
-                    middle.add(net, device.x + strip_x)
-            if device.gate_net != rail:
-                channel = bottom if device.kind == "nmos" else top
-                for gate_x, _, _, _ in device.gates:
-                    channel.add(device.gate_net, device.x + gate_x)
-        for channel in (bottom, middle, top):
-            channel.add(nets["a"], x0 + RISER_X["a"])
-        bottom.add(nets["x"], x0 + RISER_X["x"])
-        middle.add(nets["x"], x0 + RISER_X["x"])
-        top.add(nets["x"], x0 + RISER_X["x"])
-        middle.add(nets["y"], x0 + RISER_X["y"])
-    for channel in (bottom, top):
-        channel.points["VCTRLN" if channel is bottom else "VCTRLP"] = [0.0, length]
-    bottom.assign(fixed=["VCTRLN"])
-    top.assign(fixed=["VCTRLP"])
-    middle.assign()
+    # vertical plan
+    nmos_zone, pmos_zone = zones["nmos"], zones["pmos"]
+    source_top = nmos_zone.end
+    nmos_y = source_top + LINE_HALF + 0.45
+    nmos_height = max(cell["core"][column][0].height for cell in cells for column in (0, 1, 4, 5))
+    track_y = nmos_y + nmos_height + 0.55
+    pmos_y = track_y + 0.7
+    pmos_height = max(cell["core"][column][1].height for cell in cells for column in (0, 1, 4, 5))
+    source_bottom = pmos_y + pmos_height + STRIP_GAP + LINE_HALF
+    vdd_y = source_bottom + pmos_zone.end
+    pmos_zone.rail, pmos_zone.sign = vdd_y, -1
+    mim_top = track_y - MIM_RISE
+    mim_low = mim_top - max(value(specs[name]["sizes"]["l"], cell["instance"]["sizes"]) for cell in cells for name in CAPACITORS)
 
-    nmos_y = bottom.extent() + 0.6 + 0.55
-    middle.base = nmos_y + nmos_height + 0.6
-    pmos_top = middle.extent() + 0.45 + 0.62 + pmos_height
-    top.base = pmos_top + 0.4 + 0.75
-    vdd_y = top.extent() + 0.5 + RAIL_HALF
-
-    # rails, ties and wells
-    drawing.box("Metal1", -0.4, -RAIL_HALF, length + 0.4, RAIL_HALF)
-    drawing.box("Activ", -0.3, -0.3, length + 0.3, 0.3)
-    drawing.box("pSD", -0.45, -0.45, length + 0.45, 0.45)
-    drawing.box("Metal1", -0.4, vdd_y - RAIL_HALF, length + 0.4, vdd_y + RAIL_HALF)
-    drawing.box("Activ", -0.3, vdd_y - 0.3, length + 0.3, vdd_y + 0.3)
-    drawing.box("pSD", -0.5, pmos_top - pmos_height - 0.35, length + 0.5, pmos_top + 0.3)
-    drawing.box("NWell", -0.9, pmos_top - pmos_height - 0.8, length + 0.9, vdd_y + 0.9)
-    contacts = int((length + 0.2) / 0.5)
-    for index in range(contacts + 1):
-        x = -0.1 + index * 0.5
-        for y in (0.0, vdd_y):
+    # rails, lines, ties and wells
+    for y in (0.0, vdd_y):
+        drawing.box("Metal1", start, y - RAIL_HALF, end, y + RAIL_HALF)
+        drawing.box("Activ", start + 0.1, y - 0.2, end - 0.1, y + 0.2)
+        for index in range(int((end - start - 0.4) / 0.5) + 1):
+            x = start + 0.3 + index * 0.5
             drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    drawing.box("pSD", start, -0.45, end, 0.45)
+    drawing.box("pSD", start, pmos_y - 0.3, end, vdd_y - RAIL_HALF)
+    drawing.box("NWell", start - 0.4, pmos_y - 0.36, end + 0.4, vdd_y + 0.9)
+    for zone in (nmos_zone, pmos_zone):
+        for kind, depth in zone.lines:
+            zone.box(drawing, "Metal1", start, depth - LINE_HALF, end, depth + LINE_HALF)
+    drawing.box("Metal5", start, mim_low - 0.6, end, mim_top + 0.6)
 
-    # transistors
-    for cell in cells:
-        for device in cell["devices"]:
-            nmos = device.kind == "nmos"
-            rail_y = RAIL_HALF if nmos else vdd_y - RAIL_HALF
-            rail = "VSS" if nmos else "VDD"
-            origin_y = nmos_y if nmos else pmos_top - device.height
-            drawing.place(device.cell, device.x, origin_y)
-            strip_centres = []
-            for (strip_x, low, high), net in zip(device.strips, device.nets):
-                x = device.x + strip_x
-                if net == rail:
-                    edge = origin_y + (low if nmos else high)
-                    drawing.box("Metal1", x - 0.08, edge, x + 0.08, rail_y)
-                    continue
-                y = origin_y + (low + high) / 2
-                strip_centres.append(y)
-                drawing.via1_pad(x, y)
-                track = middle.y(net)
-                if nmos:
-                    stub(drawing, "Metal2", x, y, track)
-                    drawing.via("Via2", x, track)
-                else:
-                    drawing.box("Metal2", x - WIRE / 2, y - 0.62, x + WIRE / 2, y + 0.145)
-                    drawing.via("Via2", x, y)
-                    drawing.box("Metal3", x - WIRE / 2, y - 0.62, x + WIRE / 2, y + 0.145)
-                    drawing.via("Via3", x, y)
-                    stub(drawing, "Metal4", x, y, track)
-                    drawing.via("Via3", x, track)
-            activ_low = origin_y
-            activ_high = origin_y + device.height
-            for gate_x, gate_width, gate_low, gate_high in device.gates:
-                x = device.x + gate_x
-                if nmos:
-                    contact_y = min([activ_low] + [y - PAD_HALF for y in strip_centres]) - 0.40
-                    gate_end = origin_y + gate_low
-                else:
-                    contact_y = max([activ_high] + [y + PAD_HALF for y in strip_centres]) + 0.40
-                    gate_end = origin_y + gate_high
-                half = max(gate_width, 0.3) / 2
-                drawing.box("GatPoly", x - gate_width / 2, gate_end, x + gate_width / 2, contact_y)
-                drawing.box("GatPoly", x - half, contact_y - 0.15, x + half, contact_y + 0.15)
-                drawing.box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
-                drawing.box("Metal1", x - 0.16, contact_y - 0.16, x + 0.16, contact_y + 0.16)
-                if device.gate_net == rail:
-                    drawing.box("Metal1", x - 0.08, contact_y, x + 0.08, rail_y)
-                    continue
-                drawing.via("Via1", x, contact_y)
-                track = (bottom if nmos else top).y(device.gate_net)
-                stub(drawing, "Metal2", x, contact_y, track)
-                drawing.via("Via2", x, track)
+    # bias line ends
+    for zone, name in ((nmos_zone, "VCTRLN"), (pmos_zone, "VCTRLP")):
+        gates = [depth for kind, depth in zone.lines if kind == "gate"]
+        zone.box(drawing, "Metal2", -1.15, min(gates) - 0.15, -0.85, max(gates) + 0.15)
+        for depth in gates:
+            drawing.via("Via1", -1.0, zone.y(depth))
+        drawing.label("Metal2", name, -1.0, zone.y(gates[0]))
 
-    # risers and capacitors
-    mim_low = -0.9
-    for cell in cells:
-        x0, nets = cell["x"], cell["nets"]
-        riser_x = x0 + RISER_X["a"]
-        low, high = bottom.y(nets["a"]), top.y(nets["a"])
-        drawing.box("Metal4", riser_x - WIRE / 2, low - 0.15, riser_x + WIRE / 2, high + 0.15)
-        for y in (low, middle.y(nets["a"]), high):
-            drawing.via("Via3", riser_x, y)
+    for number, cell in enumerate(cells):
+        xs = cell["xs"]
 
-        riser_x = x0 + RISER_X["x"]
-        high = top.y(nets["x"])
-        low = min(ISLAND_Y, bottom.y(nets["x"]))
-        drawing.box("Metal4", riser_x - WIRE / 2, low - 0.15, riser_x + WIRE / 2, high + 0.15)
-        for y in (bottom.y(nets["x"]), middle.y(nets["x"]), high):
-            drawing.via("Via3", riser_x, y)
+        # supply straps of the starver rows
+        bar = cell["x0"] + 0.45
+        for zone in (nmos_zone, pmos_zone):
+            sources = [0.0] + [depth for kind, depth in zone.lines if kind == "source"]
+            zone.box(drawing, "Metal2", bar - 0.15, -0.15, bar + 0.15, max(sources) + 0.15)
+            for depth in sources:
+                drawing.via("Via1", bar, zone.y(depth))
+        via_stack(drawing, bar, source_top, [("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")])
 
-        riser_x = x0 + RISER_X["y"]
-        high = middle.y(nets["y"])
-        drawing.box("Metal4", riser_x - WIRE / 2, ISLAND_Y - 0.15, riser_x + WIRE / 2, high + 0.15)
-        drawing.via("Via3", riser_x, high)
+        # starvers
+        core_vias = {"nmos": nmos_y + 0.15, "pmos": pmos_y + 0.15}
+        for kind, zone in zones.items():
+            risers = (xs + strip(cell, 0, 0), xs + strip(cell, 4, 0))
+            row = 0
+            for starver, (parts, riser) in enumerate(zip(cell[kind], risers)):
+                offset = cell["offsets"][kind] if starver else 0.0
+                ends = [core_vias[kind]]
+                for device in parts:
+                    ends.append(draw_piece(drawing, zone, zone.rows[row], device, xs + offset, riser))
+                    row += 1
+                drawing.box("Metal3", riser - WIRE / 2, min(ends) - 0.15, riser + WIRE / 2, max(ends) + 0.15)
+                drawing.via1_pad(riser, core_vias[kind])
+                stub(drawing, "Metal2", riser, core_vias[kind], core_vias[kind])
+                drawing.via("Via2", riser, core_vias[kind])
 
-        for spec, centre in zip(capacitors, (x0 + RISER_X["x"], x0 + RISER_X["x"] + CAP_PITCH)):
-            width = value(spec["sizes"]["w"], cell["instance"]["sizes"])
-            height = value(spec["sizes"]["l"], cell["instance"]["sizes"])
+        # inner devices
+        for column, (nmos, pmos) in enumerate(cell["core"]):
+            drawing.place(nmos.cell, xs + columns[column] - nmos.left, nmos_y)
+            drawing.place(pmos.cell, xs + columns[column] - pmos.left, pmos_y)
+        for base in (nmos_y, pmos_y):
+            kind = 0 if base == nmos_y else 1
+            for column in (0, 1, 2, 4):
+                drawing.box("Metal1", xs + strip(cell, column, 1, kind) - 0.08, base + 0.05,
+                            xs + strip(cell, column + 1, 0, kind) + 0.08, base + 0.25)
+        for column in (1, 3, 5):
+            x = xs + strip(cell, column, 1)
+            drawing.box("Metal1", x - 0.08, nmos_y + 0.15, x + 0.08, pmos_y + 0.15)
+        for column in (0, 1, 4, 5):
+            x = xs + gate(cell, column)
+            half = cell["core"][column][0].gates[0][1] / 2
+            drawing.box("GatPoly", x - half, nmos_y + cell["core"][column][0].height / 2, x + half, pmos_y + cell["core"][column][1].height / 2)
+        for column in (2, 3):
+            x = xs + gate(cell, column)
+            half = cell["core"][column][0].gates[0][1] / 2
+            for y_from, y_to in ((nmos_y + 0.1, source_top), (pmos_y + 0.2, source_bottom)):
+                drawing.box("GatPoly", x - half, y_from, x + half, y_to)
+                drawing.box("GatPoly", x - 0.15, y_to - 0.15, x + 0.15, y_to + 0.15)
+                drawing.box("Cont", x - 0.08, y_to - 0.08, x + 0.08, y_to + 0.08)
+
+        # inputs of both inverters on the track
+        contacts = []
+        for first, second in ((0, 1), (4, 5)):
+            left, right = xs + gate(cell, first), xs + gate(cell, second)
+            middle = (left + right) / 2
+            drawing.box("GatPoly", left - 0.065, track_y - 0.15, right + 0.065, track_y + 0.15)
+            drawing.box("Cont", middle - 0.08, track_y - 0.08, middle + 0.08, track_y + 0.08)
+            drawing.box("Metal1", middle - LINE_HALF, track_y - LINE_HALF, middle + LINE_HALF, track_y + LINE_HALF)
+            drawing.via("Via1", middle, track_y)
+            contacts.append(middle)
+        cell["input"] = contacts[0]
+        x_node = xs + strip(cell, 1, 1)
+        y_node = xs + strip(cell, 5, 1)
+        for x in (x_node, y_node):
+            drawing.via1_pad(x, track_y)
+        drawing.box("Metal2", x_node - 0.15, track_y - WIRE / 2, contacts[1] + 0.15, track_y + WIRE / 2)
+        cell["output"] = y_node
+        if number == 0:
+            drawing.box("Metal2", contacts[0] - 0.6, track_y - WIRE / 2, contacts[0] + 0.15, track_y + WIRE / 2)
+            drawing.label("Metal2", "IN", contacts[0] - 0.3, track_y)
+        else:
+            previous = cells[number - 1]["output"]
+            drawing.box("Metal2", previous - 0.15, track_y - WIRE / 2, contacts[0] + 0.15, track_y + WIRE / 2)
+
+        # capacitors, top plates up from the track
+        plates = (xs + 3.3, xs + 7.4)
+        for name, centre in zip(CAPACITORS, plates):
+            width = value(specs[name]["sizes"]["w"], cell["instance"]["sizes"])
+            height = value(specs[name]["sizes"]["l"], cell["instance"]["sizes"])
             mim = drawing.pcell("cmim", {"w": microns(width), "l": microns(height)})
-            drawing.place(mim, centre - width / 2, mim_low)
-            plate = spec["nets"][0]
-            drawing.box("TopMetal1", centre - 0.82, mim_low + 0.12, centre + 0.82, ISLAND_Y + 0.63)
-            drawing.box("Metal5", centre - 0.31, ISLAND_Y - 0.31, centre + 0.31, ISLAND_Y + 0.31)
-            drawing.box("TopVia1", centre - 0.21, ISLAND_Y - 0.21, centre + 0.21, ISLAND_Y + 0.21)
-            target = x0 + RISER_X[plate]
-            if abs(target - centre) > 0.01:
-                drawing.box("Metal5", min(target - 0.2, centre), ISLAND_Y - 0.31, max(target + 0.2, centre), ISLAND_Y + 0.31)
-            drawing.via("Via4", target, ISLAND_Y)
+            drawing.place(mim, centre - width / 2, mim_top - height)
+            drawing.box("TopMetal1", centre - 0.82, mim_top - height + 0.12, centre + 0.82, track_y + 0.63)
+            drawing.box("Metal5", centre - 0.31, track_y - 0.31, centre + 0.31, track_y + 0.31)
+            drawing.box("TopVia1", centre - 0.21, track_y - 0.21, centre + 0.21, track_y + 0.21)
+            drawing.via("Via2", centre, track_y)
+            via_stack(drawing, centre, track_y, [("Metal3", "Via3"), ("Metal4", "Via4")])
+        if number == len(cells) - 1:
+            drawing.box("Metal2", y_node - 0.15, track_y - WIRE / 2, plates[1] + 0.4, track_y + WIRE / 2)
+        if re.fullmatch(r"N\d+", cell["y"]):
+            drawing.label("Metal2", cell["y"], y_node, track_y)
 
-        # ground plate down to the rail
-        x = x0 + (RISER_X["x"] + CAP_PITCH / 2) + 0.2
-        drawing.via("Via1", x, 0)
-        for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
-            drawing.box(metal, x - 0.2, -0.2, x + 0.2, 0.2)
-            drawing.via(via, x, 0)
-    drawing.box("Metal5", -1.0, mim_low - 0.6, length + 1.0, mim_low + 2.1)
-
-    for channel in (bottom, middle, top):
-        channel.draw(drawing)
-
-    # port labels
     drawing.label("Metal1", "VSS", 0.5, 0)
     drawing.label("Metal1", "VDD", 0.5, vdd_y)
-    drawing.label("Metal3", "VCTRLN", 0.5, bottom.y("VCTRLN"))
-    drawing.label("Metal3", "VCTRLP", 0.5, top.y("VCTRLP"))
-    first = cells[0]
-    drawing.label("Metal3", "IN", first["x"] + RISER_X["a"], bottom.y(first["nets"]["a"]))
-    for cell in cells:
-        net = cell["nets"]["y"]
-        if re.fullmatch(r"N\d+", net):
-            drawing.label("Metal3", net, cell["x"] + RISER_X["y"], middle.y(net))
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
