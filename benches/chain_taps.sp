@@ -10,37 +10,38 @@ iref iref 0 20n
 riref iref 0 1g
 ciref iref 0 1p
 
-* trim code and range as static levels through kit buffers
+* trim code as static levels through kit buffers
 vtrim4 trim4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vtrim3 trim3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim1 trim1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0 trim0_src 0 {vdd*(code-2*floor(code/2))}
 vtrimh trimh_src 0 {vdd}
-vrange range_src 0 0
+vrangen rangen 0 {vdd}
 xbtrim4 trim4 trim4_src vdd 0 sg13g2_buf_1
 xbtrim3 trim3 trim3_src vdd 0 sg13g2_buf_1
 xbtrim2 trim2 trim2_src vdd 0 sg13g2_buf_1
 xbtrim1 trim1 trim1_src vdd 0 sg13g2_buf_1
 xbtrim0 trim0 trim0_src vdd 0 sg13g2_buf_1
 xbtrimh trimh trimh_src vdd 0 sg13g2_buf_1
-xbrange range range_src vdd 0 sg13g2_buf_1
+* an inverter holds RANGE low, and it also brings in the kit cell that bias_dac uses
+xirange range rangen vdd 0 sg13g2_inv_1
 
 xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
-.nodeset v(vctrln)=0.14 v(vctrlp)={vdd-0.26}
 
 * input edges in eight pieces, to keep ngspice's step short across the buffer
 vin in_src 0 pwl(0 0
 + 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5} 101.25n {vdd*0.625} 101.5n {vdd*0.75} 101.75n {vdd*0.875} 102n {vdd}
-+ 50000n {vdd} 50000.25n {vdd*0.875} 50000.5n {vdd*0.75} 50000.75n {vdd*0.625} 50001n {vdd*0.5} 50001.25n {vdd*0.375} 50001.5n {vdd*0.25} 50001.75n {vdd*0.125} 50002n 0)
++ 17000n {vdd} 17000.25n {vdd*0.875} 17000.5n {vdd*0.75} 17000.75n {vdd*0.625} 17001n {vdd*0.5} 17001.25n {vdd*0.375} 17001.5n {vdd*0.25} 17001.75n {vdd*0.125} 17002n 0)
 xbin in in_src vdd 0 sg13g2_buf_1
 
 xchain in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 vctrlp vctrln vdd 0 chain
 
 .control
 save v(in) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17) v(n18) v(n19) v(n20)
-* the falling edge waits 50 us, so that tap 16 has risen even well below the nominal bias current
-tran 1n 100u 0 20n
+* edges 16.9 us apart and a 32.5 us stop cover tap 16 up to four times its nominal 3852 ns, with the full
+* swing of N20 before the falling edge
+tran 1n 32.5u 0 20n
 
 foreach node 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran rise$node trig v(in) val=$&vhalf rise=1 targ v(n$node) val=$&vhalf rise=1
