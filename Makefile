@@ -23,9 +23,13 @@ crossings:
 fit:
 	$(PYTHON) benches/fit_chain.py
 
-signoff:
+# the drawn chain first, then the whole line, which simulates the chain as extracted
+signoff: layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
-	signoff run signoff/gyre_ladder.toml
+	status=0; \
+	signoff run signoff/chain.toml || status=1; \
+	signoff run signoff/gyre_ladder.toml || status=1; \
+	exit $$status
 
 check: test signoff
 

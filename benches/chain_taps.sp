@@ -4,9 +4,10 @@
 .csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
 
-* bench current, drawn out of IREF through its source impedance
-iref iref 0 20n
+* bench current into IREF through its source impedance
+iref vbench iref 20n
 riref iref 0 1g
 ciref iref 0 1p
 
@@ -29,19 +30,21 @@ xirange range rangen vdd 0 sg13g2_inv_1
 
 xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 
+* starting guess for the bias, as in the line benches: without it the operating point fails at ss
+.nodeset v(vctrln)=0.12 v(vctrlp)={vdd-0.25} v(iref)=0.45
+
 * input edges in eight pieces, to keep ngspice's step short across the buffer
 vin in_src 0 pwl(0 0
 + 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5} 101.25n {vdd*0.625} 101.5n {vdd*0.75} 101.75n {vdd*0.875} 102n {vdd}
-+ 17000n {vdd} 17000.25n {vdd*0.875} 17000.5n {vdd*0.75} 17000.75n {vdd*0.625} 17001n {vdd*0.5} 17001.25n {vdd*0.375} 17001.5n {vdd*0.25} 17001.75n {vdd*0.125} 17002n 0)
++ 8000n {vdd} 8000.25n {vdd*0.875} 8000.5n {vdd*0.75} 8000.75n {vdd*0.625} 8001n {vdd*0.5} 8001.25n {vdd*0.375} 8001.5n {vdd*0.25} 8001.75n {vdd*0.125} 8002n 0)
 xbin in in_src vdd 0 sg13g2_buf_1
 
 xchain in n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 vctrlp vctrln vdd 0 chain
 
 .control
 save v(in) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17) v(n18) v(n19) v(n20)
-* edges 16.9 us apart and a 32.5 us stop cover tap 16 up to four times its nominal 3852 ns, with the full
-* swing of N20 before the falling edge
-tran 1n 32.5u 0 20n
+* edges 7.9 us apart and a 16 us stop cover tap 16 up to twice its nominal 3852 ns
+tran 1n 16u 0 5n
 
 foreach node 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran rise$node trig v(in) val=$&vhalf rise=1 targ v(n$node) val=$&vhalf rise=1

@@ -1,6 +1,7 @@
 import argparse
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -48,8 +49,19 @@ def cell_parameters(match):
     return " ".join(word for word in match.group(0).split() if "=" in word)
 
 
+# the leakage bench's copy of a c20 nmos starver, which measures I_c20
+SENSE = re.compile(r"^(xsense sense vctrln 0 0 sg13_lv_nmos) w=\S+ l=1u ng=\d+$", re.M)
+
+
 def sync_copies():
-    parameters = {int(m.group(2)): cell_parameters(m) for m in CELL.finditer(CHAIN.read_text())}
+    matches = {int(m.group(2)): m for m in CELL.finditer(CHAIN.read_text())}
+    parameters = {index: cell_parameters(match) for index, match in matches.items()}
+    leakage = ROOT / "benches" / "leakage.sp"
+    sense = f"\\1 w={float(matches[20].group(3)):.2f}u l=1u ng={matches[20].group(4)}"
+    text, count = SENSE.subn(sense, leakage.read_text())
+    if count != 1:
+        raise SystemExit(f"{leakage.name}: no c20 starver copy to size")
+    leakage.write_text(text)
     for path, prefixes in COPIES.items():
         def line(match):
             if match.group(2) not in prefixes:
@@ -67,7 +79,20 @@ def probes_of(tap):
     return ("xdut.n5",) if tap == 1 else (f"xdut.n{tap + 3}", f"xdut.n{tap + 4}")
 
 
-def update(cells, delays, range_name):
+def read_targets(path):
+    # tap and its target against nominal in %, one pair a line
+    targets = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or not words[0].isdigit() or not 1 <= int(words[0]) <= TAPS:
+            raise SystemExit(f"{path}:{number}: expected a tap from 1 to {TAPS} and a percentage")
+        targets[int(words[0])] = float(words[1])
+    return targets
+
+
+def update(cells, delays, range_name, targets=None):
     # cumulative: each tap aims at its nominal from where the cells before it are expected to move the node
     moved = {"rise": 0.0, "fall": 0.0}
     for tap in range(1, TAPS + 1):
@@ -77,7 +102,8 @@ def update(cells, delays, range_name):
             before = 0.0 if tap == 1 else times[f"xdut.n{tap + 3}_{edge}"]
             after = times[f"xdut.n{tap + 4}_{edge}"]
             own = times[edge] - before
-            wanted = nominal_ns(tap, range_name) - before - moved[edge]
+            aim = nominal_ns(tap, range_name) * (1 + (targets or {}).get(tap, 0.0) / 100)
+            wanted = aim - before - moved[edge]
             if not wanted > 0.2 * own:
                 raise SystemExit(f"tap {tap} {edge}: wanted {wanted:.1f} ns of own delay {own:.1f} ns")
             ratios[edge] = own / wanted
@@ -89,26 +115,37 @@ def update(cells, delays, range_name):
     return cells
 
 
+def extracted_chain():
+    # the drawn chain follows cells/chain.spice, so every round draws and extracts it again
+    for command in (["make", "--no-print-directory", "layout"], ["signoff", "extract", "signoff/chain.toml", "chain"]):
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return ROOT / "build" / "extracted" / "chain.spice"
+
+
 def main():
     parser = argparse.ArgumentParser(prog="fit_chain.py")
     parser.add_argument("--rounds", type=int, default=3)
     parser.add_argument("--code", type=int, default=typical_code("slow"))
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--sync", action="store_true", help="only copy the chain's sizes into the cell benches")
+    parser.add_argument("--schematic", action="store_true", help="fit the schematic instead of the drawn chain")
+    parser.add_argument("--targets", help="file of taps and their targets against nominal in %%")
     args = parser.parse_args()
     if args.sync:
         sync_copies()
         return
 
-    header, vdd = kit_header("tt")
     for round_number in range(1, args.rounds + 1):
+        header, vdd = kit_header("tt", None if args.schematic else extracted_chain())
         line = Line(header, vdd, ROOT / "build" / "fit" / f"round{round_number}", "slow", args.jobs)
         delays = line.all_taps(args.code, 1, probes=probes_of)
         print(f"round {round_number}")
         for text in table_lines(delays, "slow", args.code, 1):
             print(text)
         text = CHAIN.read_text()
-        CHAIN.write_text(write_cells(text, update(read_cells(text), delays, "slow")))
+        CHAIN.write_text(write_cells(text, update(read_cells(text), delays, "slow", read_targets(args.targets) if args.targets else None)))
         sync_copies()
         sys.stdout.flush()
 

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from ladder.line import SimulationError, kit_header, spiceinit
 
 BENCHES = {
-    "cell": (("tt", "ss", "ff"), ("c20_slow_ns", "c5_fast_ns", "ratio_pct")),
+    "cell": (("tt", "ss", "ff"), ("c20_slow_ns", "c20_fast_ns", "c5_slow_ns", "c5_fast_ns", "c5_fast31_ns",
+                                  "c5_slow_over_c20", "c20_fast_over_slow", "c5_fast_over_slow")),
     "leakage": (("ff",), ("i_c20_na", "node_leak_na", "node_leak_pct")),
     "dac": (("tt", "ss", "ff", "ff_lowv"), ("i_code0_na", "i_code31_na", "span_ratio", "span_ratio_fast",
                                             "monotonic", "dnl_max_lsb", "inl_max_lsb", "dev_max_pct",

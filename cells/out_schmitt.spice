@@ -1,9 +1,9 @@
 .subckt out_schmitt MUXOUT OUT VCTRLP VCTRLN VDD VSS
 
-* starvers at about twenty times the c20 current, so a slow tap edge draws no more than that as crowbar
-* the trip points are a fight of the two starved currents, and the pmos width centres them on vdd/2 at tt
-* a 20 mv move of vctrlp shifts the centre by about 100 mv
-xps sp VCTRLP VDD VDD sg13_lv_pmos w=6u l=1u ng=12
+* starvers of eight and ten c20 units, so a slow tap edge draws no more than that as crowbar
+* the trip points are a fight of the two starved currents, and the pmos width centres them on vdd/2 at tt;
+* the centre moves about 9 mv per 1 % of pmos width and follows the p/n current ratio at other corners
+xps sp VCTRLP VDD VDD sg13_lv_pmos w=3.92u l=1u ng=8
 xns sn VCTRLN VSS VSS sg13_lv_nmos w=5u l=1u ng=10
 
 * schmitt stack

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that was
-kept. Figures are schematic simulations in ngspice 45 at the corner named.
+Each entry is a failure met while the line was designed, with its cause and the fix that was kept,
+in the order met. An entry that a later design replaced says so. Figures are schematic simulations in
+ngspice 45 at the corner named, unless an entry names the extracted chain.
 
 NMOS mirror DAC out of saturation
 ---------------------------------
@@ -12,9 +13,8 @@ units sharing 20 nA, one unit carries 0.39 nA, and at ff 1.32 V 70 C the NMOS re
 at VGS = 19 mV. A diode at that gate voltage is not in saturation, so the leg currents follow their
 drain voltages and the trim ratio is lost.
 
-The mirror is PMOS instead. The reference diode and every leg are 0.3 um x 20 um PMOS fingers, the legs
-are steered by NMOS switches to the NMOS diode (VCTRLN) or to a replica dump diode, and a copy of
-I_dac feeds the PMOS diode (VCTRLP). The interface and the steering of the plan are unchanged.
+The first cut used a PMOS mirror instead, which drew the bench current out of IREF. The NMOS mirror was
+restored later, with a follower that lifts the reference drains (see NMOS mirror restored).
 
 Long starving devices
 ---------------------
@@ -53,6 +53,9 @@ measures them within 1.8 % after trim.
 Bias diodes against the starvers
 --------------------------------
 
+This entry describes the first cut's diodes, which the NMOS mirror replaced (see Bias diodes matched to
+narrow starvers).
+
 The NMOS and PMOS diodes carry I_dac at their own gate voltage, while each starver sits at a larger
 drain voltage and, through DIBL at L = 1 um, carries 1.5 to 1.85 times its width ratio. The diodes are
 therefore twice the c20 starvers.
@@ -65,6 +68,9 @@ junctions and drew 350 nA of static current at tt. Each device has its well on i
 
 Schmitt trip points
 -------------------
+
+This entry describes the first cut's Schmitt, which trip points from the balance of two input stacks
+replaced (see Schmitt trip points from device ratios).
 
 In the starved Schmitt the trip points are set by the fight of the two starved currents, not by the
 input devices. With equal PMOS and NMOS starving currents both thresholds sat high (1.09 V rising,
@@ -115,6 +121,9 @@ The whole of .ci/run on a clean clone then took 860 s on 8 cores and 90 minutes 
 
 Mismatch runs and the bias diodes
 ---------------------------------
+
+The stacked diodes of this entry belong to the first cut's PMOS mirror. The NMOS mirror keeps the idea
+of stacked rows of the starvers' length and finger width.
 
 The first 30-sample mismatch run gave a tap-16 sigma over mean of 10.9 % (rise) and 10.2 % (fall). Two
 samples had failed their operating point, and ngspice had fallen back to a transient start. One of them
@@ -186,3 +195,112 @@ ngspice integration method
 --------------------------
 
 ngspice 45 ignores `.option gear`, so the benches and the sign-off configuration set the method as `method=`.
+
+Starver drain charge in the high-current cells
+----------------------------------------------
+
+A starver sits at the supply, and its drain node, between it and the inner devices, charges to the rail
+while the cell is idle. When the inner devices turn on, that charge is shared with the switching node at
+once, so part of the node's swing does not follow the bias. The node's own capacitance is fixed, while the
+starver's drain junction and overlap grow with its width, so the share grows with the cell current. In
+the first cut the c5 starvers (17 to 37 um) held more charge on their drains than the node itself, and
+the share depends on the drain voltage during the edge, which follows VDD and the inner devices'
+threshold rather than the bias. That is why tt fell outside ss to ff in the first cut's cell bench (F7:
+c5 fast over c20 slow -36.5 % at tt, +7.2 % at ss, +4.0 % at ff against the design ratio), and why the
+early taps ran long at ff and short at ss after a trim on tap 16 (F2).
+
+The share was cut by narrowing the unit starver from 2 um (NMOS) and 4 um (PMOS) to one 0.5 um x 1 um
+finger each, which carries the c20 current of about 20 nA. The c1 to c5 starvers are then 9 to 12 um.
+Their offset is larger, but a 0.5 um x 1 um PMOS has 3.1 mV of threshold spread, and the mismatch row is
+judged on tap 16, where the narrow c20 cell weighs a sixth. The share is still not small: the cell bench
+(runs/review.csv) gives c5 over c20 in the slow range and c5 fast over c5 slow at tt, ss and ff, and the
+line benches show what is left after trim. Putting the starvers at the output side of the inner devices
+was tried and dropped, because a drop of a few millivolts across an inner device then changes the
+starver current exponentially.
+
+Equal starvers in both inverters
+--------------------------------
+
+The first cut's fit gave the two inverters of a cell different PMOS widths, and only y carried a mux
+input. Every cell now has the same starvers in both inverters and an off dummy on x equal to the mux
+input on y, so a rising and a falling edge each cross one NMOS-limited and one PMOS-limited node of equal
+capacitance. On the extracted chain at tt, tap 15's node N19 rose 1.2 % earlier than it fell (fit run),
+and with the Schmitt below every tap was within 1 % of its other edge at OUT before the fit. The fit
+(benches/fit_chain.py) now scales both starvers of a cell together, by one factor a tap.
+
+NMOS mirror restored
+--------------------
+
+The cascoded NMOS mirror of the plan, with the upper gates on a separate cascode line, failed at ff
+70 C. A unit of 0.15 um x 10 um at 0.39 nA sits at 11 mV of gate voltage, IREF stayed at 12 to 29 mV, and
+the upper reference device could not saturate, so the legs carried 1.8 to 4.4 times the reference
+current. Twenty segments in series raised IREF only to 0.09 V, and a level-shift diode between IREF and
+the gates gave +57 % DAC gain at ff.
+
+The reference now drives the unit gates through a minimum NMOS follower from IREF, one gate voltage
+below it, which lifts the reference drains clear of the gates at every corner and supplies the gates'
+tunnelling current from VDD (about 1 pA/um2 at 0.2 V, 6 % of the bench current on 3100 um2 of unit
+gate). IREF and the follower form a loop, which overshot 60 % at tt without a capacitor on IREF. With
+5 pF it overshoots 10.6 % at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench), and
+a RANGE step now settles in 139 us at tt against 60 us before. The loop is not in the plan, and its
+stability is recorded in doc/design_review.rst and signoff/pending. At code 31 with TRIMH the dump carried
+no current and the operating point at ss fell back to a transient start, so one unit always feeds the
+dump. Seven sg13g2_inv_1 on the trim bits leaked 7.8 nA at tt, so the steering uses no inverters.
+
+Bias diodes matched to narrow starvers
+--------------------------------------
+
+With the narrow unit starver, the NMOS diode is sixteen stacked 6.48 um x 1 um rows (w/l 0.405 at half
+of I_dac) and the PMOS diode eight stacked 4 um x 1 um rows (w/l 0.5), each of the starvers' finger
+width and length. Against a starver with its drain at half the supply, the P/N ratio is within 1.5 % of
+1 at tt and ss, but 14 % off at ff 1.32 V 70 C, and it moves about 4 % over 1.08 to 1.32 V at every
+corner (bias bench). At ff the NMOS diode sits near one thermal voltage of gate voltage, below
+saturation, while the starver is saturated. A diode cannot hold its drain above its gate without a loop,
+and a follower-lifted NMOS diode, which brought the ratio within 1.4 % at ff, was left out because VCTRLN
+would then slew on a nanoampere follower current. The error shows only on the selected tap's last node
+and in the Schmitt, because every cell's two edges cancel it.
+
+Schmitt trip points from device ratios
+--------------------------------------
+
+The first cut's trip points were a fight of the two starved currents, and moved hundreds of millivolts
+with the P/N ratio (centre +195 mV at tt with the narrow bias, and -103 mV with 40 % less PMOS starver
+width). Trip points from the balance of two input stacks, with starvers wide enough not to limit at the
+trip, follow VDD/2 instead. Seven-high minimum-length stacks with a switched short met every Schmitt
+budget, and shallow stacks (a PMOS 0.45 um x 0.26 um over 0.45 um x 0.95 um, three 0.15 um x 0.13 um
+NMOS, a short across the lower part of the side that must win next, starvers of 61 PMOS and 96 NMOS c20
+units) gave 96.9, 58.7 and 115.3 mV of hysteresis and -4.3, +29.1 and -24.9 mV of centre at tt, ss and
+ff. Both stopped ngspice with "timestep too small" at the OUT edge in 1 to 2 of every 16 tap runs, under
+trapezoidal and under gear integration, because the stacks let y crawl through the restoring inverter's
+threshold and then swing rail to rail within one step. An unstarved or starved second stage, and
+all-long two-device stacks, were tried and dropped (too slow, too much power, or a centre of -46 mV).
+
+The fight Schmitt, which never stopped the simulator, stays, with its PMOS starver cut to 3.92 um so that
+the centre is +8 mV at tt. Its hysteresis is 158 mV at tt, 269 mV at ss and 134 mV at ff, and its centre
++88 mV at ss and +25 mV at ff (schmitt bench), outside the 60 to 140 mV and 30 mV of the plan at ss.
+
+Simulator stops at internal edges
+---------------------------------
+
+After the bench edges were split, the whole line still stopped now and then with "timestep too small" on
+node iref, now at internal edges: the Schmitt's output edge, and once during the lead cells' edge while
+v(in) alternated by +-8 uV from one step to the next, which is the ringing of trapezoidal integration on
+the buffer's output node. On the same sixteen tap runs at tt (extracted chain, code 12) trapezoidal
+integration stopped 1 of 16 with the fight Schmitt, gear stopped none with it and 3 of 16 with the
+seven-high stack Schmitt, and backward Euler stopped none but took 3.5 times the CPU. Gear with a 1e12
+Ohm shunt on every node stopped none of 32 runs with the shallow-stack Schmitt, but the fit then stopped
+2 of 32 more runs with it, and none of 32 with the fight Schmitt. Each node then has 1 pS to ground, 1.2 pA at 1.2 V, under 0.01 % of
+a c20 starver's current, which gives the nodes held only by off devices (the dummy stacks' midpoints and
+their far ends) a defined voltage in Newton's iteration. The benches and both sign-off configurations use
+gear, reltol 1e-4, itl4=100 and the shunt. No run is repeated with other settings, so a stop is still a
+failure.
+
+First layout's wiring
+---------------------
+
+The first drawn chain put the starvers beside the inner devices in one row, and the x and y nodes crossed
+the starvers. Each tap node carried 9 to 14 fF of wiring, as much as its own capacitance (make pex). The
+chain was redrawn with each cell's inner devices and MIMs in a compact core on one track and the
+starvers folded in rows above (PMOS) and below (NMOS), their drains joined on one strap a row. The tap
+and x nodes now carry 2.5 to 3.0 fF, and the area fell from 16056 um2 to about 6500 um2. The starver
+drain nodes of the widest cells carry up to 5.7 fF, which adds to the drain charge above.

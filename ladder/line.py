@@ -45,7 +45,7 @@ FALL_LIMIT = 2.0
 STEPS = 200
 MAX_STEP_NS = 10.0
 CELLS = ("bias_dac", "chain", "tap_mux", "out_schmitt")
-OPTIONS = "method=trap reltol=1e-4 itl4=100"
+OPTIONS = "method=gear reltol=1e-4 itl4=100 rshunt=1e12"
 
 
 class SimulationError(Exception):
@@ -70,7 +70,7 @@ def stdcell_library():
     return path
 
 
-def kit_header(corner_name):
+def kit_header(corner_name, chain=None):
     known = {**CORNERS, **CROSSINGS}
     if corner_name not in known:
         raise SimulationError(f"unknown corner {corner_name!r}, expected one of {', '.join(known)}")
@@ -90,7 +90,8 @@ def kit_header(corner_name):
         f".param vdd={corner['vdd']}",
         f".option {OPTIONS}",
         f".include {cells}",
-        *[f".include {ROOT}/cells/{name}.spice" for name in CELLS],
+        *[f".include {chain}" if name == "chain" and chain else f".include {ROOT}/cells/{name}.spice"
+          for name in CELLS],
     ], corner["vdd"]
 
 
@@ -175,7 +176,9 @@ class Line:
         fall = LAUNCH_NS + HIGH_SPAN * nominal
         stop = fall + FALL_LIMIT * nominal
         name = f"tap{tap:02d}_code{code:02d}_{trimh}"
-        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * self.vdd:.4f}"
+        # probed chain nodes must have fallen too, since the schmitt's lower trip need not lie below vdd/2
+        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * self.vdd:.4f}" + "".join(
+            f" when v({probe}) < {0.1 * self.vdd:.4f}" for probe in probes)
         table = self.simulate(name, self.deck(name, tap, code, trimh, stop, fall, probes, until), probes)
 
         # the rising edge must be through before IN falls, or the falling delay means nothing

@@ -21,16 +21,14 @@ def case(name):
 # known output
 
 def test_cell_output():
-    figures = parse_figures(case("review_cell.txt"), review.BENCHES["cell"][1])
-    assert figures == {
-        "c5_rise_s": 8.262291e-09,
-        "c5_fall_s": 8.077553e-09,
-        "c20_rise_s": 6.257153e-07,
-        "c20_fall_s": 6.198937e-07,
-        "c20_slow_ns": 622.8045,
-        "c5_fast_ns": 8.169922,
-        "ratio_pct": -19.154,
-    }
+    figures = parse_figures(case("review_cell_sweep.txt"), review.BENCHES["cell"][1])
+    assert figures["f5_rise"] == 7.009178e-09
+    assert figures["s20_fall"] == 5.612609e-07
+    assert figures["c20_slow_ns"] == 560.2202
+    assert figures["c5_fast31_ns"] == 5.255415
+    assert figures["c5_slow_over_c20"] == 5.364093e-02
+    assert figures["c5_fast_skew_pct"] == -2.44912
+    assert len(figures) == 20
 
 
 def test_meas_output_skips_statistics():
@@ -89,7 +87,7 @@ def test_failed_measure_line_fails():
 
 
 def test_missing_figure_fails():
-    with pytest.raises(ReviewError, match="missing figure ratio_pct"):
+    with pytest.raises(ReviewError, match="missing figure c20_fast_ns"):
         parse_figures("c20_slow_ns = 622.8\nc5_fast_ns = 8.17\n", review.BENCHES["cell"][1])
 
 
