@@ -32,9 +32,6 @@ xbtrim0 trim0 trim0_src vbench 0 sg13g2_buf_1
 xbtrimh trimh trimh_src vbench 0 sg13g2_buf_1
 xbrange range range_src vbench 0 sg13g2_buf_1
 
-* starting guess for the bias lines: without it some mismatch draws fail the operating point, and ngspice
-* then falls back to a transient start that leaves the bias unsettled
-.nodeset v(xdut.vctrln)=0.12 v(xdut.vctrlp)={vdd-0.25} v(iref)=0.45
 
 xdut in out sel3 sel2 sel1 sel0 trim4 trim3 trim2 trim1 trim0 trimh range iref vdd 0 gyre_ladder
 

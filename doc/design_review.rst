@@ -4,10 +4,11 @@ Design review
 The plan was read before any circuit was drawn, for faults in ordinary operation, at limits and mode
 changes, and against the budgets. A second reading of the plan and the specification added the cases C1
 to C3. The first cut was then read as a design review, which gave F1 to F10, and the plan revised after
-it was read once more, which gave V1 to V4. Each finding below has its failing case, its severity, the
+it was read once more, which gave V1 to V4. The built bias DAC, which departs from the revised plan, was
+read on its own and worked through in simulation, which gave W1 and W2. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
-schematic simulations in ngspice 45. A figure that names no other run comes from the last whole sign-off
-run. The design benches are `make review` (runs/review.csv), the passive crossings are `make crossings`
+schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
+its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv), the passive crossings are `make crossings`
 (runs/crossings.csv), and the sign-off figures are from `signoff run signoff/gyre_ladder.toml`
 (runs/signoff_table.md).
 
@@ -214,6 +215,21 @@ Findings
      - bias bench of the P/N ratio over supply at tt, ss and ff
      - the cascoded copy is not built yet
      - not built yet
+
+   * - W1
+     - ss 1.08 V 0 C, code 16: a RANGE step from fast to slow pulls IREF down by about 60 nA as 39 reference units reconnect, ref undershoots 23 % and VCTRLN rings by 15 LSB, settling to a quarter LSB in 213 us, while the bias_step bench steps only from slow to fast (141 us)
+     - a settle time sized from one direction releases OUT about 70 us early after a range change
+     - step RANGE both ways in the bias_step bench and take the longer settle time for trim_sar's hold
+     - bias_step bench in both directions at tt, ss and ff
+     - 213 us fast to slow and 141 us slow to fast at ss (a transient run of the whole line made for this reading, not kept as a bench)
+     - open
+   * - W2
+     - the follower and the reference form a loop (DC loop gain 33 to 48, unity gain at 4.4 to 6.5 kHz), while the plan says no block has a feedback amplifier or self-biased loop, so no row shows its stability or start-up
+     - a sign-off coverage gap, no failure found
+     - a loop-gain bench with the loop broken at the follower gate, a phase margin row, and a start-up run with VDD and IREF ramped from zero
+     - loop-gain and start-up benches, to be built
+     - phase margin 56.8 degrees at worst (ff 1.32 V 0 C, slow range) and 57 to 78 degrees at tt, ss, ff and six crossings in both ranges; start-up at ss settles 462 us after VDD and IREF are up (AC and transient runs made for this reading, not kept as benches); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
+     - open
 
 Notes
 -----

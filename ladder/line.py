@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
-from .schedule import edges_pwl
+from .schedule import EDGE_NS, HIGH_SPAN, edges_pwl
 from .search import is_late, sar_search
 from .waveform import MeasurementError, read_table
 
@@ -34,10 +34,6 @@ CROSSINGS = {
 RANGES = {"slow": 0, "fast": 1}
 MID_CODE = 16
 LAUNCH_NS = 50.0
-EDGE_NS = 2.0
-# the falling edge always starts 1.4 nominal delays after the rising one: each edge kicks the bias lines,
-# so the falling delay depends on that spacing, and every bench keeps the same one
-HIGH_SPAN = 1.4
 # a run ends once OUT has fallen, and fails if that has not happened this many nominal delays after IN fell
 FALL_LIMIT = 2.0
 # step limit per nominal delay: 200 moves a delay by under 0.3 % against 800 at half the time, and the

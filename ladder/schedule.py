@@ -1,7 +1,9 @@
 from .delays import TAPS, nominal_ns
 
 SETTLE_NS = 100.0
-HIGH_SPAN = 1.4
+# IN stays high for two nominal delays in every bench: each edge kicks the bias lines, so the falling delay
+# depends on that spacing, and at ff the mid code puts tap 1 past 1.4 nominal delays
+HIGH_SPAN = 2.0
 LOW_SPAN = 1.3
 EDGE_NS = 2.0
 # a 2 ns edge into a kit buffer is drawn as eight straight pieces: with one piece ngspice tries a step across

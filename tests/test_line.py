@@ -162,7 +162,7 @@ def test_tap_delays_known_answer(monkeypatch, tmp_path):
 
 def test_tap_delays_rise_after_the_fall_fails(monkeypatch, tmp_path):
     bench = line.Line(["* header"], 1.2, tmp_path, "slow")
-    late = 1.5 * nominal_ns(2, "slow")
+    late = (line.HIGH_SPAN + 0.5) * nominal_ns(2, "slow")
     monkeypatch.setattr(bench, "simulate", lambda name, text, probes=(): edge_table(late, late, 2))
     with pytest.raises(MeasurementError):
         bench.tap_delays(2, 19, 1)
