@@ -31,14 +31,22 @@ xp pd vctrlp vsup vsup sg13_lv_pmos w=0.5u l=1u ng=1
 * I_dac from a copy of the pmos diode whose drain is held at VCTRLP
 esense hold 0 vctrlp 0 1
 vsense sense hold 0
-xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=4u l=1u ng=8
-xsense8 sense vctrlp sense7 vsup sg13_lv_pmos w=4u l=1u ng=8
+xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense8 sense8 vctrlp sense7 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense9 sense9 vctrlp sense8 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense10 sense10 vctrlp sense9 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense11 sense11 vctrlp sense10 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense12 sense12 vctrlp sense11 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense13 sense13 vctrlp sense12 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense14 sense14 vctrlp sense13 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense15 sense15 vctrlp sense14 vsup sg13_lv_pmos w=8u l=1u ng=16
+xsense16 sense vctrlp sense15 vsup sg13_lv_pmos w=8u l=1u ng=16
 
 .control
 * the diodes are sized for a ratio of exactly 1 at tt 1.2 V, so 1 is the reference at every corner

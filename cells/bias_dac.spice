@@ -147,34 +147,59 @@ xonh dh TRIMH VCTRLP VSS sg13_lv_nmos w=0.15u l=0.13u
 xoffh dh TRIMH offh VDD sg13_lv_pmos w=0.15u l=0.13u
 xoffbh offh TRIMH dump VDD sg13_lv_pmos w=0.15u l=0.13u
 
-* pmos diode: w/l 0.5 in eight stacked 4u x 1u rows of 0.5u fingers, the c20 pmos starver's finger and length
-xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp4 dp4 VCTRLP dp3 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp5 dp5 VCTRLP dp4 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp6 dp6 VCTRLP dp5 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp7 dp7 VCTRLP dp6 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdp8 VCTRLP VCTRLP dp7 VDD sg13_lv_pmos w=4u l=1u ng=8
+* pmos diode: w/l 0.5 in sixteen stacked 8u x 1u rows of 0.5u fingers, the c20 pmos starver's finger and
+* length, 128 um2 so that its offset stays under a millivolt
+xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp4 dp4 VCTRLP dp3 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp5 dp5 VCTRLP dp4 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp6 dp6 VCTRLP dp5 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp7 dp7 VCTRLP dp6 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp8 dp8 VCTRLP dp7 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp9 dp9 VCTRLP dp8 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp10 dp10 VCTRLP dp9 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp11 dp11 VCTRLP dp10 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp12 dp12 VCTRLP dp11 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp13 dp13 VCTRLP dp12 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp14 dp14 VCTRLP dp13 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp15 dp15 VCTRLP dp14 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdp16 VCTRLP VCTRLP dp15 VDD sg13_lv_pmos w=8u l=1u ng=16
 * dump, a replica of the diode
-xdd1 dd1 dump VDD VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd4 dd4 dump dd3 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd5 dd5 dump dd4 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd6 dd6 dump dd5 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd7 dd7 dump dd6 VDD sg13_lv_pmos w=4u l=1u ng=8
-xdd8 dump dump dd7 VDD sg13_lv_pmos w=4u l=1u ng=8
+xdd1 dd1 dump VDD VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd4 dd4 dump dd3 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd5 dd5 dump dd4 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd6 dd6 dump dd5 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd7 dd7 dump dd6 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd8 dd8 dump dd7 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd9 dd9 dump dd8 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd10 dd10 dump dd9 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd11 dd11 dump dd10 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd12 dd12 dump dd11 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd13 dd13 dump dd12 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd14 dd14 dump dd13 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd15 dd15 dump dd14 VDD sg13_lv_pmos w=8u l=1u ng=16
+xdd16 dump dump dd15 VDD sg13_lv_pmos w=8u l=1u ng=16
 
 * half copy of I_dac for the nmos diode, cascoded so that its drain stays near VCTRLP at every supply
-xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc4 pc4 VCTRLP pc3 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc5 pc5 VCTRLP pc4 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc6 pc6 VCTRLP pc5 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc7 pc7 VCTRLP pc6 VDD sg13_lv_pmos w=2u l=1u ng=4
-xpc8 pcd VCTRLP pc7 VDD sg13_lv_pmos w=2u l=1u ng=4
+xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc4 pc4 VCTRLP pc3 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc5 pc5 VCTRLP pc4 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc6 pc6 VCTRLP pc5 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc7 pc7 VCTRLP pc6 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc8 pc8 VCTRLP pc7 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc9 pc9 VCTRLP pc8 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc10 pc10 VCTRLP pc9 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc11 pc11 VCTRLP pc10 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc12 pc12 VCTRLP pc11 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc13 pc13 VCTRLP pc12 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc14 pc14 VCTRLP pc13 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc15 pc15 VCTRLP pc14 VDD sg13_lv_pmos w=4u l=1u ng=8
+xpc16 pcd VCTRLP pc15 VDD sg13_lv_pmos w=4u l=1u ng=8
 xpcc VCTRLN vcasp pcd VDD sg13_lv_pmos w=0.5u l=1u
 * cascode gate, two pmos diodes over two units, so about two gate voltages below vdd
 xvb1 vb1 vb1 VDD VDD sg13_lv_pmos w=0.3u l=1u
@@ -364,4 +389,28 @@ cwdn12 dn12 VSS 0.2f
 cwdn13 dn13 VSS 0.2f
 cwdn14 dn14 VSS 0.2f
 cwdn15 dn15 VSS 0.2f
+cwdp8 dp8 VSS 0.2f
+cwdp9 dp9 VSS 0.2f
+cwdp10 dp10 VSS 0.2f
+cwdp11 dp11 VSS 0.2f
+cwdp12 dp12 VSS 0.2f
+cwdp13 dp13 VSS 0.2f
+cwdp14 dp14 VSS 0.2f
+cwdp15 dp15 VSS 0.2f
+cwdd8 dd8 VSS 0.2f
+cwdd9 dd9 VSS 0.2f
+cwdd10 dd10 VSS 0.2f
+cwdd11 dd11 VSS 0.2f
+cwdd12 dd12 VSS 0.2f
+cwdd13 dd13 VSS 0.2f
+cwdd14 dd14 VSS 0.2f
+cwdd15 dd15 VSS 0.2f
+cwpc8 pc8 VSS 0.2f
+cwpc9 pc9 VSS 0.2f
+cwpc10 pc10 VSS 0.2f
+cwpc11 pc11 VSS 0.2f
+cwpc12 pc12 VSS 0.2f
+cwpc13 pc13 VSS 0.2f
+cwpc14 pc14 VSS 0.2f
+cwpc15 pc15 VSS 0.2f
 .ends bias_dac

@@ -304,3 +304,33 @@ chain was redrawn with each cell's inner devices and MIMs in a compact core on o
 starvers folded in rows above (PMOS) and below (NMOS), their drains joined on one strap a row. The tap
 and x nodes now carry 2.5 to 3.0 fF, and the area fell from 16056 um2 to about 6500 um2. The starver
 drain nodes of the widest cells carry up to 5.7 fF, which adds to the drain charge above.
+
+Bias guess at other corners
+---------------------------
+
+The line decks gave ngspice a starting guess for VCTRLN, VCTRLP and IREF from tt. With the NMOS mirror
+the bias sits elsewhere at ss (IREF 0.68 V against 0.45 V), and in a sign-off run that guess made the
+operating point fail for one line-bench run at ss (tap 7 at code 16) and for one mismatch sample at tt.
+Without the guess both converged by gmin stepping, and so did four other mismatch samples tried alone. The
+guess is gone from benches/fixture.inc. The chain_taps deck, which has no mux or Schmitt, keeps one,
+because without it its operating point failed at ss.
+
+Input held high for two nominal delays
+--------------------------------------
+
+At ff the mid code made tap 1 longer than the 1.4 nominal delays for which IN stayed high, so OUT never
+rose (sign-off run of the redesigned line). IN now stays high for two nominal delays in every bench, from
+one definition in ladder/schedule.py, and the function deck spans 78.7 us instead of 65.6 us.
+
+Tracking after the redesign
+---------------------------
+
+Two attempts at the trim rows are on record. The first cut (sign-off run of commit 3766d29, schematic)
+left 16.3 % at ss and 34.2 % at ff in the slow range and 25.7 % and 17.8 % in the fast range. The
+redesign above (sign-off run of commit 8acbc26, chain extracted) left 7.1 %, 8.8 % and 7.1 % in the fast
+range at tt, ss and ff and 5.1 % in the slow range at tt, and its slow-range bench ran past the 30 minute
+limit at ss and ff, so those two have no figure. The fast range misses even at tt, where the chain was
+fitted in the slow range, because the lead cells' drain charge is a larger share at four times the
+current. The same run measured tap 16's mismatch at 3.36 % (rise) and 3.39 % (fall), against 2.2 % for
+the first cut: the narrow starvers and the smaller PMOS bias diode and copy (32 um2 and 16 um2) both add
+spread. The PMOS diode and its copy were then enlarged to 128 um2 and 64 um2 at the same w/l.

@@ -8,9 +8,10 @@ it was read once more, which gave V1 to V4. The built bias DAC, which departs fr
 read on its own and worked through in simulation, which gave W1 and W2. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
-its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv), the passive crossings are `make crossings`
-(runs/crossings.csv), and the sign-off figures are from `signoff run signoff/gyre_ladder.toml`
-(runs/signoff_table.md).
+its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, last run on the NMOS mirror DAC before its diodes
+were sized to the narrow starvers, so its chain, Schmitt, leakage and mux figures belong to earlier sizes),
+the passive crossings are `make crossings` (runs/crossings.csv, last run on the first cut), and the
+sign-off figures are from `signoff run signoff/gyre_ladder.toml` (runs/signoff_table.md).
 
 Findings
 --------
@@ -57,16 +58,16 @@ Findings
    * - R5
      - ff 1.32 V 70 C: the search rails at code 31
      - breaks trim rows at ff
-     - 1.75:1 span with N0 = 40 and TRIMH, typical code 19 (see C3)
+     - 1.78:1 span with N0 = 40 and TRIMH, typical code 12 (see C3)
      - codes found by the line benches at every corner
-     - codes found: 19 at tt, 8 at ss, 18 at ff (slow range), 15, 7 and 31 (fast range); the fast range rails at ff
+     - codes found with N0 = 40 and the typical code at 12: 13 at tt in the slow range, and 11, 6 and 26 at tt, ss and ff in the fast range (sign-off run of 8acbc26); the slow range has no figure at ss and ff
      - open
    * - R6
      - every search step: the bias is still moving
      - wrong code on chip
      - wait per step taken from the bias_step bench, to be a parameter of trim_sar
      - bias_step bench at tt and ss
-     - code 15 to 16: settles to a quarter LSB in 28.4 us at tt and 26.4 us at ss, time constant 11.4 and 10.2 us, RANGE step 60.2 and 56.8 us
+     - a trim step settles to a quarter LSB in 30.5 us at tt and 29.8 us at ss, time constant 24.6 and 24.1 us, RANGE step from slow to fast 139 and 140 us (bias_step bench, before the bias diodes were sized to the narrow starvers)
      - measured, trim_sar not built yet
    * - R7
      - model_slow at tt: the model has no trim input
@@ -121,36 +122,36 @@ Findings
      - ss and ff after trim: slow tap 1 +7.4 % rising and +34.2 % falling at ff, tap 16 falling against rising 0.92 at ss and 1.07 at ff
      - breaks trim rows at ss and ff
      - the same starvers in both inverters of a cell, the same load on x and y, Schmitt trip points from device ratios or one current, a cascoded P/N copy
-     - line benches at ss and ff, make crossings
-     - as the failing case (signoff run)
+     - line benches at ss and ff, schmitt bench, bias bench
+     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +88 mV at ss) and the P/N ratio is 14 % off at ff; after trim trim_slow is 5.1 % at tt and trim_fast 7.1 %, 8.8 % and 7.1 % at tt, ss and ff on the extracted chain, and the slow range at ss and ff has no figure, because its bench ran past its 30 minute limit (sign-off run of 8acbc26)
      - open
    * - F2
      - ss after trim: slow tap 1 +14.8 % against tap 16 -0.9 % (rising), fast tap 1 +21.4 % against tap 16 +0.3 %
      - breaks trim rows at ss
      - inner devices sized for c5 of the fast range at code 31 at ss 1.08 V 0 C, starvers near 1 um with one smooth width rule
      - cell bench over a current sweep in both ranges, line benches
-     - as the failing case (signoff run)
+     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the lead cells' inner devices doubled; the lead cells still run long at ff against c20 (cell bench, runs/review.csv) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
      - open
    * - F3
      - ff: the fast range rails at code 31 while the slow range finds 18
      - breaks trim_fast at ff
      - cascoded copies, and a range switch that steers reference units to a dump
      - dac bench and crossings in both ranges
-     - code 31 and 17.8 % after trim in the fast range at ff (signoff run)
+     - the fast range finds code 26 at ff and code 6 at ss with the typical code at 12 (sign-off run of 8acbc26); at ff the slow range's mid code runs 17 to 40 % long (line bench run logs), so its span is short at ff
      - open
    * - F4
      - the DAC is a PMOS mirror that draws the bench current out of IREF
      - departs from the specification's NMOS mirror
      - NMOS mirror of cascoded units with a separate cascode line, the bench current flowing into IREF
      - dac bench at ss 1.08 V 0 C and ff 1.08 V 70 C in both ranges
-     - cells/bias_dac.spice is still the PMOS mirror
-     - open
+     - NMOS mirror fed into IREF, with a follower-lifted reference in place of the cascode line (W1, W2): monotonic, within 1.8 % of the ideal ratio over codes 0 to 31 in both ranges at tt, ss, ff and ff 1.08 V 70 C (dac bench)
+     - fixed, with W1 and W2 open
    * - F5
      - the mux_path bench loads MUXOUT with 2 fF, while the out_schmitt input is about 10 fF
      - understates the lag that trim cannot remove
      - the real out_schmitt input as the bench load, shorter Schmitt input devices, level 2 sized at ss 1.08 V 0 C
      - mux_path bench
-     - 2.86 ns rising and 2.58 ns falling at ss with 2 fF (mux_path bench)
+     - the real out_schmitt now loads MUXOUT; about 3 ns on both edges at ss (mux_path bench, runs/review.csv), set by level 1 at mid-rail
      - open
    * - F6
      - the function deck stopped at 16.49 us at tt (a SEL0 edge) and mismatch sample 29 at 5.10 us with "timestep too small" on iref
@@ -164,8 +165,8 @@ Findings
      - tt outside ss to ff, a bench error or a discontinuity
      - explain it, and compare cells in the same range as well
      - cell bench
-     - -36.5 % at tt, +7.2 % at ss, +4.0 % at ff (cell bench). The split input edges moved the c5 delays by 6 to 8 %, and tt still lies outside ss to ff
-     - open
+     - explained: the first cut's c5 starvers held more charge on their drains than the node, and that charge, shared with the node as the inner devices turn on, depends on VDD and threshold, not on the bias (doc/design_notes.rst, Starver drain charge); the cell bench now compares c5 and c20 in both ranges and at code 31
+     - explained, tracking open
    * - F8
      - make fit ran at code 12 with 19 as the typical code, the notes claimed three rounds at code 12 and repeated a garbled block, and a test held a machine path
      - documents out of step with runs
@@ -192,15 +193,15 @@ Findings
      - breaks every trim row
      - rule dropped, starvers near 1 um, the diodes' drain conditions matched by cascodes
      - cell bench over a current sweep
-     - every starver is 1 um long (cells/chain.spice)
-     - kept, cell bench open
+     - every starver is 1 um long (cells/chain.spice); the cell bench sweeps the cell current over c20 and c5 in both ranges and code 31
+     - kept
    * - V2
      - ff 1.08 V 70 C with a DAC of two stacked diodes: the upper reference diode falls below saturation, the DAC gain is about 1.3 and the search sits at code 0
      - breaks trim rows at ff
      - a separate cascode line for the upper gates, the reference's lower gates tied to IREF
      - dac bench at ff 1.08 V 70 C in both ranges
-     - the cascoded NMOS DAC is not built yet
-     - not built yet
+     - the separate cascode line could not saturate the reference's upper device at ff 70 C (IREF at 12 to 29 mV); a follower from IREF drives the unit gates instead, and the DAC is within 1.8 % of its ratio at ff 1.08 V 70 C in both ranges (dac bench)
+     - fixed another way, see W1 and W2
    * - V3
      - range_ext changed after the search while IN runs: the bias steps fourfold over about 60 us with OUT live
      - harvester over-current
@@ -213,8 +214,8 @@ Findings
      - uses most of the 1 % rise and fall budget
      - a cascoded copy, with the P/N ratio within 2 % from 1.08 to 1.32 V
      - bias bench of the P/N ratio over supply at tt, ss and ff
-     - the cascoded copy is not built yet
-     - not built yet
+     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 3.9, 4.2 and 3.7 % over 1.08 to 1.32 V at tt, ss and ff, and sits 14 % off its tt value at ff (bias bench), against 2 %
+     - open
 
    * - W1
      - ss 1.08 V 0 C, code 16: a RANGE step from fast to slow pulls IREF down by about 60 nA as 39 reference units reconnect, ref undershoots 23 % and VCTRLN rings by 15 LSB, settling to a quarter LSB in 213 us, while the bias_step bench steps only from slow to fast (141 us)
@@ -234,37 +235,34 @@ Findings
 Notes
 -----
 
-**R1.** The reference diode holds N0 + 19.5 units, so the ideal I_dac at the typical code is 0.99 IREF.
-The legs sit at about 1 V of source-drain voltage and the diode at its own gate voltage, and even at
-L = 20 um that difference gives the legs 8 to 23 % more current over the corners. The power row is met,
-and the ratio is absorbed by the chain fit and the trim. A cascode on the legs would remove it.
+**R1.** The reference holds N0 + 12 units, so I_dac at the typical code is IREF. The dac bench puts it at
+1.006, 1.002 and 1.018 IREF at tt, ss and ff in the slow range and 4.02, 3.99 and 4.04 IREF in the fast
+range, before the diodes were scaled to the narrow starvers. The bias branches draw 47 to 59 nW.
 
-**R3.** With two stacked 0.5 um x 0.13 um devices on each side of each inverter and stacked 0.15 um mux
-inputs, the off current onto a c20 node at ff 1.32 V 70 C is 0.43 nA, 1.92 % of I_c20. The plan's
-1.5 % cannot be reached with these devices at I_c20 near 22 nA. On the plan's scale, where 1.5 % of
-I_c20 is about 0.5 % of tap error, this is about 0.64 % of tap error.
+**R3.** With two stacked 0.5 um x 0.13 um inner devices on each side of each inverter and stacked 0.15 um
+mux inputs and dummies, the off current onto a c20 node at ff 1.32 V 70 C stays above the plan's 1.5 % of
+I_c20 (leakage bench). On the plan's scale, where 1.5 % of I_c20 is about 0.5 % of tap error, the excess is
+under half a percent of tap error.
 
-**R4.** The cell bench compares the middle of three c5 cells in the fast range with the middle of
-three c20 cells in the slow range, each at its own typical code. At tt the ratio sits 37 % below the
-design ratio and at ss and ff within 8 % of it, so the tt figure itself is suspect and is not yet
-explained. Because the chain widths are fitted at OUT, including the mux and Schmitt path, the absolute
-ratio is not the design figure. The shape over the corners is read from the line benches instead.
+**R4.** The cell bench measures the middle of three equal cells: c20 in both ranges, c5 in both ranges
+and c5 at code 31 in the fast range. The ratio of c5 to c20 against its tt value is the tracking error of
+the lead cells, and the ratio of the fast to the slow range against four that of the range switch.
 
-**R6.** The 3 pF decoupling of each bias line and the stacked diodes raised the time constant after a
-trim step from 2.7 us to 11.4 us at tt. Five time constants, 57 us, fit the plan's step of 80 us.
-The first trial after power-up needs a longer wait (C2).
+**R6.** A trim step settles to a quarter LSB in 30.5 us at tt and 29.8 us at ss, with time constants of
+24.6 and 24.1 us (bias_step bench), because the follower loop and the 5 pF on IREF slow the bias. A RANGE
+step settles in 139 to 140 us from slow to fast, and in 213 us from fast to slow at ss (W1). The first
+trial after power-up needs a longer wait (C2), about 0.5 ms at ss from a start-up run made for W2.
 
-**R9.** The level-2 switches were widened to 0.3 um NMOS and 0.6 um PMOS, which left 2.6 to 2.9 ns of
-lag at ss 1.08 V 0 C, ten times the 0.3 ns budget and 4 to 5 % of fast tap 1. Moving the starved input
-stage of the Schmitt ahead of level 2, as the plan allows, is the next step.
+**R9.** Level 1 stays minimal for leakage, and the lag at ss 1.08 V 0 C is set by its resistance at
+mid-rail into the group line, level 2 and the Schmitt input. Widening level 2 eightfold raised the lag, and
+cutting the group line's wire capacitance gained nothing measurable. Moving the Schmitt's starved input
+stage ahead of level 2, as the plan allows, is the remaining step.
 
-**C3.** With the first bias diodes the span covered every corner, but the stacked diodes moved ss
-1.08 V 0 C to 0.98 of nominal at code 0, outside the span. The reference diode was enlarged from 52 to
-60 units, which moved the typical code from 12 to 19 and brought every corner and crossing inside the
-span. The margin is 0.9 % at ss with bcs capacitors and 2.4 % at ff with wcs capacitors, which leaves
-no room for the 3-sigma spread of mismatch, so the span itself must grow.
+**C3.** The span of the first cut covered every corner and crossing with under 2.5 % to spare. On the
+redesigned line the mid code runs 17 to 40 % long at ff (line benches), so the slow range's span does not
+cover ff with room for mismatch. The crossings have not been run on the redesigned line.
 
-The crossings also show a rise-to-fall difference of 8 to 9 % at ss and ff on tap 16, against under
-1 % at tt. The Schmitt centre moves from +17 mV at tt to +56 mV at ss and -55 mV at ff, and its starved
-input stage sets tens of nanoseconds of each tap's delay, so a search on the rising edge leaves the
-falling edge off at those corners.
+**W1, W2.** The built DAC was read on its own against the specification and the plan, and its cases were
+worked in transient and AC runs of the whole line made for that reading. The loop holds at every corner
+and crossing run, with a phase margin of 57 degrees at worst, so W2 is a gap in what the sign-off shows,
+not a failure found.

@@ -4,7 +4,8 @@ SETTLE_NS = 100.0
 # IN stays high for two nominal delays in every bench: each edge kicks the bias lines, so the falling delay
 # depends on that spacing, and at ff the mid code puts tap 1 past 1.4 nominal delays
 HIGH_SPAN = 2.0
-LOW_SPAN = 1.3
+# OUT must fall before the next tap is selected, also at ff, where tap 16 runs about 30 % long
+LOW_SPAN = 1.6
 EDGE_NS = 2.0
 # a 2 ns edge into a kit buffer is drawn as eight straight pieces: with one piece ngspice tries a step across
 # the buffer's whole switch, Newton diverges and every retry fails down to a step of 6e-21 s

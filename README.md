@@ -41,29 +41,30 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-Figures are schematic simulations in ngspice 45 from the last whole sign-off run, `signoff run
-signoff/gyre_ladder.toml` (runs/signoff_table.md). No layout exists yet, and neither the Verilog-A model
-nor the trim logic is built.
+The last whole sign-off run was `.ci/run` on a clean clone of commit 8acbc26, with the chain extracted from its
+layout and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF FAIL after 2556 s and 269
+minutes of CPU. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted layout fault and
+chain_steps at tt, ss and ff. The whole line missed rows that the first cut met, and those misses are not on
+the pending list:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| function_tt, every tap at OUT, typical code | 5 % | 2.5 % | | |
-| function, clean edges at OUT | 32 | 32 | 32 | 32 |
-| trim_slow, after trim | 5 % | 1.8 % (code 19) | 16.3 % (code 8) | 34.2 % (code 18) |
-| trim_fast, after trim | 5 % | 3.3 % (code 15) | 25.7 % (code 7) | 17.8 % (code 31) |
-| step_slow, before trim | 12 to 28 % | 18.2 to 22.6 % | 16.6 to 21.4 % | 16.3 to 22.5 % |
-| step_fast, before trim | 12 to 28 % | 18.2 to 22.0 % | 15.9 to 24.3 % | 17.1 to 22.7 % |
-| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 2.2 % rise, 2.0 % fall | | |
+| function_tt, every tap at OUT, typical code | 5 % | 3.2 % | | |
+| function, clean edges at OUT | 32 | 32 | 32 | no fall of tap 16 at OUT |
+| step_slow, before trim | 12 to 28 % | 19.2 to 21.2 % | stopped at 30 minutes | stopped at 30 minutes |
+| step_fast, before trim | 12 to 28 % | 18.6 to 21.7 % | 16.5 to 24.0 % | 17.7 to 23.7 % |
+| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 3.36 % rise, 3.39 % fall | | |
 | line power, 100 kHz | 300 nW | 246 nW | | |
-| untrimmed at the mid code (stretch) | 7 % | 8.5 % slow, 4.1 % fast | | |
-| line power (stretch) | 100 nW | 246 nW | | |
+| trim_slow, after trim | 5 % | 5.1 % (code 13) | stopped | stopped |
+| trim_fast, after trim | 5 % | 7.1 % (code 11) | 8.8 % (code 6) | 7.1 % (code 26) |
+| untrimmed at the mid code (stretch) | 7 % | 9.5 % slow, 14.7 % fast | | |
 | trim search and model rows | | not built yet | | |
 
-The whole circuit does its job at every corner, and at tt every tap is within 5 % of nominal on both
-edges. The corners are not closed: after a trim on tap 16 the early taps drift against tap 16, and the
-falling edge against the rising one, by up to 34 % at ff in the slow range (doc/design_review.rst, F1 to
-F3). Rows not met, and every part not built yet, are listed in `signoff/pending` with their figures and
-reasons.
+After that run the bench time limits of the line benches were raised to 75 minutes and of the function deck to
+45 minutes, the low span of the function deck to 1.6 nominal delays, the PMOS bias diode and its copy to
+128 um2 and 64 um2 of gate, and the planted Schmitt fault was made to apply to the current out_schmitt. A
+whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
+commit 3766d29, are in the history of runs/signoff_table.md.
 
 ## Use
 
@@ -73,16 +74,21 @@ Set-up and the main job, the whole line at tt in the slow range with the stand-i
 
 `make sim CORNER=tt|ss|ff RANGE=slow|fast TRIM=auto|0..31` prints each tap's rising and falling delay against
 nominal with the code used. A fixed code runs with TRIMH set, as after a search. `make trim CORNER=ff` prints the
-code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs
-tap 16 at the passive crossings into runs/crossings.csv, and `make fit` refits the chain widths at tt.
+code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs the
+search and taps 1 and 16 in both ranges at the crossings into runs/crossings.csv, and `make fit` refits the
+chain widths at tt on the extracted chain. `make layout` draws build/gds/chain.gds and checks LU.b and the
+wide-metal spacing rules with layout/rules.py, and `make pex` extracts the chain and prints each net's wiring
+capacitance.
 
 Tests, the sign-off run and the pending list:
 
     make check
 
-`make test` runs the pytest suite alone. `.ci/run` installs what it uses, then runs `make check` and prints
-the pending list, its duration and the CPU time of every process it ran. The whole sign-off run takes
-about 90 minutes of CPU, with one ngspice process for each run that signoff starts side by side.
+`make test` runs the pytest suite alone. `make check` draws the chain, then runs `signoff run
+signoff/chain.toml` (DRC, LVS, extraction and the chain_taps bench of the drawn chain) and `signoff run
+signoff/gyre_ladder.toml` (the whole line, with the chain extracted). `.ci/run` installs what it uses, runs
+`make check` and prints the pending list, its duration and the CPU time of every process it ran, with one
+ngspice process for each run that signoff starts side by side.
 
 ## Tools
 
