@@ -32,7 +32,7 @@ xcy y vss cap_cmim w=1.5u l=1.5u
 * starver widths follow the cell current, 0.5u fingers of nmos and of pmos per c20 current, fitted by
 * benches/fit_chain.py, which rewrites the lines below
 
-* lead cells, 52.1 ns, inner devices sized for c5 of the fast range at ss
+* c1 to c4, 52.1 ns, inner devices doubled with c5 for the fast range at ss
 xc1 IN N1 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.22u nn=22 wp=11.22u np=22 wi=1u wpi=2u
 xc2 N1 N2 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.22u nn=22 wp=11.22u np=22 wi=1u wpi=2u
 xc3 N2 N3 VCTRLP VCTRLN VDD VSS gyre_cell wn=11.22u nn=22 wp=11.22u np=22 wi=1u wpi=2u

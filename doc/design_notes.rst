@@ -283,7 +283,7 @@ Simulator stops at internal edges
 ---------------------------------
 
 After the bench edges were split, the whole line still stopped now and then with "timestep too small" on
-node iref, now at internal edges: the Schmitt's output edge, and once during the lead cells' edge while
+node iref, now at internal edges: the Schmitt's output edge, and once during the c1 to c5 edge while
 v(in) alternated by +-8 uV from one step to the next, which is the ringing of trapezoidal integration on
 the buffer's output node. On the same sixteen tap runs at tt (extracted chain, code 12) trapezoidal
 integration stopped 1 of 16 with the fight Schmitt, gear stopped none with it and 3 of 16 with the
@@ -330,7 +330,7 @@ left 16.3 % at ss and 34.2 % at ff in the slow range and 25.7 % and 17.8 % in th
 redesign above (sign-off run of commit 8acbc26, chain extracted) left 7.1 %, 8.8 % and 7.1 % in the fast
 range at tt, ss and ff and 5.1 % in the slow range at tt, and its slow-range bench ran past the 30 minute
 limit at ss and ff, so those two have no figure. The fast range misses even at tt, where the chain was
-fitted in the slow range, because the lead cells' drain charge is a larger share at four times the
+fitted in the slow range, because the drain charge of c1 to c5 is a larger share at four times the
 current. The same run measured tap 16's mismatch at 3.36 % (rise) and 3.39 % (fall), against 2.2 % for
 the first cut: the narrow starvers and the smaller PMOS bias diode and copy (32 um2 and 16 um2) both add
 spread. The PMOS diode and its copy were then enlarged to 128 um2 and 64 um2 at the same w/l.

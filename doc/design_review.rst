@@ -130,7 +130,7 @@ Findings
      - breaks trim rows at ss
      - inner devices sized for c5 of the fast range at code 31 at ss 1.08 V 0 C, starvers near 1 um with one smooth width rule
      - cell bench over a current sweep in both ranges, line benches
-     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the lead cells' inner devices doubled; the lead cells still run long at ff against c20 (cell bench, runs/review.csv) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
+     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled; the cells c1 to c5 still run long at ff against c20 (cell bench, runs/review.csv) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
      - open
    * - F3
      - ff: the fast range rails at code 31 while the slow range finds 18
@@ -246,7 +246,7 @@ under half a percent of tap error.
 
 **R4.** The cell bench measures the middle of three equal cells: c20 in both ranges, c5 in both ranges
 and c5 at code 31 in the fast range. The ratio of c5 to c20 against its tt value is the tracking error of
-the lead cells, and the ratio of the fast to the slow range against four that of the range switch.
+the cells c1 to c5, and the ratio of the fast to the slow range against four that of the range switch.
 
 **R6.** A trim step settles to a quarter LSB in 30.5 us at tt and 29.8 us at ss, with time constants of
 24.6 and 24.1 us (bias_step bench), because the follower loop and the 5 pF on IREF slow the bias. A RANGE
