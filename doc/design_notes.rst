@@ -333,4 +333,6 @@ limit at ss and ff, so those two have no figure. The fast range misses even at t
 fitted in the slow range, because the drain charge of c1 to c5 is a larger share at four times the
 current. The same run measured tap 16's mismatch at 3.36 % (rise) and 3.39 % (fall), against 2.2 % for
 the first cut: the narrow starvers and the smaller PMOS bias diode and copy (32 um2 and 16 um2) both add
-spread. The PMOS diode and its copy were then enlarged to 128 um2 and 64 um2 at the same w/l.
+spread. The PMOS diode and its copy were then enlarged to 128 um2 and 64 um2 at the same w/l, and a
+30-sample run of the mismatch bench at tt (signoff sim, extracted chain) gave 3.09 % (rise) and 3.82 %
+(fall), so the narrow starvers of the slow cells, not the diodes, hold most of the spread.

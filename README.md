@@ -63,7 +63,8 @@ the pending list:
 After that run the bench time limits of the line benches were raised to 75 minutes and of the function deck to
 45 minutes, the low span of the function deck to 1.6 nominal delays, the PMOS bias diode and its copy to
 128 um2 and 64 um2 of gate, and the planted Schmitt fault was made to apply to the current out_schmitt. A
-whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
+30-sample mismatch run at tt after these changes (signoff sim) gave 3.09 % (rise) and 3.82 % (fall), still
+over the 3 % limit. A whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
 commit 3766d29, are in the history of runs/signoff_table.md.
 
 ## Use
