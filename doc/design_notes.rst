@@ -320,7 +320,9 @@ Input held high for two nominal delays
 
 At ff the mid code made tap 1 longer than the 1.4 nominal delays for which IN stayed high, so OUT never
 rose (sign-off run of the redesigned line). IN now stays high for two nominal delays in every bench, from
-one definition in ladder/schedule.py, and the function deck spans 78.7 us instead of 65.6 us.
+one definition in ladder/schedule.py. In the next sign-off run the function deck lost tap 16's falling
+edge at ff, so the span after IN falls grew from 1.3 to 1.6 nominal delays of the next tap, and the deck at
+ff then passed all 32 edges (signoff sim). The function deck now spans 86.4 us instead of 65.6 us.
 
 Tracking after the redesign
 ---------------------------

@@ -64,7 +64,8 @@ After that run the bench time limits of the line benches were raised to 75 minut
 45 minutes, the low span of the function deck to 1.6 nominal delays, the PMOS bias diode and its copy to
 128 um2 and 64 um2 of gate, and the planted Schmitt fault was made to apply to the current out_schmitt. A
 30-sample mismatch run at tt after these changes (signoff sim) gave 3.09 % (rise) and 3.82 % (fall), still
-over the 3 % limit. A whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
+over the 3 % limit, and the function deck at ff (signoff sim) passed all 32 edges at OUT, with its worst tap
+51.6 % long at the typical code. A whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
 commit 3766d29, are in the history of runs/signoff_table.md.
 
 ## Use
