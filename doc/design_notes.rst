@@ -253,8 +253,8 @@ Bias diodes matched to narrow starvers
 With the narrow unit starver, the NMOS diode is sixteen stacked 6.48 um x 1 um rows (w/l 0.405 at half
 of I_dac) and the PMOS diode eight stacked 4 um x 1 um rows (w/l 0.5), each of the starvers' finger
 width and length. Against a starver with its drain at half the supply, the P/N ratio is within 1.5 % of
-1 at tt and ss, but 14 % off at ff 1.32 V 70 C, and it moves about 4 % over 1.08 to 1.32 V at every
-corner (bias bench). At ff the NMOS diode sits near one thermal voltage of gate voltage, below
+5 to 6 % of 1 at tt and ss, but 18 % off at ff 1.32 V 70 C, and it moves about 4 % over 1.08 to 1.32 V
+at every corner (bias bench). At ff the NMOS diode sits near one thermal voltage of gate voltage, below
 saturation, while the starver is saturated. A diode cannot hold its drain above its gate without a loop,
 and a follower-lifted NMOS diode, which brought the ratio within 1.4 % at ff, was left out because VCTRLN
 would then slew on a nanoampere follower current. The error shows only on the selected tap's last node

@@ -8,8 +8,7 @@ it was read once more, which gave V1 to V4. The built bias DAC, which departs fr
 read on its own and worked through in simulation, which gave W1 and W2. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
-its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, last run on the NMOS mirror DAC before its diodes
-were sized to the narrow starvers, so its chain, Schmitt, leakage and mux figures belong to earlier sizes),
+its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
 the passive crossings are `make crossings` (runs/crossings.csv, last run on the first cut), and the
 sign-off figures are from `signoff run signoff/gyre_ladder.toml` (runs/signoff_table.md).
 
@@ -67,7 +66,7 @@ Findings
      - wrong code on chip
      - wait per step taken from the bias_step bench, to be a parameter of trim_sar
      - bias_step bench at tt and ss
-     - a trim step settles to a quarter LSB in 30.5 us at tt and 29.8 us at ss, time constant 24.6 and 24.1 us, RANGE step from slow to fast 139 and 140 us (bias_step bench, before the bias diodes were sized to the narrow starvers)
+     - a trim step settles to a quarter LSB in 29.0 us at tt and 28.7 us at ss, time constant 23.3 and 23.1 us, RANGE step from slow to fast 141 and 142 us (bias_step bench)
      - measured, trim_sar not built yet
    * - R7
      - model_slow at tt: the model has no trim input
@@ -123,14 +122,14 @@ Findings
      - breaks trim rows at ss and ff
      - the same starvers in both inverters of a cell, the same load on x and y, Schmitt trip points from device ratios or one current, a cascoded P/N copy
      - line benches at ss and ff, schmitt bench, bias bench
-     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +88 mV at ss) and the P/N ratio is 14 % off at ff; after trim trim_slow is 5.1 % at tt and trim_fast 7.1 %, 8.8 % and 7.1 % at tt, ss and ff on the extracted chain, and the slow range at ss and ff has no figure, because its bench ran past its 30 minute limit (sign-off run of 8acbc26)
+     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +88 mV at ss) and the P/N ratio is 18 % off at ff; after trim trim_slow is 5.1 % at tt and trim_fast 7.1 %, 8.8 % and 7.1 % at tt, ss and ff on the extracted chain, and the slow range at ss and ff has no figure, because its bench ran past its 30 minute limit (sign-off run of 8acbc26)
      - open
    * - F2
      - ss after trim: slow tap 1 +14.8 % against tap 16 -0.9 % (rising), fast tap 1 +21.4 % against tap 16 +0.3 %
      - breaks trim rows at ss
      - inner devices sized for c5 of the fast range at code 31 at ss 1.08 V 0 C, starvers near 1 um with one smooth width rule
      - cell bench over a current sweep in both ranges, line benches
-     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled; the cells c1 to c5 still run long at ff against c20 (cell bench, runs/review.csv) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
+     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled; c5 over c20 in the slow range is 5 % longer at ss and 10 % longer at ff than at tt (cell bench) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
      - open
    * - F3
      - ff: the fast range rails at code 31 while the slow range finds 18
@@ -144,14 +143,14 @@ Findings
      - departs from the specification's NMOS mirror
      - NMOS mirror of cascoded units with a separate cascode line, the bench current flowing into IREF
      - dac bench at ss 1.08 V 0 C and ff 1.08 V 70 C in both ranges
-     - NMOS mirror fed into IREF, with a follower-lifted reference in place of the cascode line (W1, W2): monotonic, within 1.8 % of the ideal ratio over codes 0 to 31 in both ranges at tt, ss, ff and ff 1.08 V 70 C (dac bench)
+     - NMOS mirror fed into IREF, with a follower-lifted reference in place of the cascode line (W1, W2): monotonic, within 1.2 % of the ideal ratio over codes 0 to 31 in both ranges at tt, ss, ff and ff 1.08 V 70 C, I_dac at the typical code 1.00 to 1.01 IREF (dac bench)
      - fixed, with W1 and W2 open
    * - F5
      - the mux_path bench loads MUXOUT with 2 fF, while the out_schmitt input is about 10 fF
      - understates the lag that trim cannot remove
      - the real out_schmitt input as the bench load, shorter Schmitt input devices, level 2 sized at ss 1.08 V 0 C
      - mux_path bench
-     - the real out_schmitt now loads MUXOUT; about 3 ns on both edges at ss (mux_path bench, runs/review.csv), set by level 1 at mid-rail
+     - the real out_schmitt now loads MUXOUT; 3.23 ns rising and 2.82 ns falling at ss, 1.02 and 1.09 ns at tt (mux_path bench), set by level 1 at mid-rail
      - open
    * - F6
      - the function deck stopped at 16.49 us at tt (a SEL0 edge) and mismatch sample 29 at 5.10 us with "timestep too small" on iref
@@ -214,7 +213,7 @@ Findings
      - uses most of the 1 % rise and fall budget
      - a cascoded copy, with the P/N ratio within 2 % from 1.08 to 1.32 V
      - bias bench of the P/N ratio over supply at tt, ss and ff
-     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 3.9, 4.2 and 3.7 % over 1.08 to 1.32 V at tt, ss and ff, and sits 14 % off its tt value at ff (bias bench), against 2 %
+     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 3.9, 4.2 and 3.7 % over 1.08 to 1.32 V at tt, ss and ff, and sits 18 % off its tt value at ff (bias bench), against 2 %
      - open
 
    * - W1
@@ -236,12 +235,12 @@ Notes
 -----
 
 **R1.** The reference holds N0 + 12 units, so I_dac at the typical code is IREF. The dac bench puts it at
-1.006, 1.002 and 1.018 IREF at tt, ss and ff in the slow range and 4.02, 3.99 and 4.04 IREF in the fast
-range, before the diodes were scaled to the narrow starvers. The bias branches draw 47 to 59 nW.
+1.004, 1.002 and 1.011 IREF at tt, ss and ff in the slow range and 4.01, 3.99 and 4.03 IREF in the fast
+range. The bias branches draw 47 to 56 nW.
 
 **R3.** With two stacked 0.5 um x 0.13 um inner devices on each side of each inverter and stacked 0.15 um
 mux inputs and dummies, the off current onto a c20 node at ff 1.32 V 70 C stays above the plan's 1.5 % of
-I_c20 (leakage bench). On the plan's scale, where 1.5 % of I_c20 is about 0.5 % of tap error, the excess is
+I_c20: 2.86 % at ff (leakage bench). On the plan's scale, where 1.5 % of I_c20 is about 0.5 % of tap error, the excess is
 under half a percent of tap error.
 
 **R4.** The cell bench measures the middle of three equal cells: c20 in both ranges, c5 in both ranges
@@ -250,7 +249,7 @@ the cells c1 to c5, and the ratio of the fast to the slow range against four tha
 
 **R6.** A trim step settles to a quarter LSB in 30.5 us at tt and 29.8 us at ss, with time constants of
 24.6 and 24.1 us (bias_step bench), because the follower loop and the 5 pF on IREF slow the bias. A RANGE
-step settles in 139 to 140 us from slow to fast, and in 213 us from fast to slow at ss (W1). The first
+step settles in 141 to 142 us from slow to fast, and in 213 us from fast to slow at ss (W1). The first
 trial after power-up needs a longer wait (C2), about 0.5 ms at ss from a start-up run made for W2.
 
 **R9.** Level 1 stays minimal for leakage, and the lag at ss 1.08 V 0 C is set by its resistance at
