@@ -54,7 +54,7 @@ xc16 N15 N16 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.50u nn=3 wp=1.50u np=3
 xc17 N16 N17 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.26u nn=3 wp=1.26u np=3
 xc18 N17 N18 VCTRLP VCTRLN VDD VSS gyre_cell wn=1.06u nn=2 wp=1.08u np=2
 xc19 N18 N19 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.88u nn=2 wp=0.88u np=2
-* 642 ns, the unit cell: its starvers match the bias diodes
+* 642 ns: the bias diodes are sized for a 0.5u x 1u starver finger at this cell's current, which the fit then scaled
 xc20 N19 N20 VCTRLP VCTRLN VDD VSS gyre_cell wn=0.74u nn=1 wp=0.74u np=1
 
 * load cell gives N20 the same gates as every other node
