@@ -3,7 +3,7 @@ RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
 
-.PHONY: sim trim test review crossings fit check signoff layout pex model-check datasheet
+.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check datasheet
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -17,14 +17,20 @@ test:
 review:
 	$(PYTHON) benches/review.py
 
-crossings:
+crossings: extract
 	$(PYTHON) benches/crossings.py
 
 fit:
 	$(PYTHON) benches/fit_chain.py
 
+# the mismatch bench once in the fast range, outside CI
+mismatch-fast: extract
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	signoff sim signoff/gyre_ladder.toml mismatch --corner tt --at rng=1 --out build/mismatch_fast
+	cp build/mismatch_fast/spec/values.csv runs/mismatch_fast.csv
+
 # the drawn chain first, then the whole line, which simulates the chain as extracted
-signoff: layout
+signoff: extract
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	status=0; \
 	signoff run signoff/chain.toml || status=1; \
@@ -38,10 +44,15 @@ layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/chain.py
 	$(PYTHON) layout/rules.py build/gds/chain.gds
 
-# wiring capacitance of every net, coupling counted on both sides
-pex: layout
+# magic's netlist of the drawn chain, then its parallel fingers as one device each, which the
+# sign-off configurations simulate
+extract: layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	signoff extract signoff/chain.toml chain
+	$(PYTHON) layout/merge_fingers.py build/extracted/chain.spice build/extracted/chain_merged.spice
+
+# wiring capacitance of every net, coupling counted on both sides
+pex: extract
 	@awk '/^C/ { value = $$4 + 0; total += value; net[$$2] += value; net[$$3] += value } \
 	    END { if (total <= 0) { print "error: no wiring capacitance in build/extracted/chain.spice"; exit 1 } \
 	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN|xc[0-9]+_x|xload_x)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \

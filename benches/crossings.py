@@ -12,10 +12,12 @@ from ladder.waveform import MeasurementError
 
 # codes kept clear of each rail for three sigma of the bias chain's mismatch, about 3.3 % of delay
 MARGIN_CODES = 2
+# the drawn chain with its fingers merged, as the sign-off benches simulate it (make extract)
+CHAIN = ROOT / "build" / "extracted" / "chain_merged.spice"
 
 
 def crossing(corner, range_name):
-    header, vdd = kit_header(corner)
+    header, vdd = kit_header(corner, CHAIN)
     line = Line(header, vdd, ROOT / "build" / "crossings" / f"{corner}_{range_name}", range_name, jobs=1)
     code = line.search()
     row = {"code": code}
@@ -30,6 +32,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="crossings.py")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
+    if not CHAIN.is_file():
+        print(f"error: {CHAIN.relative_to(ROOT)} is missing; make extract writes it", file=sys.stderr)
+        return 1
 
     runs = [(corner, range_name) for corner in CROSSINGS for range_name in RANGES]
     results, failed = {}, {}
@@ -53,10 +58,10 @@ def main(argv=None):
                 code = row["code"]
                 status = "inside" if MARGIN_CODES <= code <= 31 - MARGIN_CODES else "near a rail"
                 writer.writerow([corner, range_name, code, *(f"{row[name]:+.2f}" for name in columns[1:]),
-                                 status, "schematic"])
+                                 status, "extracted"])
             else:
                 writer.writerow([corner, range_name, "", "", "", "", "", f"failed: {failed[corner, range_name]}",
-                                 "schematic"])
+                                 "extracted"])
 
     for corner, range_name in runs:
         if (corner, range_name) in results:

@@ -19,7 +19,9 @@ CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp=([\d.]+)u 
 FINGER_N = 0.5
 FINGER_P = 0.5
 # a tap's own delay, its cell and the mux and schmitt path after it, follows the cell's width at
-# about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short
+# about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short;
+# with two fingers per c20 current the early cells' junctions share charge with the node, their delay
+# follows the width at about the -1.3 power, and --scale-power 0.7 keeps the steps from overshooting
 SCALE_POWER = 1.2
 # share of the wanted change that a damped step is expected to give
 MOVE_SHARE = 0.85
@@ -92,7 +94,7 @@ def read_targets(path):
     return targets
 
 
-def update(cells, delays, range_name, targets=None):
+def update(cells, delays, range_name, targets=None, power=SCALE_POWER):
     # cumulative: each tap aims at its nominal from where the cells before it are expected to move the node
     moved = {"rise": 0.0, "fall": 0.0}
     for tap in range(1, TAPS + 1):
@@ -108,7 +110,7 @@ def update(cells, delays, range_name, targets=None):
                 raise SystemExit(f"tap {tap} {edge}: wanted {wanted:.1f} ns of own delay {own:.1f} ns")
             ratios[edge] = own / wanted
             moved[edge] += (after - before) * (wanted / own - 1) * MOVE_SHARE
-        scale = (ratios["rise"] * ratios["fall"]) ** (SCALE_POWER / 2)
+        scale = (ratios["rise"] * ratios["fall"]) ** (power / 2)
         for index in cells_of_tap(tap):
             cells[index]["wn"] *= scale
             cells[index]["wp"] *= scale
@@ -117,11 +119,10 @@ def update(cells, delays, range_name, targets=None):
 
 def extracted_chain():
     # the drawn chain follows cells/chain.spice, so every round draws and extracts it again
-    for command in (["make", "--no-print-directory", "layout"], ["signoff", "extract", "signoff/chain.toml", "chain"]):
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise SystemExit(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    return ROOT / "build" / "extracted" / "chain.spice"
+    result = subprocess.run(["make", "--no-print-directory", "extract"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"make extract failed:\n{result.stdout}{result.stderr}")
+    return ROOT / "build" / "extracted" / "chain_merged.spice"
 
 
 def main():
@@ -132,6 +133,8 @@ def main():
     parser.add_argument("--sync", action="store_true", help="only copy the chain's sizes into the cell benches")
     parser.add_argument("--schematic", action="store_true", help="fit the schematic instead of the drawn chain")
     parser.add_argument("--targets", help="file of taps and their targets against nominal in %%")
+    parser.add_argument("--scale-power", type=float, default=SCALE_POWER,
+                        help="width change per delay error, as a power of own delay over wanted delay")
     args = parser.parse_args()
     if args.sync:
         sync_copies()
@@ -145,7 +148,8 @@ def main():
         for text in table_lines(delays, "slow", args.code, 1):
             print(text)
         text = CHAIN.read_text()
-        CHAIN.write_text(write_cells(text, update(read_cells(text), delays, "slow", read_targets(args.targets) if args.targets else None)))
+        CHAIN.write_text(write_cells(text, update(read_cells(text), delays, "slow", read_targets(args.targets) if args.targets else None,
+                                                args.scale_power)))
         sync_copies()
         sys.stdout.flush()
 

@@ -26,11 +26,11 @@ xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 vin a 0 0
 vcell_vdd vdd cell_vdd 0
 vcell_vss cell_vss 0 0
-xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=0.74u nn=1 wp=0.74u np=1
+xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=1.50u nn=3 wp=1.50u np=3
 
 * copy of the c20 nmos starver, drain at half supply as at the middle of a falling edge
 vsense sense 0 {vdd/2}
-xsense sense vctrln 0 0 sg13_lv_nmos w=0.74u l=1u ng=1
+xsense sense vctrln 0 0 sg13_lv_nmos w=1.50u l=1u ng=3
 
 .control
 let i_c20 = 0

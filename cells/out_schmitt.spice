@@ -1,10 +1,11 @@
 .subckt out_schmitt MUXOUT OUT VCTRLP VCTRLN VDD VSS
 
-* starvers of eight and ten c20 units, so a slow tap edge draws no more than that as crowbar
+* starvers of sixteen and twenty 0.5u fingers, five and seven c20 starvers, so a slow tap edge draws no
+* more than that as crowbar
 * the trip points are a fight of the two starved currents, and the pmos width centres them on vdd/2 at tt;
 * the centre moves about 9 mv per 1 % of pmos width and follows the p/n current ratio at other corners
-xps sp VCTRLP VDD VDD sg13_lv_pmos w=3.92u l=1u ng=8
-xns sn VCTRLN VSS VSS sg13_lv_nmos w=5u l=1u ng=10
+xps sp VCTRLP VDD VDD sg13_lv_pmos w=7.84u l=1u ng=16
+xns sn VCTRLN VSS VSS sg13_lv_nmos w=10u l=1u ng=20
 
 * schmitt stack
 xp1 pm MUXOUT sp VDD sg13_lv_pmos w=0.3u l=1u

@@ -338,3 +338,80 @@ the first cut: the narrow starvers and the smaller PMOS bias diode and copy (32 
 spread. The PMOS diode and its copy were then enlarged to 128 um2 and 64 um2 at the same w/l, and a
 30-sample run of the mismatch bench at tt (signoff sim, extracted chain) gave 3.09 % (rise) and 3.82 %
 (fall), so the narrow starvers of the slow cells, not the diodes, hold most of the spread.
+
+Mismatch by block
+-----------------
+
+To find what holds tap 16's spread, the mismatch bench's netlist (extracted chain, tt, slow range,
+typical code) was run with the kit's mismatch on one group of devices at a time, the others given
+mm_ok=0, 16 seeds each (build/mm_split, not kept). Sigma over mean, rise and fall:
+
+========================================  ===========  ===========
+devices with mismatch                     rise         fall
+========================================  ===========  ===========
+chain starvers of c6 to c20               2.27 %       2.27 %
+chain starvers of c1 to c5                0.07 %       0.06 %
+chain inner devices                       0.27 %       0.33 %
+bias_dac                                  1.06 %       0.84 %
+tap_mux, out_schmitt and the input cells  1.16 %       1.21 %
+out_schmitt alone (8 seeds)               0.88 %       0.88 %
+========================================  ===========  ===========
+
+The slow cells' starvers hold most of it: an NMOS finger of 0.5 um x 1 um has 5.5 mV of threshold
+spread in the kit's model, about 16 % of its current in weak inversion. Starver length stays near 1 um
+(Corner tracking), so the area grows in width: every starver and both bias diodes now have two 0.5 um
+fingers per c20 current instead of one, which keeps each device's current density and the diodes' match
+to the starvers, and halves the starvers' share of the variance. out_schmitt's starvers doubled with them,
+so its currents and trip points stay where they were. The price is in the early cells: their starvers'
+drain junctions, now about as large as the node's own capacitance, share charge with the node, and the
+first fitting round after the change found tap 1 20 % short.
+
+Merged fingers and the shunt on every node
+------------------------------------------
+
+Magic writes one transistor per finger, 1106 in the chain before the starvers were doubled and 1756
+after. layout/merge_fingers.py joins fingers with the same terminals, sizes and junctions into one
+transistor with m, which the kit's subcircuit passes to the model as a multiplier (a single NMOS of 22
+fingers against one of m=22: the same drain current and drain capacitance in ngspice). The line then
+simulated 1.65 times faster, but tap 16 came out 1.3 % longer on the merged netlist. The cause is the
+simulator option rshunt=1e12, which puts 1e12 Ohm from every node to ground, the internal nodes of
+each transistor included: 1100 internal gate nodes at VCTRLP draw about 0.4 nA from the PMOS diode. At
+the operating point VCTRLP sat 0.53 mV higher on the merged netlist; with no shunt the two netlists agree
+within 3 uV and the VDD current within 2 pA, and gmin=1e-15 changed neither. The merged netlist is
+therefore the nearer of the two to the circuit, and the sign-off benches of the whole line simulate it;
+the shunt's load still grows with the device count, so the schematic and the extracted chain differ by
+it as well.
+
+After the starvers were doubled the chain was fitted again on the extracted chain (runs/fit.txt). The
+fit's usual step overshot, from -20 % at tap 1 to +23 % and back, because the early cells' delay now
+follows their width at about the -1.3 power, so the last three rounds ran at --scale-power 0.7; its last
+two rounds gave the same widths, with every tap within +2.8 % (rise) and -4.5 % (fall) of nominal at tt.
+On those widths (signoff sim, extracted chain, 30 seeds at tt with the typical code) tap 16's mismatch is
+1.97 % (rise) and 2.76 % (fall) in the slow range and 1.83 % and 2.42 % in the fast range
+(runs/mismatch_fast.csv). The fall is the larger because N20 also carries the selected mux path, so
+c20's second, NMOS-limited node weighs more in the falling edge, and an NMOS finger has 1.8 times the
+PMOS finger's threshold spread.
+
+The corners lost by it. signoff sim of line_slow gave 20.3 % after trim at ff (code 31) and 12.1 % at ss
+(code 4), and line_fast 12.6 % at ff (code 24), against 14.4 % and 7.1 % at ff before. At ff the trimmed
+slow range has tap 16 on nominal and tap 1 20 % long (rise), and the error falls smoothly along the line:
+the cells with the widest starvers are the slowest against tt, as when the drain junctions' charge, now
+about as large as the node's own, is smaller at ff. The bias improved: the P/N ratio of a c20 starver
+pair is 0.996, 1.001 and 0.969 of ideal at tt, ss and ff (bias bench), against 1.009, 1.016 and 1.138.
+
+Two ways to give the slow cells area without widening the early ones were checked at the device level,
+an NMOS of 0.5 um x 1 um against one of twice the width and length, and against a stack of two 1 um x 1 um
+devices, at 0.2 V of gate voltage, 0.6 V of drain, tt, ss, ff, sf and fs at 0 and 70 C. The long device
+carried 1.16 to 2.93 times the reference current and the stack 0.74 to 0.87 times it (1 in both is the
+ideal), so neither tracks the 1 um diodes within the percent the trim needs, and every starver keeps one
+finger geometry.
+
+Crossings on the redesign
+-------------------------
+
+make crossings ran the search and taps 1 and 16 in both ranges at the nine crossings on the extracted
+chain with its fingers merged (runs/crossings.csv). Every run gave a value. In the slow range ff 1.32 V
+70 C with wcs passives needs code 31, the top of the span, and still leaves tap 1 25 % long, and ss 1.08 V
+0 C with bcs needs code 2, so the span covers neither with room for the bias chain's mismatch
+(trim_span). At ss with bcs the falling edge of tap 16 is 10 % short of its rising edge after the search,
+which is the Schmitt's centre (+89 mV at ss) on the slow last node.

@@ -9,7 +9,7 @@ read on its own and worked through in simulation, which gave W1 and W2. Each fin
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
 its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
-the passive crossings are `make crossings` (runs/crossings.csv, last run on the first cut), and the
+the passive crossings are `make crossings` (runs/crossings.csv, run on the extracted chain of the redesign), and the
 sign-off figures are from `signoff run signoff/gyre_ladder.toml` (runs/signoff_table.md).
 
 Findings
@@ -45,7 +45,7 @@ Findings
      - breaks trim rows or power_slow
      - stacked minimum-length inner devices and mux inputs, node C from cap_cmim
      - leakage bench
-     - 0.43 nA onto a c20 node, 1.92 % of I_c20 (22.3 nA) at ff 1.32 V 70 C, against 1.5 %
+     - 0.69 nA onto a c20 node, 2.13 % of I_c20 (32.5 nA) at ff 1.32 V 70 C, against 1.5 %
      - open
    * - R4
      - ss and ff: early taps drift against tap 16
@@ -115,28 +115,28 @@ Findings
      - tap 16 short at ss with bcs capacitors
      - crossings ss 1.08 V 0 C bcs and ff 1.32 V 70 C wcs added, and the span recentred from them
      - make crossings
-     - code 0 and code 31 bracket nominal at ss, ss with bcs, ff and ff with wcs; the closest is ss with bcs, code 0 at 1.009 of nominal on the falling edge
-     - fixed, margin open
+     - on the redesign the search needs code 2 at ss with bcs and code 31 at ff 1.32 V 70 C with wcs in the slow range, where tap 1 is still 25 % long (make crossings, extracted chain)
+     - open
    * - F1
      - ss and ff after trim: slow tap 1 +7.4 % rising and +34.2 % falling at ff, tap 16 falling against rising 0.92 at ss and 1.07 at ff
      - breaks trim rows at ss and ff
      - the same starvers in both inverters of a cell, the same load on x and y, Schmitt trip points from device ratios or one current, a cascoded P/N copy
      - line benches at ss and ff, schmitt bench, bias bench
-     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +88 mV at ss) and the P/N ratio is 18 % off at ff; after trim trim_slow is 5.1 % at tt and trim_fast 7.1 %, 8.8 % and 7.1 % at tt, ss and ff on the extracted chain, and the slow range at ss and ff has no figure, because its bench ran past its 30 minute limit (sign-off run of 8acbc26)
+     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +89 mV at ss, -161 mV at ff); after the starvers were doubled for mismatch, trim_slow is 12.1 % at ss and 20.3 % at ff and trim_fast 12.6 % at ff (signoff sim of the line benches on the refitted chain)
      - open
    * - F2
      - ss after trim: slow tap 1 +14.8 % against tap 16 -0.9 % (rising), fast tap 1 +21.4 % against tap 16 +0.3 %
      - breaks trim rows at ss
      - inner devices sized for c5 of the fast range at code 31 at ss 1.08 V 0 C, starvers near 1 um with one smooth width rule
      - cell bench over a current sweep in both ranges, line benches
-     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled; c5 over c20 in the slow range is 5 % longer at ss and 10 % longer at ff than at tt (cell bench) because the starvers' drain charge does not follow the bias; after trim the fast range misses by 7.1 to 8.8 % at every corner (sign-off run of 8acbc26)
+     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled, then doubled to two fingers for mismatch; c5 over c20 in the slow range is 0.064, 0.059 and 0.089 at tt, ss and ff against 0.065 (cell bench) because the starvers' drain charge does not follow the bias, and at ff the early taps run 14 to 20 % long against tap 16 after trim (signoff sim of line_slow)
      - open
    * - F3
      - ff: the fast range rails at code 31 while the slow range finds 18
      - breaks trim_fast at ff
      - cascoded copies, and a range switch that steers reference units to a dump
      - dac bench and crossings in both ranges
-     - the fast range finds code 26 at ff and code 6 at ss with the typical code at 12 (sign-off run of 8acbc26); at ff the slow range's mid code runs 17 to 40 % long (line bench run logs), so its span is short at ff
+     - the fast range finds code 24 at ff with the typical code at 12, and the slow range code 31 at ff and code 4 at ss (signoff sim of the line benches on the refitted chain); at ff the slow range's mid code runs 22 to 49 % long, so its span is short at ff
      - open
    * - F4
      - the DAC is a PMOS mirror that draws the bench current out of IREF
@@ -213,7 +213,7 @@ Findings
      - uses most of the 1 % rise and fall budget
      - a cascoded copy, with the P/N ratio within 2 % from 1.08 to 1.32 V
      - bias bench of the P/N ratio over supply at tt, ss and ff
-     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 3.9, 4.2 and 3.7 % over 1.08 to 1.32 V at tt, ss and ff, and sits 18 % off its tt value at ff (bias bench), against 2 %
+     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 4.0, 4.4 and 6.3 % over 1.08 to 1.32 V at tt, ss and ff, and sits 0.996, 1.001 and 0.969 of its ideal (bias bench, starvers and diodes doubled), against 2 %
      - open
 
    * - W1
@@ -240,7 +240,7 @@ range. The bias branches draw 47 to 56 nW.
 
 **R3.** With two stacked 0.5 um x 0.13 um inner devices on each side of each inverter and stacked 0.15 um
 mux inputs and dummies, the off current onto a c20 node at ff 1.32 V 70 C stays above the plan's 1.5 % of
-I_c20: 2.86 % at ff (leakage bench). On the plan's scale, where 1.5 % of I_c20 is about 0.5 % of tap error, the excess is
+I_c20: 2.13 % at ff (leakage bench). On the plan's scale, where 1.5 % of I_c20 is about 0.5 % of tap error, the excess is
 under half a percent of tap error.
 
 **R4.** The cell bench measures the middle of three equal cells: c20 in both ranges, c5 in both ranges
@@ -258,8 +258,9 @@ cutting the group line's wire capacitance gained nothing measurable. Moving the 
 stage ahead of level 2, as the plan allows, is the remaining step.
 
 **C3.** The span of the first cut covered every corner and crossing with under 2.5 % to spare. On the
-redesigned line the mid code runs 17 to 40 % long at ff (line benches), so the slow range's span does not
-cover ff with room for mismatch. The crossings have not been run on the redesigned line.
+redesigned line the mid code runs 22 to 49 % long at ff (line benches), so the slow range's span does not
+cover ff with room for mismatch. make crossings on the extracted chain needs code 31 at ff 1.32 V 70 C with
+wcs and code 2 at ss 1.08 V 0 C with bcs (runs/crossings.csv).
 
 **W1, W2.** The built DAC was read on its own against the specification and the plan, and its cases were
 worked in transient and AC runs of the whole line made for that reading. The loop holds at every corner

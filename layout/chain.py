@@ -21,7 +21,7 @@ LABEL_PURPOSE = 25
 # placement, um
 # starvers fold into rows of at most eight fingers, so that a cell is hardly wider than its inner
 # devices and each output wire stays a few microns long
-FINGERS_PER_ROW = 8
+FINGERS_PER_ROW = 16
 COLUMN_PITCH = 1.3
 CELL_MARGIN = 0.9
 LINE_HALF = 0.15
@@ -326,7 +326,8 @@ def main():
     for y in (0.0, vdd_y):
         drawing.box("Metal1", start, y - RAIL_HALF, end, y + RAIL_HALF)
         drawing.box("Activ", start + 0.1, y - 0.2, end - 0.1, y + 0.2)
-        for index in range(int((end - start - 0.4) / 0.5) + 1):
+        # the last contact stays 0.22 um inside the end of the tie
+        for index in range(int((end - start - 0.6) / 0.5) + 1):
             x = start + 0.3 + index * 0.5
             drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     drawing.box("pSD", start, -0.45, end, 0.45)
