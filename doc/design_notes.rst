@@ -392,8 +392,10 @@ On those widths (signoff sim, extracted chain, 30 seeds at tt with the typical c
 c20's second, NMOS-limited node weighs more in the falling edge, and an NMOS finger has 1.8 times the
 PMOS finger's threshold spread.
 
-The corners lost by it. signoff sim of line_slow gave 20.3 % after trim at ff (code 31) and 12.1 % at ss
-(code 4), and line_fast 12.6 % at ff (code 24), against 14.4 % and 7.1 % at ff before. At ff the trimmed
+The corners lost by it. The sign-off run of commit 7636b51 gave 4.5, 12.1 and 20.3 % after trim in the slow
+range at tt, ss and ff (codes 12, 4 and 31) and 8.1, 12.6 and 12.6 % in the fast range (codes 9, 4 and 24),
+against 14.4 % and 7.1 % at ff before. This is the third recorded state of the trim rows, and the second
+remains their best. At ff the trimmed
 slow range has tap 16 on nominal and tap 1 20 % long (rise), and the error falls smoothly along the line:
 the cells with the widest starvers are the slowest against tt, as when the drain junctions' charge, now
 about as large as the node's own, is smaller at ff. The bias improved: the P/N ratio of a c20 starver

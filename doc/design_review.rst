@@ -122,21 +122,21 @@ Findings
      - breaks trim rows at ss and ff
      - the same starvers in both inverters of a cell, the same load on x and y, Schmitt trip points from device ratios or one current, a cascoded P/N copy
      - line benches at ss and ff, schmitt bench, bias bench
-     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +89 mV at ss, -161 mV at ff); after the starvers were doubled for mismatch, trim_slow is 12.1 % at ss and 20.3 % at ff and trim_fast 12.6 % at ff (signoff sim of the line benches on the refitted chain)
+     - equal starvers in both inverters and a dummy on x are built, and each cell's two edges agree within 1.2 % on the extracted chain at tt (fit run); the Schmitt kept is still a fight of the starved currents (centre +89 mV at ss, -161 mV at ff); after the starvers were doubled for mismatch, trim_slow is 4.5, 12.1 and 20.3 % and trim_fast 8.1, 12.6 and 12.6 % at tt, ss and ff (sign-off run of 7636b51)
      - open
    * - F2
      - ss after trim: slow tap 1 +14.8 % against tap 16 -0.9 % (rising), fast tap 1 +21.4 % against tap 16 +0.3 %
      - breaks trim rows at ss
      - inner devices sized for c5 of the fast range at code 31 at ss 1.08 V 0 C, starvers near 1 um with one smooth width rule
      - cell bench over a current sweep in both ranges, line benches
-     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled, then doubled to two fingers for mismatch; c5 over c20 in the slow range is 0.064, 0.059 and 0.089 at tt, ss and ff against 0.065 (cell bench) because the starvers' drain charge does not follow the bias, and at ff the early taps run 14 to 20 % long against tap 16 after trim (signoff sim of line_slow)
+     - starvers narrowed to one 0.5 um x 1 um finger per c20 current and the inner devices of c1 to c5 doubled, then doubled to two fingers for mismatch; c5 over c20 in the slow range is 0.064, 0.059 and 0.089 at tt, ss and ff against 0.065 (cell bench) because the starvers' drain charge does not follow the bias, and at ff the early taps run 14 to 20 % long against tap 16 after trim (sign-off run of 7636b51)
      - open
    * - F3
      - ff: the fast range rails at code 31 while the slow range finds 18
      - breaks trim_fast at ff
      - cascoded copies, and a range switch that steers reference units to a dump
      - dac bench and crossings in both ranges
-     - the fast range finds code 24 at ff with the typical code at 12, and the slow range code 31 at ff and code 4 at ss (signoff sim of the line benches on the refitted chain); at ff the slow range's mid code runs 22 to 49 % long, so its span is short at ff
+     - the fast range finds code 24 at ff with the typical code at 12, and the slow range code 31 at ff and code 4 at ss (sign-off run of 7636b51); at ff the slow range's mid code runs 22 to 49 % long, so its span is short at ff
      - open
    * - F4
      - the DAC is a PMOS mirror that draws the bench current out of IREF
@@ -178,7 +178,7 @@ Findings
      - CI over its time
      - one ngspice process for each run that signoff starts, tap runs that end at the falling output edge, no reruns, a step limit of the delay over 200 and at most 10 ns
      - duration and CPU time printed by .ci/run
-     - .ci/run on a clean clone took 860 s on 8 cores and 90 minutes of CPU, each line bench 8 to 9 minutes of CPU (signoff sim)
+     - .ci/run on a clean clone of 7636b51 took 1626 s on 8 cores and 149 minutes of CPU, with the extracted chain's parallel fingers merged into 472 transistors; before the merge the extracted chain had taken it to 2556 s and 269 minutes
      - fixed
    * - F10
      - signoff/pending listed the four step rows as unmeasured although they had passed

@@ -41,32 +41,27 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 8acbc26, with the chain extracted from its
-layout and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF FAIL after 2556 s and 269
-minutes of CPU. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted layout fault and
-chain_steps at tt, ss and ff. The whole line missed rows that the first cut met, and those misses are not on
-the pending list:
+The last whole sign-off run was `.ci/run` on a clean clone of commit 7636b51, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF OPEN after
+1626 s and 149 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| function_tt, every tap at OUT, typical code | 5 % | 3.2 % | | |
-| function, clean edges at OUT | 32 | 32 | 32 | no fall of tap 16 at OUT |
-| step_slow, before trim | 12 to 28 % | 19.2 to 21.2 % | stopped at 30 minutes | stopped at 30 minutes |
-| step_fast, before trim | 12 to 28 % | 18.6 to 21.7 % | 16.5 to 24.0 % | 17.7 to 23.7 % |
-| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 3.36 % rise, 3.39 % fall | | |
+| function_tt, every tap at OUT, typical code | 5 % | 4.0 % | | |
+| function, clean edges at OUT | 32 | 32 | 32 | 32 |
+| step_slow, before trim | 12 to 28 % | 19.5 to 21.3 % | 18.7 to 23.7 % | 17.2 to 20.0 % |
+| step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.1 to 27.1 % | 17.9 to 20.4 % |
+| mismatch of tap 16, sigma over mean, 30 samples | 3 % | 1.97 % rise, 2.76 % fall | | |
 | line power, 100 kHz | 300 nW | 246 nW | | |
-| trim_slow, after trim | 5 % | 5.1 % (code 13) | stopped | stopped |
-| trim_fast, after trim | 5 % | 7.1 % (code 11) | 8.8 % (code 6) | 7.1 % (code 26) |
-| untrimmed at the mid code (stretch) | 7 % | 9.5 % slow, 14.7 % fast | | |
+| trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 12.1 % (code 4) | 20.3 % (code 31) |
+| trim_fast, after trim (pending) | 5 % | 8.1 % (code 9) | 12.6 % (code 4) | 12.6 % (code 24) |
+| untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
 | trim search and model rows | | not built yet | | |
 
-After that run the bench time limits of the line benches were raised to 75 minutes and of the function deck to
-45 minutes, the low span of the function deck to 1.6 nominal delays, the PMOS bias diode and its copy to
-128 um2 and 64 um2 of gate, and the planted Schmitt fault was made to apply to the current out_schmitt. A
-30-sample mismatch run at tt after these changes (signoff sim) gave 3.09 % (rise) and 3.82 % (fall), still
-over the 3 % limit, and the function deck at ff (signoff sim) passed all 32 edges at OUT, with its worst tap
-51.6 % long at the typical code. A whole sign-off run has not been made since. The schematic figures of the first cut, from the sign-off run of
-commit 3766d29, are in the history of runs/signoff_table.md.
+The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)
+(runs/mismatch_fast.csv). The crossings are in runs/crossings.csv (`make crossings`, extracted chain). The figures
+of the first cut and of the redesign before the starvers were doubled are in the history of runs/signoff_table.md.
 
 ## Use
 
