@@ -24,7 +24,12 @@ module trim_sar #(
     output logic       done
 );
 
-    localparam int LONGEST = FIRST_WAIT > SETTLE ? FIRST_WAIT : SETTLE;
+    function automatic int larger(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    localparam int LONGEST = larger(larger(larger(FIRST_WAIT, STEP_WAIT), larger(SETTLE, RETURN_WAIT)),
+                                    larger(SLOW_COUNT, FAST_COUNT));
     localparam int WIDTH = $clog2(LONGEST + 1);
 
     typedef enum logic [2:0] {
