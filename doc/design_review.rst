@@ -67,7 +67,7 @@ Findings
      - wait per step taken from the bias_step bench, to be a parameter of trim_sar
      - bias_step bench at tt and ss
      - a trim step settles to a quarter LSB in 29.0 us at tt and 28.7 us at ss, time constant 23.3 and 23.1 us, RANGE step from slow to fast 141 and 142 us (bias_step bench)
-     - measured, trim_sar not built yet
+     - measured; trim_sar's step wait is a parameter, 800 clocks (77 us)
    * - R7
      - model_slow at tt: the model has no trim input
      - breaks sar and model rows
@@ -80,8 +80,8 @@ Findings
      - harvester over-current
      - both ranges searched at start-up, RANGE selects, IN and OUT gated while busy
      - range_step bench, logic testbench
-     - trim_sar is not built yet
-     - not built yet
+     - trim_sar is built: out_ext stays low and sel_line at 15 through both searches in the testbench around a stand-in line (logic/tb_trim_sar.sv, 0 failures); the range_step bench on the transistor line is not built
+     - open
    * - R9
      - ss 1.08 V 0 C, fast tap 1: mux dead zone adds 5 to 10 ns
      - breaks trim_fast at ss
@@ -101,15 +101,15 @@ Findings
      - wrong fast-range code on chip
      - range_ext input and range_line output, written into the trim_sar rule in signoff/pending
      - sar bench case sar_ranges
-     - trim_sar is not built yet
-     - not built yet
+     - trim_sar has range_ext and range_line and stores a code per range; around the stand-in line both stored codes are within one of the best from either range_ext (logic/tb_trim_sar.sv, 0 failures); the case around the Verilog-A model needs the model
+     - open
    * - C2
      - the first trial after power-up runs before the bias is up and keeps the top bit
      - wrong code at ss
      - a longer first wait per range, sized from cold-start and RANGE-step runs, written into the trim_sar rule
      - sar_cold_start
-     - trim_sar is not built yet
-     - not built yet
+     - trim_sar's first wait is a parameter (6000 clocks, 578 us, against the 462 us start-up at ss of W2); the cold start in d_cosim around the transistor line is not run yet
+     - open
    * - C3
      - the trim span is not checked with capacitors crossed against supply and transistors
      - tap 16 short at ss with bcs capacitors
@@ -206,8 +206,8 @@ Findings
      - harvester over-current
      - trim_sar holds OUT low and ignores IN for a settle time after every range_ext change
      - range_step bench, sar bench case
-     - trim_sar is not built yet
-     - not built yet
+     - trim_sar holds out_ext low and in_line low for SETTLE (2500 clocks, 241 us) after every change of range_ext; checked around the stand-in line while in_ext runs (logic/tb_trim_sar.sv); the range_step bench is not built
+     - open
    * - V4
      - the uncascoded PMOS copy's drain follows VDD, so I_N / I_P moves 4.6 % at tt from 1.08 to 1.32 V
      - uses most of the 1 % rise and fall budget

@@ -57,8 +57,11 @@ layout fault and chain_steps at tt, ss and ff. Every row that the whole line mis
 | trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 12.1 % (code 4) | 20.3 % (code 31) |
 | trim_fast, after trim (pending) | 5 % | 8.1 % (code 9) | 12.6 % (code 4) | 12.6 % (code 24) |
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
+| sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
+| sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.66 ns, 0.13 ns | | |
 | trim search and model rows | | not built yet | | |
 
+The trim_sar rows are from `signoff sim` of the sar and sar_flow benches, which were added after that run.
 The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)
 (runs/mismatch_fast.csv). The crossings are in runs/crossings.csv (`make crossings`, extracted chain). The figures
 of the first cut and of the redesign before the starvers were doubled are in the history of runs/signoff_table.md.
@@ -97,6 +100,8 @@ ngspice process for each run that signoff starts side by side.
 | KLayout with its Python module | `make layout` draws build/gds/chain.gds, layout/rules.py checks it |
 | signoff | the project's sign-off, `signoff run signoff/chain.toml` and `signoff run signoff/gyre_ladder.toml`, with the DRC, LVS (Magic, netgen) and extraction it runs |
 | Python 3.11 with numpy and pytest | measurement package `ladder`, benches, tests |
+| Icarus Verilog (iverilog, vvp) | trim_sar's reset test (sar bench) and its testbench around a stand-in line |
+| Yosys with read_slang, OpenROAD and the stock OpenROAD flow under FLOW_HOME | trim_sar through the kit's flow at the slow and fast corners (sar_flow bench) |
 
 numpy and pytest are installed from PyPI by `.ci/run`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
@@ -110,6 +115,10 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list, w
 | chain | cells/chain.spice | IN N1 ... N20 VCTRLP VCTRLN VDD VSS |
 | tap_mux | cells/tap_mux.spice | N1 ... N20 SEL3 SEL2 SEL1 SEL0 MUXOUT VDD VSS |
 | out_schmitt | cells/out_schmitt.spice | MUXOUT OUT VCTRLP VCTRLN VDD VSS |
+| trim_sar | logic/trim_sar.sv | clk rst_n range_ext in_ext sel_ext[3:0] tap trim[4:0] trimh range_line in_line sel_line[3:0] out_ext busy done |
+
+trim_sar searches both ranges from reset and then gates the harvester's path through the line (logic/README.md).
+Its flow is in logic/flow/ and runs by benches/sar_flow.py.
 
 The DAC is an NMOS mirror of stacked units fed by the bench current, which flows into IREF. A unit carries
 about 0.39 nA, which at ff 70 C is far below saturation, so a minimum NMOS follower from IREF drives the unit
