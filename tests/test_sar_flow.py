@@ -17,7 +17,7 @@ def case(name):
 
 
 def finish(name):
-    return sar_flow.figures(case("sar_route_clean.log"), "", case(name))
+    return sar_flow.figures(case("sar_route_clean_log.txt"), "", case(name))
 
 
 # known reports
@@ -44,7 +44,7 @@ def test_negative_slacks():
 
 
 def test_route_violations_counted():
-    assert sar_flow.route_violations(case("sar_route_dirty.log"), case("sar_route_dirty.rpt")) == 2
+    assert sar_flow.route_violations(case("sar_route_dirty_log.txt"), case("sar_route_dirty.rpt")) == 2
 
 
 # garbled and missing reports
@@ -64,14 +64,14 @@ def test_bad_finish_report_fails(name):
 
 def test_empty_finish_report_fails():
     with pytest.raises(FlowError):
-        sar_flow.figures(case("sar_route_clean.log"), "", "")
+        sar_flow.figures(case("sar_route_clean_log.txt"), "", "")
 
 
 @pytest.mark.parametrize("log, drc", [
-    ("sar_route_unfinished.log", None),
-    ("sar_route_dirty.log", None),
-    ("sar_route_clean.log", "sar_route_dirty.rpt"),
-    ("sar_route_dirty.log", "sar_route_garbled.rpt"),
+    ("sar_route_unfinished_log.txt", None),
+    ("sar_route_dirty_log.txt", None),
+    ("sar_route_clean_log.txt", "sar_route_dirty.rpt"),
+    ("sar_route_dirty_log.txt", "sar_route_garbled.rpt"),
 ])
 def test_bad_route_report_fails(log, drc):
     with pytest.raises(FlowError):
