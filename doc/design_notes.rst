@@ -371,8 +371,11 @@ Merged fingers and the shunt on every node
 
 Magic writes one transistor per finger, 1106 in the chain before the starvers were doubled and 1756
 after. layout/merge_fingers.py joins fingers with the same terminals, sizes and junctions into one
-transistor with m, which the kit's subcircuit passes to the model as a multiplier (a single NMOS of 22
-fingers against one of m=22: the same drain current and drain capacitance in ngspice). The line then
+transistor with m, which the kit's subcircuit passes to the model as a multiplier (22 separate NMOS
+fingers against one of m=22: the same drain current and drain capacitance in ngspice, where one device of
+ng=22 with the summed junctions had 24 % less drain capacitance). A merged transistor takes one mismatch
+draw with the spread of its m fingers together, as one device of that width would, and every starver,
+diode and inner device keeps a draw of its own. The line then
 simulated 1.65 times faster, but tap 16 came out 1.3 % longer on the merged netlist. The cause is the
 simulator option rshunt=1e12, which puts 1e12 Ohm from every node to ground, the internal nodes of
 each transistor included: 1100 internal gate nodes at VCTRLP draw about 0.4 nA from the PMOS diode. At
