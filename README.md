@@ -41,10 +41,11 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 7636b51, with the chain extracted from its
+The last whole sign-off run was `.ci/run` on a clean clone of commit d66e1c4, with the chain extracted from its
 layout (fingers merged) and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF OPEN after
-1626 s and 149 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
-layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list.
+1716 s and 148 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
+both planted faults of signoff/gyre_ladder.toml were caught.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -61,7 +62,6 @@ layout fault and chain_steps at tt, ss and ff. Every row that the whole line mis
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.66 ns, 0.13 ns | | |
 | trim search and model rows | | not built yet | | |
 
-The trim_sar rows are from `signoff sim` of the sar and sar_flow benches, which were added after that run.
 The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)
 (runs/mismatch_fast.csv). The crossings are in runs/crossings.csv (`make crossings`, extracted chain). The figures
 of the first cut and of the redesign before the starvers were doubled are in the history of runs/signoff_table.md.

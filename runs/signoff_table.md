@@ -1,4 +1,4 @@
-Sign-off run of commit 7636b51 by .ci/run on a clean clone (SIGNOFF OPEN, 1626 s, 149 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS.
+Sign-off run of commit d66e1c4 by .ci/run on a clean clone (SIGNOFF OPEN, 1716 s, 148 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS. Both planted faults of this configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -18,10 +18,10 @@ Sign-off run of commit 7636b51 by .ci/run on a clean clone (SIGNOFF OPEN, 1626 s
 | Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT | at most 5 | 4.047 | % | tt | 4.047 | 4.047 | met on the schematic |
 | Whole circuit at every corner: each of the 16 taps passes both edges to OUT, one clean edge each | at least 32 | 32 | edges | tt | 32 | 32 | met on the schematic |
 | Self-checking bench of the trim search around the line model | at most 0 |  | failures |  |  |  | not measured |
-| Reset test in Icarus: no output unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| The trim logic through the kit's OpenROAD flow: routed with no violation | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Reset test in Icarus: no output unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| The trim logic through the kit's OpenROAD flow: routed with no violation | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 | 91.66 | ns | tt | 91.66 | 91.66 | met |
+| Worst hold slack of the trim logic at the slow and fast corners with a 5% derate | at least 0 | 0.13 | ns | tt | 0.13 | 0.13 | met |
 | Stretch: slow-range line power at most 100 nW at typical | at most 100 | 246.35 | nW | tt | 246.35 | 246.35 | missed on the schematic (stretch) |
 | Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code | at most 7 | 10.899 | % | tt | 10.899 | 10.899 | missed on the schematic (stretch) |
 | Stretch: every fast-range tap within 7% of nominal before trim, typical, mid code | at most 7 | 19.305 | % | tt | 19.305 | 19.305 | missed on the schematic (stretch) |
