@@ -1,0 +1,374 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ladder.delays import TAPS, edge_delay, error_pct, nominal_ns  # noqa: E402
+from ladder.line import (CORNERS, FALL_LIMIT, LAUNCH_NS, MAX_STEP_NS, OPTIONS, RANGES, STEPS,  # noqa: E402
+                         Line, SimulationError, failure_of, kit_header, signoff_header, typical_code)
+from ladder.schedule import EDGE_NS, HIGH_SPAN, edges_pwl  # noqa: E402
+from ladder.search import is_late, sar_search  # noqa: E402
+from ladder.waveform import MeasurementError, crossings, read_table  # noqa: E402
+
+SOURCE = ROOT / "model" / "gyre_line.va"
+CELLS = 20
+N0 = 40
+NREF = 52
+RANGE_GAIN = {"slow": 1.0, "fast": 4.0}
+NODE_CAP = 11e-15
+PROBES = ("xdut.n18", "xdut.n19", "xdut.n20")
+# below this the tanh input of the model is steeper than the kit inverters ever are
+MIN_WIDTH = 0.005
+TRIP_DECK = "schmitt_trip"
+
+
+# chain widths
+
+def cell_ratios(text):
+    widths = {}
+    for match in re.finditer(r"^xc(\d+)\s.*?\bwn=([\d.]+)u\b.*?\bwp=([\d.]+)u\b", text, re.M | re.I):
+        cell = int(match.group(1))
+        if cell in widths:
+            raise MeasurementError(f"cell c{cell} is given twice")
+        widths[cell] = (float(match.group(2)), float(match.group(3)))
+    missing = [cell for cell in range(1, CELLS + 1) if cell not in widths]
+    if missing or len(widths) != CELLS:
+        raise MeasurementError(f"chain netlist lacks cells {missing or sorted(widths)}")
+    if not all(wn > 0 and wp > 0 for wn, wp in widths.values()):
+        raise MeasurementError("a starver width is not positive")
+
+    # a cell's delay is the mean of its n and p node times, so the currents combine harmonically
+    wn20, wp20 = widths[CELLS]
+    return [2.0 / (wn20 / widths[cell][0] + wp20 / widths[cell][1]) for cell in range(1, CELLS + 1)]
+
+
+# waveform measurements
+
+def edge_slope(time, values, vdd, edge, start=0.0):
+    if not vdd > 0:
+        raise MeasurementError(f"supply {vdd!r} is not positive")
+    low, high = (0.4 * vdd, 0.6 * vdd) if edge == "rise" else (0.6 * vdd, 0.4 * vdd)
+    first = [t for t in crossings(time, values, low, edge) if t >= start]
+    if not first:
+        raise MeasurementError(f"no {edge} through {low:g} V after {start:g} s")
+    second = [t for t in crossings(time, values, high, edge) if t > first[0]]
+    if not second:
+        raise MeasurementError(f"{edge} through {low:g} V at {first[0]:g} s never reaches {high:g} V")
+    return 0.2 * vdd / (second[0] - first[0])
+
+
+def trip_points(time, vin, vout, vdd):
+    levels = {}
+    for edge in ("rise", "fall"):
+        times = crossings(time, vout, vdd / 2, edge)
+        if len(times) != 1:
+            raise MeasurementError(f"output makes {len(times)} {edge} edges through {vdd / 2:g} V, expected 1")
+        levels[edge] = float(np.interp(times[0], time, vin))
+    if not levels["rise"] > levels["fall"]:
+        raise MeasurementError(f"trip points {levels['rise']:g} V up and {levels['fall']:g} V down "
+                               f"have no hysteresis")
+    return levels["rise"], levels["fall"]
+
+
+def tap16_error_pct(model, transistor):
+    errors = {}
+    for edge in ("rise", "fall"):
+        if edge not in model or edge not in transistor:
+            raise MeasurementError(f"no {edge} delay in both the model and the transistor run")
+        reference, value = transistor[edge], model[edge]
+        if not (math.isfinite(reference) and reference > 0 and math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{edge} delays {value!r} and {reference!r} are not positive numbers")
+        errors[edge] = 100.0 * abs(value - reference) / reference
+    return max(errors.values())
+
+
+# fit
+
+def fit_parameters(vdd, range_name, code, trimh, ratios, chain, trips):
+    """Model parameters from c19's delay and the slopes of N18, N19 and N20 (s, V/s), and the trip points."""
+    if len(ratios) != CELLS or range_name not in RANGE_GAIN:
+        raise MeasurementError(f"{len(ratios)} ratios or range {range_name!r}")
+    for key in ("t19", "s18", "s19", "s20"):
+        value = chain.get(key)
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"chain figure {key} is {value!r}, not a positive number")
+    r18, r19 = ratios[17], ratios[18]
+
+    # c19's node slope gives its current over C, and c20's follows by the width ratio
+    scale = (N0 + code + 0.5 * trimh) / NREF * RANGE_GAIN[range_name]
+    i20 = NODE_CAP * chain["s19"] / r19 / scale
+
+    # N20 carries the selected path on top of C
+    csel = max(0.0, NODE_CAP * (chain["s19"] / r19 / chain["s20"] - 1.0))
+
+    # c19's delay past two half swings at full current is the soft switching of its two inputs
+    excess = chain["t19"] - vdd / chain["s19"]
+    slow_input = 1.0 / (chain["s19"] * r18 / r19) + 1.0 / chain["s19"]
+    width = max(MIN_WIDTH, excess / (math.log(2.0) * slow_input))
+
+    high, low = trips
+    return {"c": NODE_CAP, "csel": csel, "i20": i20, "vth": vdd / 2, "vw": width, "vhigh": high, "vlow": low,
+            **{f"r{cell}": ratio for cell, ratio in enumerate(ratios, start=1)}}
+
+
+# decks
+
+def static_levels(code, trimh, range_name, vdd):
+    bits = [(f"trim{bit}", (code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    bits += [("trimh", trimh), ("range", RANGES[range_name])]
+    return [f"v{name} {name} 0 {vdd * level:g}" for name, level in bits]
+
+
+def run_ngspice(folder, name, text, osdi=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk:
+        init += [f"osdi {path}" for path in sorted(pathlib.Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob(
+            "*.osdi"))]
+    if osdi:
+        init.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["nice", "-n", "19", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    reason = failure_of(log) or (f"exit status {result.returncode}" if result.returncode else None)
+    if reason:
+        raise SimulationError(f"ngspice failed in {folder} ({reason}), see {name}.log")
+
+
+def trip_deck(header, vdd, code, trimh, range_name, slope):
+    # the tap node's own slope, from rest, up and down once through the real mux path
+    swing = vdd / slope * 1e9
+    start = 2000.0
+    top = start + swing + 0.5 * swing
+    stop = top + 2.5 * swing
+    edge = ramps(start, top, swing, vdd)
+    lines = [
+        f"* {TRIP_DECK}",
+        *header,
+        f"vdd vdd 0 {vdd:g}",
+        f"vbench vbench 0 {vdd:g}",
+        "iref vbench iref 20n",
+        "riref iref 0 1g",
+        "ciref iref 0 1p",
+        *static_levels(code, trimh, range_name, vdd),
+        "xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac",
+        "cwvp vctrlp 0 30f",
+        "cwvn vctrln 0 30f",
+        f"vtap tap 0 pwl({edge})",
+        "xmux 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap sel3 sel2 sel1 sel0 muxout vdd 0 tap_mux",
+        *[f"vsel{bit} sel{bit} 0 {vdd:g}" for bit in (3, 2, 1, 0)],
+        "xout muxout out vctrlp vctrln vdd 0 out_schmitt",
+        "xload out_load out vbench 0 sg13g2_buf_2",
+        "cload out 0 10f",
+        ".control",
+        "save v(tap) v(out)",
+        f"tran {swing / 400:.4f}n {stop:.3f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {TRIP_DECK}.txt v(tap) v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ramps(start, top, swing, vdd):
+    # eight straight pieces on each ramp, as on every bench edge
+    points = ["0n 0", f"{start:.3f}n 0"]
+    points += [f"{start + swing * k / 8:.3f}n {vdd * k / 8:g}" for k in range(1, 9)]
+    points += [f"{top:.3f}n {vdd:g}"]
+    points += [f"{top + swing * k / 8:.3f}n {vdd * (8 - k) / 8:g}" for k in range(1, 9)]
+    return " ".join(points)
+
+
+def model_deck(name, params, vdd, code, trimh, range_name, falling=True):
+    nominal = nominal_ns(TAPS, range_name)
+    fall = LAUNCH_NS + HIGH_SPAN * nominal
+    step = min(nominal / STEPS, MAX_STEP_NS)
+    edges = [(LAUNCH_NS, 1)] + ([(fall, 0)] if falling else [])
+    if falling:
+        stop = fall + FALL_LIMIT * nominal
+        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * vdd:.4f}"
+    else:
+        stop = LAUNCH_NS + EDGE_NS + 1.5 * nominal
+        until = f"stop when v(out) > {0.9 * vdd:.4f}"
+    card = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    lines = [
+        f"* {name}",
+        f".option {OPTIONS}",
+        f"vdd vdd 0 {vdd:g}",
+        f"vin in 0 pwl({edges_pwl(edges, vdd=f'{vdd:g}')})",
+        *static_levels(code, trimh, range_name, vdd),
+        "nline in out trim4 trim3 trim2 trim1 trim0 trimh range vdd 0 line",
+        f".model line gyre_line {card}",
+        "cload out 0 10f",
+        ".control",
+        "save v(in) v(out)",
+        until,
+        f"tran {step:.4f}n {stop:.3f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(in) v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder):
+    if shutil.which("openvaf") is None:
+        raise SimulationError("openvaf is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "gyre_line.osdi"
+    result = subprocess.run(["nice", "-n", "19", "openvaf", str(SOURCE), "-o", str(osdi)],
+                            capture_output=True, text=True)
+    if result.returncode or not osdi.is_file():
+        raise SimulationError(f"openvaf failed on {SOURCE}: {result.stdout}{result.stderr}")
+    return osdi
+
+
+# runs
+
+class ModelBench:
+    def __init__(self, header, vdd, folder, range_name, jobs=1):
+        self.header = header
+        self.vdd = vdd
+        self.folder = pathlib.Path(folder)
+        self.range_name = range_name
+        self.jobs = max(1, min(2, jobs))
+        self.line = Line(header, vdd, self.folder / "transistor", range_name, 1)
+        self.osdi = compile_model(self.folder / "osdi")
+        self.params = None
+
+    def transistor(self, code, trimh):
+        # tap 16 at OUT and the c19 and c20 nodes, from the same run
+        nominal = nominal_ns(TAPS, self.range_name)
+        fall = LAUNCH_NS + HIGH_SPAN * nominal
+        stop = fall + FALL_LIMIT * nominal
+        name = f"tap16_code{code:02d}_{trimh}"
+        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * self.vdd:.4f}" + "".join(
+            f" when v({probe}) < {0.1 * self.vdd:.4f}" for probe in PROBES)
+        table = self.line.simulate(name, self.line.deck(name, TAPS, code, trimh, stop, fall, PROBES, until), PROBES)
+
+        starts = {"rise": 0.0, "fall": (fall - 1) * 1e-9}
+        delays, chain = {}, {"t19": [], "s18": [], "s19": [], "s20": []}
+        for edge, start in starts.items():
+            delays[edge] = 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, edge, start)
+            arrive = {probe: edge_delay(table["time"], table["v(in)"], table[f"v({probe})"], self.vdd, edge, start)
+                      for probe in PROBES}
+            chain["t19"].append(arrive["xdut.n19"] - arrive["xdut.n18"])
+            for probe, key in zip(PROBES, ("s18", "s19", "s20")):
+                chain[key].append(edge_slope(table["time"], table[f"v({probe})"], self.vdd, edge, start))
+        return delays, {key: sum(values) / 2 for key, values in chain.items()}
+
+    def trips(self, code, trimh, slope):
+        folder = self.folder / TRIP_DECK
+        run_ngspice(folder, TRIP_DECK, trip_deck(self.header, self.vdd, code, trimh, self.range_name, slope))
+        table = read_table(folder / f"{TRIP_DECK}.txt", ["v(tap)", "v(out)"])
+        return trip_points(table["time"], table["v(tap)"], table["v(out)"], self.vdd)
+
+    def model(self, code, trimh, falling=True):
+        name = f"model_code{code:02d}_{trimh}" + ("" if falling else "_rise")
+        folder = self.folder / "model" / name
+        run_ngspice(folder, name, model_deck(name, self.params, self.vdd, code, trimh, self.range_name, falling),
+                    self.osdi)
+        table = read_table(folder / f"{name}.txt", ["v(in)", "v(out)"])
+        fall = (LAUNCH_NS + HIGH_SPAN * nominal_ns(TAPS, self.range_name) - 1) * 1e-9
+        delays = {"rise": 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise")}
+        if falling:
+            delays["fall"] = 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "fall",
+                                              start=fall)
+        return delays
+
+    def late(self, code):
+        try:
+            delay = self.model(code, 0, falling=False)["rise"]
+        except MeasurementError:
+            return True
+        return is_late(delay, nominal_ns(TAPS, self.range_name))
+
+    def sweep(self):
+        with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
+            futures = {code: pool.submit(self.model, code, 1) for code in range(32)}
+            return {code: future.result() for code, future in futures.items()}
+
+
+def best_code(delays, range_name):
+    if not delays:
+        raise MeasurementError("no codes to rank")
+    nominal = nominal_ns(TAPS, range_name)
+    return min(delays, key=lambda code: max(abs(error_pct(delays[code][edge], nominal)) for edge in ("rise", "fall")))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_line")
+    parser.add_argument("--range", dest="range_name", choices=sorted(RANGES), required=True)
+    parser.add_argument("--corner", default=None, help="outside sign-off: a corner of ladder.line")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--no-sweep", dest="sweep", action="store_false")
+    args = parser.parse_args(argv)
+    begin = time.time()
+
+    try:
+        if args.corner is None:
+            header, vdd = signoff_header()
+            corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
+        else:
+            header, vdd = kit_header(args.corner)
+            corner = args.corner
+            folder = pathlib.Path(args.folder or ROOT / "build" / "model" / f"{corner}_{args.range_name}")
+            if folder.exists():
+                shutil.rmtree(folder)
+        if corner not in CORNERS:
+            raise SimulationError(f"corner {corner!r} is not tt, ss or ff")
+
+        bench = ModelBench(header, vdd, folder, args.range_name, args.jobs)
+        code = typical_code(args.range_name)
+        ratios = cell_ratios((ROOT / "cells" / "chain.spice").read_text())
+
+        # transistors, then the fit from c19, c20 and the schmitt's own run
+        transistor, chain = bench.transistor(code, 1)
+        trips = bench.trips(code, 1, chain["s20"])
+        bench.params = fit_parameters(vdd, args.range_name, code, 1, ratios, chain, trips)
+        for key in ("i20", "csel", "vw", "vhigh", "vlow"):
+            print(f"fit_{key} = {bench.params[key]:.6g}")
+        print(f"c19_ns = {1e9 * chain['t19']:.3f}")
+
+        model = bench.model(code, 1)
+        for edge in ("rise", "fall"):
+            print(f"tap16_{edge}_ns = {transistor[edge]:.3f} transistor, {model[edge]:.3f} model")
+        print(f"tap16_err_pct = {tap16_error_pct(model, transistor):.3f}")
+
+        if args.sweep:
+            swept = bench.sweep()
+            best = best_code(swept, args.range_name)
+            searched = sar_search(bench.late)
+            print(f"best_code = {best}")
+            print(f"search_code = {searched}")
+            print(f"code_error = {searched - best}")
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"bench_s = {time.time() - begin:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
