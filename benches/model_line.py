@@ -27,10 +27,12 @@ N0 = 40
 NREF = 52
 RANGE_GAIN = {"slow": 1.0, "fast": 4.0}
 NODE_CAP = 11e-15
-PROBES = ("xdut.n18", "xdut.n19", "xdut.n20")
+PROBES = ("xdut.n4", "xdut.n5", "xdut.n18", "xdut.n19", "xdut.n20")
 # below this the tanh input of the model is steeper than the kit inverters ever are
 MIN_WIDTH = 0.005
 TRIP_DECK = "schmitt_trip"
+# an internal node of the model instance, written by wrdata only in quotes
+MODEL_NODE = "nline#n[{}]"
 
 
 # chain widths
@@ -95,31 +97,41 @@ def tap16_error_pct(model, transistor):
 
 # fit
 
+def harmonic(chain, node):
+    return 2.0 / (1.0 / chain[f"s{node}_rise"] + 1.0 / chain[f"s{node}_fall"])
+
+
 def fit_parameters(vdd, range_name, code, trimh, ratios, chain, trips):
-    """Model parameters from c19's delay and the slopes of N18, N19 and N20 (s, V/s), and the trip points."""
+    """Model parameters from the c5 and c19 delays and the edge slopes of N18, N19 and N20 (s, V/s), and the
+    schmitt trip points."""
     if len(ratios) != CELLS or range_name not in RANGE_GAIN:
         raise MeasurementError(f"{len(ratios)} ratios or range {range_name!r}")
-    for key in ("t19", "s18", "s19", "s20"):
+    for key in ("t5", "t19", *[f"s{node}_{edge}" for node in (18, 19, 20) for edge in ("rise", "fall")]):
         value = chain.get(key)
         if value is None or not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"chain figure {key} is {value!r}, not a positive number")
-    r18, r19 = ratios[17], ratios[18]
+    r5, r18, r19 = ratios[4], ratios[17], ratios[18]
 
-    # c19's node slope gives its current over C, and c20's follows by the width ratio
+    # starver current departs from width proportion smoothly with the current, so the departure measured
+    # at c5 is spread over the chain in proportion to log current, none at c19
+    departure = (chain["t19"] / chain["t5"]) / (r5 / r19)
+    currents = [ratio * departure ** (math.log(ratio / r19) / math.log(r5 / r19)) for ratio in ratios]
+
+    # one current for both edges, since the p and n slopes of N19 move rise against fall the wrong way
     scale = (N0 + code + 0.5 * trimh) / NREF * RANGE_GAIN[range_name]
-    i20 = NODE_CAP * chain["s19"] / r19 / scale
+    slope = harmonic(chain, 19)
+    current = NODE_CAP * slope / r19 / scale
 
     # N20 carries the selected path on top of C
-    csel = max(0.0, NODE_CAP * (chain["s19"] / r19 / chain["s20"] - 1.0))
+    csel = max(0.0, NODE_CAP * (slope / r19 / harmonic(chain, 20) - 1.0))
 
-    # c19's delay past two half swings at full current is the soft switching of its two inputs
-    excess = chain["t19"] - vdd / chain["s19"]
-    slow_input = 1.0 / (chain["s19"] * r18 / r19) + 1.0 / chain["s19"]
-    width = max(MIN_WIDTH, excess / (math.log(2.0) * slow_input))
+    # c19's delay past its two half swings at full current is the soft switching of its two inputs
+    inputs = 1.0 / harmonic(chain, 18) + 1.0 / slope
+    width = max(MIN_WIDTH, (chain["t19"] - vdd / slope) / (math.log(2.0) * inputs))
 
     high, low = trips
-    return {"c": NODE_CAP, "csel": csel, "i20": i20, "vth": vdd / 2, "vw": width, "vhigh": high, "vlow": low,
-            **{f"r{cell}": ratio for cell, ratio in enumerate(ratios, start=1)}}
+    return {"c": NODE_CAP, "csel": csel, "ip20": current, "in20": current, "vth": vdd / 2, "vw": width,
+            "vhigh": high, "vlow": low, **{f"r{cell}": value for cell, value in enumerate(currents, start=1)}}
 
 
 # decks
@@ -196,7 +208,7 @@ def ramps(start, top, swing, vdd):
     return " ".join(points)
 
 
-def model_deck(name, params, vdd, code, trimh, range_name, falling=True):
+def model_deck(name, params, vdd, code, trimh, range_name, falling=True, probes=()):
     nominal = nominal_ns(TAPS, range_name)
     fall = LAUNCH_NS + HIGH_SPAN * nominal
     step = min(nominal / STEPS, MAX_STEP_NS)
@@ -218,12 +230,12 @@ def model_deck(name, params, vdd, code, trimh, range_name, falling=True):
         f".model line gyre_line {card}",
         "cload out 0 10f",
         ".control",
-        "save v(in) v(out)",
+        "save v(in) v(out)" + "".join(f" {MODEL_NODE.format(node)}" for node in probes),
         until,
         f"tran {step:.4f}n {stop:.3f}n",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(in) v(out)",
+        f"wrdata {name}.txt v(in) v(out)" + "".join(f' "{MODEL_NODE.format(node)}"' for node in probes),
         ".endc",
         ".end",
     ]
@@ -234,7 +246,7 @@ def compile_model(folder):
     if shutil.which("openvaf") is None:
         raise SimulationError("openvaf is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "gyre_line.osdi"
+    osdi = (folder / "gyre_line.osdi").resolve()
     result = subprocess.run(["nice", "-n", "19", "openvaf", str(SOURCE), "-o", str(osdi)],
                             capture_output=True, text=True)
     if result.returncode or not osdi.is_file():
@@ -266,15 +278,17 @@ class ModelBench:
         table = self.line.simulate(name, self.line.deck(name, TAPS, code, trimh, stop, fall, PROBES, until), PROBES)
 
         starts = {"rise": 0.0, "fall": (fall - 1) * 1e-9}
-        delays, chain = {}, {"t19": [], "s18": [], "s19": [], "s20": []}
+        delays, arrivals, chain = {}, {}, {"t5": 0.0, "t19": 0.0}
         for edge, start in starts.items():
             delays[edge] = 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, edge, start)
             arrive = {probe: edge_delay(table["time"], table["v(in)"], table[f"v({probe})"], self.vdd, edge, start)
                       for probe in PROBES}
-            chain["t19"].append(arrive["xdut.n19"] - arrive["xdut.n18"])
-            for probe, key in zip(PROBES, ("s18", "s19", "s20")):
-                chain[key].append(edge_slope(table["time"], table[f"v({probe})"], self.vdd, edge, start))
-        return delays, {key: sum(values) / 2 for key, values in chain.items()}
+            chain["t5"] += 0.5 * (arrive["xdut.n5"] - arrive["xdut.n4"])
+            chain["t19"] += 0.5 * (arrive["xdut.n19"] - arrive["xdut.n18"])
+            arrivals.update({(int(probe[6:]), edge): 1e9 * value for probe, value in arrive.items()})
+            for probe in PROBES[2:]:
+                chain[f"s{probe[6:]}_{edge}"] = edge_slope(table["time"], table[f"v({probe})"], self.vdd, edge, start)
+        return delays, arrivals, chain
 
     def trips(self, code, trimh, slope):
         folder = self.folder / TRIP_DECK
@@ -282,17 +296,19 @@ class ModelBench:
         table = read_table(folder / f"{TRIP_DECK}.txt", ["v(tap)", "v(out)"])
         return trip_points(table["time"], table["v(tap)"], table["v(out)"], self.vdd)
 
-    def model(self, code, trimh, falling=True):
+    def model(self, code, trimh, falling=True, probes=()):
         name = f"model_code{code:02d}_{trimh}" + ("" if falling else "_rise")
         folder = self.folder / "model" / name
-        run_ngspice(folder, name, model_deck(name, self.params, self.vdd, code, trimh, self.range_name, falling),
-                    self.osdi)
-        table = read_table(folder / f"{name}.txt", ["v(in)", "v(out)"])
+        run_ngspice(folder, name, model_deck(name, self.params, self.vdd, code, trimh, self.range_name, falling,
+                                             probes), self.osdi)
+        signals = {"out": "v(out)", **{node: f'"{MODEL_NODE.format(node)}"' for node in probes}}
+        table = read_table(folder / f"{name}.txt", ["v(in)", *signals.values()])
         fall = (LAUNCH_NS + HIGH_SPAN * nominal_ns(TAPS, self.range_name) - 1) * 1e-9
-        delays = {"rise": 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise")}
-        if falling:
-            delays["fall"] = 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "fall",
-                                              start=fall)
+        delays = {}
+        for key, signal in signals.items():
+            for edge, start in (("rise", 0.0), ("fall", fall))[:2 if falling else 1]:
+                delay = 1e9 * edge_delay(table["time"], table["v(in)"], table[signal], self.vdd, edge, start=start)
+                delays[edge if key == "out" else (key, edge)] = delay
         return delays
 
     def late(self, code):
@@ -344,16 +360,19 @@ def main(argv=None):
         ratios = cell_ratios((ROOT / "cells" / "chain.spice").read_text())
 
         # transistors, then the fit from c19, c20 and the schmitt's own run
-        transistor, chain = bench.transistor(code, 1)
-        trips = bench.trips(code, 1, chain["s20"])
+        transistor, arrivals, chain = bench.transistor(code, 1)
+        trips = bench.trips(code, 1, 0.5 * (chain["s20_rise"] + chain["s20_fall"]))
         bench.params = fit_parameters(vdd, args.range_name, code, 1, ratios, chain, trips)
-        for key in ("i20", "csel", "vw", "vhigh", "vlow"):
+        for key in ("ip20", "csel", "vw", "vhigh", "vlow", "r1", "r5"):
             print(f"fit_{key} = {bench.params[key]:.6g}")
+        print(f"c5_ns = {1e9 * chain['t5']:.3f}")
         print(f"c19_ns = {1e9 * chain['t19']:.3f}")
 
-        model = bench.model(code, 1)
+        model = bench.model(code, 1, probes=(5, 18, 20))
         for edge in ("rise", "fall"):
             print(f"tap16_{edge}_ns = {transistor[edge]:.3f} transistor, {model[edge]:.3f} model")
+            for node in (5, 18, 20):
+                print(f"n{node}_{edge}_ns = {arrivals[node, edge]:.3f} transistor, {model[node, edge]:.3f} model")
         print(f"tap16_err_pct = {tap16_error_pct(model, transistor):.3f}")
 
         if args.sweep:
@@ -362,7 +381,7 @@ def main(argv=None):
             searched = sar_search(bench.late)
             print(f"best_code = {best}")
             print(f"search_code = {searched}")
-            print(f"code_error = {searched - best}")
+            print(f"code_error = {abs(searched - best)}")
     except (SimulationError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@
 // one inverting node: c dv/dt = I tanh((v_th - v_prev) / v_w), the pull-up and pull-down each fading at its rail
 `define NODE(prev, node, ratio, cap) \
     I(node, vss) <+ ddt((cap) * V(node, vss)) \
-        - (ratio) * icell * (0.5 * (1 + tanh((vth - V(prev, vss)) / vw)) * tanh(V(vdd, node) / vrail) \
-        - 0.5 * (1 - tanh((vth - V(prev, vss)) / vw)) * tanh(V(node, vss) / vrail));
+        - (ratio) * (0.5 * (1 + tanh((vth - V(prev, vss)) / vw)) * iup * tanh(V(vdd, node) / vrail) \
+        - 0.5 * (1 - tanh((vth - V(prev, vss)) / vw)) * idown * tanh(V(node, vss) / vrail));
 
 // one cell of the chain, two inverting nodes with the same starvers
 `define CELL(prev, inner, node, ratio) \
@@ -25,8 +25,9 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     parameter real c = 11f from (0:inf);
     parameter real csel = 11f from [0:inf);
 
-    // c20 current at the reference count, slow range
-    parameter real i20 = 20n from (0:inf);
+    // c20 pull-up and pull-down currents at the reference count, slow range
+    parameter real ip20 = 20n from (0:inf);
+    parameter real in20 = 20n from (0:inf);
 
     // dac
     parameter real n0 = 40;
@@ -71,7 +72,7 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     // the bias and state nodes carry dimensionless values through a small conductance
     parameter real gnorm = 1u from (0:inf);
 
-    real code, scale, icell, sense;
+    real code, scale, iup, idown, sense;
 
     analog begin
         // dac count, four times the current in the fast range
@@ -80,7 +81,8 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
 
         // bias lines lag the dac by one time constant
         I(bias) <+ gnorm * (V(bias) - scale) + ddt(gnorm * tlag * V(bias));
-        icell = i20 * V(bias);
+        iup = ip20 * V(bias);
+        idown = in20 * V(bias);
 
         // chain from in to tap 16, the selected path on the last node
         `CELL(in, x[1], n[1], r1)
