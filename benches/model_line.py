@@ -254,6 +254,21 @@ def compile_model(folder):
     return osdi
 
 
+def run_model(folder, osdi, params, vdd, code, trimh, range_name, falling=True, probes=()):
+    name = f"model_code{code:02d}_{trimh}" + ("" if falling else "_rise")
+    folder = pathlib.Path(folder) / name
+    run_ngspice(folder, name, model_deck(name, params, vdd, code, trimh, range_name, falling, probes), osdi)
+    signals = {"out": "v(out)", **{node: f'"{MODEL_NODE.format(node)}"' for node in probes}}
+    table = read_table(folder / f"{name}.txt", ["v(in)", *signals.values()])
+    fall = (LAUNCH_NS + HIGH_SPAN * nominal_ns(TAPS, range_name) - 1) * 1e-9
+    delays = {}
+    for key, signal in signals.items():
+        for edge, start in (("rise", 0.0), ("fall", fall))[:2 if falling else 1]:
+            delay = 1e9 * edge_delay(table["time"], table["v(in)"], table[signal], vdd, edge, start=start)
+            delays[edge if key == "out" else (key, edge)] = delay
+    return delays
+
+
 # runs
 
 class ModelBench:
@@ -297,19 +312,8 @@ class ModelBench:
         return trip_points(table["time"], table["v(tap)"], table["v(out)"], self.vdd)
 
     def model(self, code, trimh, falling=True, probes=()):
-        name = f"model_code{code:02d}_{trimh}" + ("" if falling else "_rise")
-        folder = self.folder / "model" / name
-        run_ngspice(folder, name, model_deck(name, self.params, self.vdd, code, trimh, self.range_name, falling,
-                                             probes), self.osdi)
-        signals = {"out": "v(out)", **{node: f'"{MODEL_NODE.format(node)}"' for node in probes}}
-        table = read_table(folder / f"{name}.txt", ["v(in)", *signals.values()])
-        fall = (LAUNCH_NS + HIGH_SPAN * nominal_ns(TAPS, self.range_name) - 1) * 1e-9
-        delays = {}
-        for key, signal in signals.items():
-            for edge, start in (("rise", 0.0), ("fall", fall))[:2 if falling else 1]:
-                delay = 1e9 * edge_delay(table["time"], table["v(in)"], table[signal], self.vdd, edge, start=start)
-                delays[edge if key == "out" else (key, edge)] = delay
-        return delays
+        return run_model(self.folder / "model", self.osdi, self.params, self.vdd, code, trimh, self.range_name,
+                         falling, probes)
 
     def late(self, code):
         try:

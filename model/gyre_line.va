@@ -37,7 +37,7 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     // inverter switching
     parameter real vth = 0.6;
     parameter real vw = 0.05 from (0:inf);
-    parameter real vrail = 0.03 from (0:inf);
+    parameter real vrail = 0.01 from (0:inf);
     parameter real vlogic = 0.02 from (0:inf);
 
     // schmitt trip points on the last node, and its output
