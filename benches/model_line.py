@@ -27,10 +27,11 @@ N0 = 40
 NREF = 52
 RANGE_GAIN = {"slow": 1.0, "fast": 4.0}
 NODE_CAP = 11e-15
-PROBES = ("xdut.n4", "xdut.n5", "xdut.n18", "xdut.n19", "xdut.n20")
+PROBES = ("xdut.n9", "xdut.n10", "xdut.n18", "xdut.n19", "xdut.n20")
 # below this the tanh input of the model is steeper than the kit inverters ever are
 MIN_WIDTH = 0.005
 TRIP_DECK = "schmitt_trip"
+CALIBRATION_ROUNDS = 3
 # an internal node of the model instance, written by wrdata only in quotes
 MODEL_NODE = "nline#n[{}]"
 
@@ -102,20 +103,20 @@ def harmonic(chain, node):
 
 
 def fit_parameters(vdd, range_name, code, trimh, ratios, chain, trips):
-    """Model parameters from the c5 and c19 delays and the edge slopes of N18, N19 and N20 (s, V/s), and the
+    """Model parameters from the c10 and c19 delays and the edge slopes of N18, N19 and N20 (s, V/s), and the
     schmitt trip points."""
     if len(ratios) != CELLS or range_name not in RANGE_GAIN:
         raise MeasurementError(f"{len(ratios)} ratios or range {range_name!r}")
-    for key in ("t5", "t19", *[f"s{node}_{edge}" for node in (18, 19, 20) for edge in ("rise", "fall")]):
+    for key in ("t10", "t19", *[f"s{node}_{edge}" for node in (18, 19, 20) for edge in ("rise", "fall")]):
         value = chain.get(key)
         if value is None or not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"chain figure {key} is {value!r}, not a positive number")
-    r5, r18, r19 = ratios[4], ratios[17], ratios[18]
+    r10, r18, r19 = ratios[9], ratios[17], ratios[18]
 
     # starver current departs from width proportion smoothly with the current, so the departure measured
-    # at c5 is spread over the chain in proportion to log current, none at c19
-    departure = (chain["t19"] / chain["t5"]) / (r5 / r19)
-    currents = [ratio * departure ** (math.log(ratio / r19) / math.log(r5 / r19)) for ratio in ratios]
+    # at c10 is spread over the chain in proportion to log current, none at c19
+    departure = (chain["t19"] / chain["t10"]) / (r10 / r19)
+    currents = [ratio * departure ** (math.log(ratio / r19) / math.log(r10 / r19)) for ratio in ratios]
 
     # one current for both edges, since the p and n slopes of N19 move rise against fall the wrong way
     scale = (N0 + code + 0.5 * trimh) / NREF * RANGE_GAIN[range_name]
@@ -132,6 +133,22 @@ def fit_parameters(vdd, range_name, code, trimh, ratios, chain, trips):
     high, low = trips
     return {"c": NODE_CAP, "csel": csel, "ip20": current, "in20": current, "vth": vdd / 2, "vw": width,
             "vhigh": high, "vlow": low, **{f"r{cell}": value for cell, value in enumerate(currents, start=1)}}
+
+
+def calibrated(params, ratios, chain, model):
+    """Corrects the current by c19's delay and the departure by c10's, each from the model run over the
+    transistors' (delays in s)."""
+    for key in ("t10", "t19"):
+        if not (math.isfinite(model.get(key, math.nan)) and model[key] > 0):
+            raise MeasurementError(f"model figure {key} is {model.get(key)!r}, not a positive number")
+    r10, r19 = ratios[9], ratios[18]
+    gain = model["t10"] / chain["t10"] / (model["t19"] / chain["t19"])
+    result = dict(params)
+    for key in ("ip20", "in20"):
+        result[key] = params[key] * model["t19"] / chain["t19"]
+    for cell, ratio in enumerate(ratios, start=1):
+        result[f"r{cell}"] = params[f"r{cell}"] * gain ** (math.log(ratio / r19) / math.log(r10 / r19))
+    return result
 
 
 # decks
@@ -293,12 +310,12 @@ class ModelBench:
         table = self.line.simulate(name, self.line.deck(name, TAPS, code, trimh, stop, fall, PROBES, until), PROBES)
 
         starts = {"rise": 0.0, "fall": (fall - 1) * 1e-9}
-        delays, arrivals, chain = {}, {}, {"t5": 0.0, "t19": 0.0}
+        delays, arrivals, chain = {}, {}, {"t10": 0.0, "t19": 0.0}
         for edge, start in starts.items():
             delays[edge] = 1e9 * edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, edge, start)
             arrive = {probe: edge_delay(table["time"], table["v(in)"], table[f"v({probe})"], self.vdd, edge, start)
                       for probe in PROBES}
-            chain["t5"] += 0.5 * (arrive["xdut.n5"] - arrive["xdut.n4"])
+            chain["t10"] += 0.5 * (arrive["xdut.n10"] - arrive["xdut.n9"])
             chain["t19"] += 0.5 * (arrive["xdut.n19"] - arrive["xdut.n18"])
             arrivals.update({(int(probe[6:]), edge): 1e9 * value for probe, value in arrive.items()})
             for probe in PROBES[2:]:
@@ -315,6 +332,15 @@ class ModelBench:
         return run_model(self.folder / "model", self.osdi, self.params, self.vdd, code, trimh, self.range_name,
                          falling, probes)
 
+    def calibrate(self, code, trimh, ratios, chain):
+        # the model's own c10 and c19 against the transistors', a fixed number of rounds
+        for _ in range(CALIBRATION_ROUNDS):
+            nodes = self.model(code, trimh, probes=(9, 10, 18, 19))
+            model = {key: 0.5e-9 * sum(nodes[last, edge] - nodes[first, edge] for edge in ("rise", "fall"))
+                     for key, first, last in (("t10", 9, 10), ("t19", 18, 19))}
+            self.params = calibrated(self.params, ratios, chain, model)
+        return model
+
     def late(self, code):
         try:
             delay = self.model(code, 0, falling=False)["rise"]
@@ -328,11 +354,11 @@ class ModelBench:
             return {code: future.result() for code, future in futures.items()}
 
 
-def best_code(delays, range_name):
+def best_code(delays, range_name, edges=("rise", "fall")):
     if not delays:
         raise MeasurementError("no codes to rank")
     nominal = nominal_ns(TAPS, range_name)
-    return min(delays, key=lambda code: max(abs(error_pct(delays[code][edge], nominal)) for edge in ("rise", "fall")))
+    return min(delays, key=lambda code: max(abs(error_pct(delays[code][edge], nominal)) for edge in edges))
 
 
 def main(argv=None):
@@ -363,19 +389,22 @@ def main(argv=None):
         code = typical_code(args.range_name)
         ratios = cell_ratios((ROOT / "cells" / "chain.spice").read_text())
 
-        # transistors, then the fit from c19, c20 and the schmitt's own run
+        # transistors, the fit from c10, c19, c20 and the schmitt alone, then the model matched on c10 and c19
         transistor, arrivals, chain = bench.transistor(code, 1)
         trips = bench.trips(code, 1, 0.5 * (chain["s20_rise"] + chain["s20_fall"]))
         bench.params = fit_parameters(vdd, args.range_name, code, 1, ratios, chain, trips)
-        for key in ("ip20", "csel", "vw", "vhigh", "vlow", "r1", "r5"):
+        bench.calibrate(code, 1, ratios, chain)
+        (folder / "model_params.txt").write_text("".join(f"{key} = {value:.6g}\n" for key, value in
+                                                         bench.params.items()))
+        for key in ("ip20", "csel", "vw", "vhigh", "vlow", "r1", "r5", "r10"):
             print(f"fit_{key} = {bench.params[key]:.6g}")
-        print(f"c5_ns = {1e9 * chain['t5']:.3f}")
+        print(f"c10_ns = {1e9 * chain['t10']:.3f}")
         print(f"c19_ns = {1e9 * chain['t19']:.3f}")
 
-        model = bench.model(code, 1, probes=(5, 18, 20))
+        model = bench.model(code, 1, probes=(10, 18, 20))
         for edge in ("rise", "fall"):
             print(f"tap16_{edge}_ns = {transistor[edge]:.3f} transistor, {model[edge]:.3f} model")
-            for node in (5, 18, 20):
+            for node in (10, 18, 20):
                 print(f"n{node}_{edge}_ns = {arrivals[node, edge]:.3f} transistor, {model[node, edge]:.3f} model")
         print(f"tap16_err_pct = {tap16_error_pct(model, transistor):.3f}")
 
@@ -384,6 +413,7 @@ def main(argv=None):
             best = best_code(swept, args.range_name)
             searched = sar_search(bench.late)
             print(f"best_code = {best}")
+            print(f"best_rise_code = {best_code(swept, args.range_name, edges=('rise',))}")
             print(f"search_code = {searched}")
             print(f"code_error = {abs(searched - best)}")
     except (SimulationError, MeasurementError) as error:

@@ -147,13 +147,13 @@ def test_truncated_trip_file_fails(tmp_path):
 # fit
 
 def chain_figures(vdd, slope19, ratios, load, width, departure=1.0):
-    # a line whose c19 moves N19 at slope19 (V/s) and whose c5 runs departure times faster than its width says
-    r5, r18, r19 = ratios[4], ratios[17], ratios[18]
+    # a line whose c19 moves N19 at slope19 (V/s) and whose c10 runs departure times faster than its width says
+    r10, r18, r19 = ratios[9], ratios[17], ratios[18]
     slopes = {"s19_rise": slope19, "s19_fall": slope19, "s18_rise": slope19 * r18 / r19,
               "s18_fall": slope19 * r18 / r19, "s20_rise": slope19 / r19 / (1 + load),
               "s20_fall": slope19 / r19 / (1 + load)}
     t19 = vdd / slope19 + math.log(2) * width * (r19 / (r18 * slope19) + 1 / slope19)
-    return {"t19": t19, "t5": t19 * r19 / (r5 * departure), **slopes}
+    return {"t19": t19, "t10": t19 * r19 / (r10 * departure), **slopes}
 
 
 RATIOS = [12.0] * 4 + [15.0] + [1.2 ** (20 - k) for k in range(6, 21)]
@@ -173,13 +173,13 @@ def test_fit_recovers_known_line():
     assert [params[f"r{cell}"] for cell in range(1, 21)] == pytest.approx(RATIOS)
 
 
-def test_fit_spreads_the_c5_departure_by_log_current():
+def test_fit_spreads_the_c10_departure_by_log_current():
     chain = chain_figures(1.2, 4e6, RATIOS, 1.0, 0.05, departure=1.1)
     params = model_line.fit_parameters(1.2, "slow", 12, 1, RATIOS, chain, (0.8, 0.4))
-    assert params["r5"] == pytest.approx(1.1 * 15.0)
+    assert params["r10"] == pytest.approx(1.1 * RATIOS[9])
     assert params["r19"] == pytest.approx(RATIOS[18])
-    assert params["r1"] == pytest.approx(12.0 * 1.1 ** (math.log(12 / 1.2) / math.log(15 / 1.2)))
-    assert RATIOS[11] < params["r12"] < 1.1 * RATIOS[11]
+    assert params["r15"] == pytest.approx(1.1 ** (4 / 9) * RATIOS[14])
+    assert params["r1"] == pytest.approx(12.0 * 1.1 ** (math.log(12 / 1.2) / math.log(1.2 ** 9)))
 
 
 def test_fit_in_fast_range_takes_out_the_range_gain():
@@ -190,7 +190,7 @@ def test_fit_in_fast_range_takes_out_the_range_gain():
 
 
 def test_fit_without_a_figure_fails():
-    for key in ("s20_fall", "t5"):
+    for key in ("s20_fall", "t10"):
         chain = chain_figures(1.2, 4e6, RATIOS, 1.0, 0.05)
         del chain[key]
         with pytest.raises(MeasurementError, match=key):
@@ -227,9 +227,11 @@ def test_tap16_error_of_bad_delay_fails():
 
 def test_best_code_is_nearest_nominal_on_the_worse_edge():
     nominal = nominal_ns(16, "slow")
-    delays = {code: {"rise": nominal * (1.2 - 0.02 * code), "fall": nominal * (1.21 - 0.02 * code)}
+    delays = {code: {"rise": nominal * (1.205 - 0.02 * code), "fall": nominal * (1.226 - 0.02 * code)}
               for code in range(32)}
-    assert model_line.best_code(delays, "slow") == 10
+    assert model_line.best_code(delays, "slow") == 11
+    assert model_line.best_code(delays, "slow", edges=("rise",)) == 10
+    assert model_line.best_code(delays, "slow", edges=("fall",)) == 11
     with pytest.raises(MeasurementError):
         model_line.best_code({}, "slow")
 
@@ -252,3 +254,26 @@ def test_trip_ramps_are_eight_pieces_each():
     assert len(times) == 2 + 8 + 1 + 8
     assert times == sorted(times)
     assert times[9] == pytest.approx(500.0)
+
+
+# calibration
+
+def test_calibration_moves_current_and_departure():
+    chain = chain_figures(1.2, 4e6, RATIOS, 1.0, 0.05)
+    params = model_line.fit_parameters(1.2, "slow", 12, 1, RATIOS, chain, (0.8, 0.4))
+    model = {"t19": 1.1 * chain["t19"], "t10": 1.1 * 1.05 * chain["t10"]}
+    result = model_line.calibrated(params, RATIOS, chain, model)
+    assert result["ip20"] == pytest.approx(1.1 * params["ip20"])
+    assert result["in20"] == pytest.approx(1.1 * params["in20"])
+    assert result["r10"] == pytest.approx(1.05 * params["r10"])
+    assert result["r19"] == pytest.approx(params["r19"])
+    assert result["csel"] == params["csel"]
+
+
+def test_calibration_without_model_figure_fails():
+    chain = chain_figures(1.2, 4e6, RATIOS, 1.0, 0.05)
+    params = model_line.fit_parameters(1.2, "slow", 12, 1, RATIOS, chain, (0.8, 0.4))
+    with pytest.raises(MeasurementError, match="t10"):
+        model_line.calibrated(params, RATIOS, chain, {"t19": chain["t19"]})
+    with pytest.raises(MeasurementError, match="t19"):
+        model_line.calibrated(params, RATIOS, chain, {"t19": -1.0, "t10": chain["t10"]})
