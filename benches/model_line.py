@@ -374,7 +374,7 @@ def main(argv=None):
     try:
         if args.corner is None:
             header, vdd = signoff_header()
-            corner = os.environ.get("SIGNOFF_CORNER", "tt")
+            corner = os.environ.get("SIGNOFF_CORNER")
             folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
         else:
             header, vdd = kit_header(args.corner)
@@ -403,9 +403,11 @@ def main(argv=None):
 
         model = bench.model(code, 1, probes=(10, 18, 20))
         for edge in ("rise", "fall"):
-            print(f"tap16_{edge}_ns = {transistor[edge]:.3f} transistor, {model[edge]:.3f} model")
+            print(f"tap16_{edge}_ns = {transistor[edge]:.3f}")
+            print(f"model_tap16_{edge}_ns = {model[edge]:.3f}")
             for node in (10, 18, 20):
-                print(f"n{node}_{edge}_ns = {arrivals[node, edge]:.3f} transistor, {model[node, edge]:.3f} model")
+                print(f"n{node}_{edge}_ns = {arrivals[node, edge]:.3f}")
+                print(f"model_n{node}_{edge}_ns = {model[node, edge]:.3f}")
         print(f"tap16_err_pct = {tap16_error_pct(model, transistor):.3f}")
 
         if args.sweep:

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -277,3 +278,22 @@ def test_calibration_without_model_figure_fails():
         model_line.calibrated(params, RATIOS, chain, {"t19": chain["t19"]})
     with pytest.raises(MeasurementError, match="t19"):
         model_line.calibrated(params, RATIOS, chain, {"t19": -1.0, "t10": chain["t10"]})
+
+
+# command line
+
+def test_bench_outside_signoff_without_corner_fails(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(variable, raising=False)
+    assert model_line.main(["--range", "slow", "--folder", str(tmp_path)]) == 1
+
+
+def test_bench_with_unknown_corner_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text("* header\n")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", str(tmp_path)))
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(variable, str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    assert model_line.main(["--range", "slow", "--folder", str(tmp_path)]) == 1
