@@ -58,6 +58,11 @@ pex: extract
 	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN|xc[0-9]+_x|xload_x)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \
 	          close("sort -V"); printf "total    %7.2f fF\n", total * 1e15 }' build/extracted/chain.spice
 
-model-check datasheet:
+# the line model against the extracted transistors at one corner
+model-check: extract
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	$(PYTHON) benches/model_line.py --range $(RANGE) --corner $(CORNER)
+
+datasheet:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)"
 	@exit 1

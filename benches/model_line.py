@@ -361,6 +361,9 @@ def best_code(delays, range_name, edges=("rise", "fall")):
     return min(delays, key=lambda code: max(abs(error_pct(delays[code][edge], nominal)) for edge in edges))
 
 
+EXTRACTED = ROOT / "build" / "extracted" / "chain_merged.spice"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model_line")
     parser.add_argument("--range", dest="range_name", choices=sorted(RANGES), required=True)
@@ -377,7 +380,10 @@ def main(argv=None):
             corner = os.environ.get("SIGNOFF_CORNER")
             folder = pathlib.Path(args.folder or os.environ.get("SIGNOFF_DIR", "."))
         else:
-            header, vdd = kit_header(args.corner)
+            # the drawn chain with its fingers merged, as sign-off simulates it (make extract)
+            if not EXTRACTED.is_file():
+                raise SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; make extract writes it")
+            header, vdd = kit_header(args.corner, EXTRACTED)
             corner = args.corner
             folder = pathlib.Path(args.folder or ROOT / "build" / "model" / f"{corner}_{args.range_name}")
             if folder.exists():
@@ -417,7 +423,8 @@ def main(argv=None):
             print(f"best_code = {best}")
             print(f"best_rise_code = {best_code(swept, args.range_name, edges=('rise',))}")
             print(f"search_code = {searched}")
-            print(f"code_error = {abs(searched - best)}")
+            # the stand-in search of ladder/line.py, not trim_sar
+            print(f"standin_code_error = {abs(searched - best)}")
     except (SimulationError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

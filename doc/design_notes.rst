@@ -420,3 +420,19 @@ chain with its fingers merged (runs/crossings.csv). Every run gave a value. In t
 0 C with bcs needs code 2, so the span covers neither with room for the bias chain's mismatch
 (trim_span). At ss with bcs the falling edge of tap 16 is 10 % short of its rising edge after the search,
 which is the Schmitt's centre (+89 mV at ss) on the slow last node.
+
+Line model
+----------
+
+model/gyre_line.va is fitted at each corner by benches/model_line.py from one transistor run of tap 16 at the
+typical code: the c10 and c19 delays and the slopes of N18 to N20 from its chain nodes, and a separate run of
+the mux and Schmitt alone for the two trip points. Three rounds of model runs then match the model's own c10
+and c19 to the transistors'. Tap 16 at OUT is not used by the fit. With widths alone and no departure along
+the chain, ss slow missed by 7.9 %, and separate pull-up and pull-down currents from the N19 slopes made every
+corner worse (9.0 % at ss), so one current per node is fitted and the departure from width proportion found
+at c10 is spread over the chain by log current. On the extracted chain (signoff sim of model_slow and
+model_fast) the model's tap 16 is within 0.46, 4.59 and 2.42 % of the transistors at tt, ss and ff in the slow
+range and 1.88, 3.07 and 0.80 % in the fast range. The ss transistors carry a rise-fall skew of about 10 %
+at tap 16 that the model, with one current per node, does not have, and that is most of its error there.
+At a tap's own slope the Schmitt trips near 0.83 V and 0.45 V at tt, wider than its static hysteresis,
+because its starved input lags.

@@ -60,7 +60,9 @@ both planted faults of signoff/gyre_ladder.toml were caught.
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.66 ns, 0.13 ns | | |
-| trim search and model rows | | not built yet | | |
+| model_slow, model's tap 16 against the extracted transistors (signoff sim) | 5 % | 0.46 % | 4.59 % | 2.42 % |
+| model_fast, the same in the fast range (signoff sim) | 5 % | 1.88 % | 3.07 % | 0.80 % |
+| trim search on the model (sar_slow, sar_fast) | 1 code | not built yet | | |
 
 The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)
 (runs/mismatch_fast.csv). The crossings are in runs/crossings.csv (`make crossings`, extracted chain). The figures
@@ -76,7 +78,8 @@ Set-up and the main job, the whole line at tt in the slow range with the stand-i
 nominal with the code used. A fixed code runs with TRIMH set, as after a search. `make trim CORNER=ff` prints the
 code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs the
 search and taps 1 and 16 in both ranges at the crossings on the extracted chain into runs/crossings.csv, and `make fit` refits the
-chain widths at tt on the extracted chain. `make mismatch-fast` runs the mismatch bench once in the fast range
+chain widths at tt on the extracted chain. `make model-check CORNER=tt RANGE=slow` compiles the model and compares it with the extracted transistors at one
+corner. `make mismatch-fast` runs the mismatch bench once in the fast range
 into runs/mismatch_fast.csv. `make layout` draws build/gds/chain.gds and checks LU.b and the wide-metal spacing
 rules with layout/rules.py, `make extract` extracts it and merges its fingers, and `make pex` prints each net's
 wiring capacitance.
@@ -100,6 +103,7 @@ ngspice process for each run that signoff starts side by side.
 | KLayout with its Python module | `make layout` draws build/gds/chain.gds, layout/rules.py checks it |
 | signoff | the project's sign-off, `signoff run signoff/chain.toml` and `signoff run signoff/gyre_ladder.toml`, with the DRC, LVS (Magic, netgen) and extraction it runs |
 | Python 3.11 with numpy and pytest | measurement package `ladder`, benches, tests |
+| OpenVAF | compiles model/gyre_line.va for ngspice (model benches, `make model-check`) |
 | Icarus Verilog (iverilog, vvp) | trim_sar's reset test (sar bench) and its testbench around a stand-in line |
 | Yosys with read_slang, OpenROAD and the stock OpenROAD flow under FLOW_HOME | trim_sar through the kit's flow at the slow and fast corners (sar_flow bench) |
 
@@ -115,10 +119,17 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list, w
 | chain | cells/chain.spice | IN N1 ... N20 VCTRLP VCTRLN VDD VSS |
 | tap_mux | cells/tap_mux.spice | N1 ... N20 SEL3 SEL2 SEL1 SEL0 MUXOUT VDD VSS |
 | out_schmitt | cells/out_schmitt.spice | MUXOUT OUT VCTRLP VCTRLN VDD VSS |
+| gyre_line | model/gyre_line.va | in out trim4 trim3 trim2 trim1 trim0 trimh range vdd vss |
 | trim_sar | logic/trim_sar.sv | clk rst_n range_ext in_ext sel_ext[3:0] tap trim[4:0] trimh range_line in_line sel_line[3:0] out_ext busy done |
 
 trim_sar searches both ranges from reset and then gates the harvester's path through the line (logic/README.md).
 Its flow is in logic/flow/ and runs by benches/sar_flow.py.
+
+gyre_line is the line from IN to OUT with tap 16 selected, for simulation in place of the transistors. Each node
+follows C dv/dt = I tanh((v_in - v_th) / v_w) with soft rail limits, I follows the code, TRIMH and RANGE with a
+first-order bias lag, the last node carries the selected path's extra capacitance, and OUT switches at the
+Schmitt's two trip points. benches/model_line.py fits it at each corner from the transistors' c10 and c19 delays,
+the last nodes' slopes and a run of the Schmitt alone, and compares its tap 16 with the transistors' at OUT.
 
 The DAC is an NMOS mirror of stacked units fed by the bench current, which flows into IREF. A unit carries
 about 0.39 nA, which at ff 70 C is far below saturation, so a minimum NMOS follower from IREF drives the unit
