@@ -430,8 +430,7 @@ the mux and Schmitt alone for the two trip points. Three rounds of model runs th
 and c19 to the transistors'. Tap 16 at OUT is not used by the fit. With widths alone and no departure along
 the chain, ss slow missed by 7.9 %, and separate pull-up and pull-down currents from the N19 slopes made every
 corner worse (9.0 % at ss), so one current per node is fitted and the departure from width proportion found
-at c10 is spread over the chain by log current. On the extracted chain (signoff sim of model_slow and
-model_fast) the model's tap 16 is within 0.46, 4.59 and 2.42 % of the transistors at tt, ss and ff in the slow
+at c10 is spread over the chain by log current. On the extracted chain (sign-off run of e1e419a) the model's tap 16 is within 0.46, 4.59 and 2.42 % of the transistors at tt, ss and ff in the slow
 range and 1.88, 3.07 and 0.80 % in the fast range. The ss transistors carry a rise-fall skew of about 10 %
 at tap 16 that the model, with one current per node, does not have, and that is most of its error there.
 At a tap's own slope the Schmitt trips near 0.83 V and 0.45 V at tt, wider than its static hysteresis,

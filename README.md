@@ -41,9 +41,9 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit d66e1c4, with the chain extracted from its
+The last whole sign-off run was `.ci/run` on a clean clone of commit e1e419a, with the chain extracted from its
 layout (fingers merged) and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF OPEN after
-1716 s and 148 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+1580 s and 152 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
 both planted faults of signoff/gyre_ladder.toml were caught.
 
@@ -60,8 +60,8 @@ both planted faults of signoff/gyre_ladder.toml were caught.
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.66 ns, 0.13 ns | | |
-| model_slow, model's tap 16 against the extracted transistors (signoff sim) | 5 % | 0.46 % | 4.59 % | 2.42 % |
-| model_fast, the same in the fast range (signoff sim) | 5 % | 1.88 % | 3.07 % | 0.80 % |
+| model_slow, model's tap 16 against the extracted transistors | 5 % | 0.46 % | 4.59 % | 2.42 % |
+| model_fast, the same in the fast range | 5 % | 1.88 % | 3.07 % | 0.80 % |
 | trim search on the model (sar_slow, sar_fast) | 1 code | not built yet | | |
 
 The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)

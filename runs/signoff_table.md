@@ -1,4 +1,4 @@
-Sign-off run of commit d66e1c4 by .ci/run on a clean clone (SIGNOFF OPEN, 1716 s, 148 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS. Both planted faults of this configuration were caught.
+Sign-off run of commit e1e419a by .ci/run on a clean clone (SIGNOFF OPEN, 1580 s, 152 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS. Both planted faults of this configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,8 +13,8 @@ Sign-off run of commit d66e1c4 by .ci/run on a clean clone (SIGNOFF OPEN, 1716 s
 | Slow-range line power, 100 kHz input, without bench current and trim logic (schematic) | at most 300 | 246.35 | nW | tt | 246.35 | 246.35 | met on the schematic |
 | Slow range: the trim search settles within one code of the best code (model) | at most 1 |  | codes |  |  |  | not measured |
 | Fast range: the trim search settles within one code of the best code (model) | at most 1 |  | codes |  |  |  | not measured |
-| Slow range: the model's tap-16 delay within 5% of the extracted transistors | at most 5 |  | % |  |  |  | not measured |
-| Fast range: the model's tap-16 delay within 5% of the extracted transistors | at most 5 |  | % |  |  |  | not measured |
+| Slow range: the model's tap-16 delay within 5% of the extracted transistors | at most 5 | 4.586 | % | ss | 0.461 | 4.586 | met on the schematic |
+| Fast range: the model's tap-16 delay within 5% of the extracted transistors | at most 5 | 3.073 | % | ss | 0.799 | 3.073 | met on the schematic |
 | Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT | at most 5 | 4.047 | % | tt | 4.047 | 4.047 | met on the schematic |
 | Whole circuit at every corner: each of the 16 taps passes both edges to OUT, one clean edge each | at least 32 | 32 | edges | tt | 32 | 32 | met on the schematic |
 | Self-checking bench of the trim search around the line model | at most 0 |  | failures |  |  |  | not measured |
