@@ -47,6 +47,15 @@ layout (fingers merged) and the other blocks as schematics (runs/signoff_table.m
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
 both planted faults of signoff/gyre_ladder.toml were caught.
 
+| planted fault | patch | caught by |
+|---|---|---|
+| a VCTRLN gate line of the NMOS starver rows cut halfway along the chain | tests/faults/cut_vctrln.patch | LVS (chain.toml) |
+| out_schmitt's input starvers tied to the rails | tests/faults/schmitt_unstarved.patch | power_slow |
+| c15's starvers left at their sizes from before the doubling, which also moves the model's tap 16 | tests/faults/c15_single_finger.patch | function_tt |
+| trimh left out of trim_sar's reset | tests/faults/sar_trimh_unreset.patch | sar_reset |
+
+The c15 fault was added after the run above and is caught in the next one.
+
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | function_tt, every tap at OUT, typical code | 5 % | 4.0 % | | |
