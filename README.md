@@ -41,11 +41,11 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit e1e419a, with the chain extracted from its
+The last whole sign-off run was `.ci/run` on a clean clone of commit 2502eec, with the chain extracted from its
 layout (fingers merged) and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF OPEN after
-1580 s and 152 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+2016 s and 167 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
-both planted faults of signoff/gyre_ladder.toml were caught.
+all three planted faults of signoff/gyre_ladder.toml were caught.
 
 | planted fault | patch | caught by |
 |---|---|---|
@@ -53,8 +53,6 @@ both planted faults of signoff/gyre_ladder.toml were caught.
 | out_schmitt's input starvers tied to the rails | tests/faults/schmitt_unstarved.patch | power_slow |
 | c15's starvers left at their sizes from before the doubling, which also moves the model's tap 16 | tests/faults/c15_single_finger.patch | function_tt |
 | trimh left out of trim_sar's reset | tests/faults/sar_trimh_unreset.patch | sar_reset |
-
-The c15 fault was added after the run above and is caught in the next one.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-Sign-off run of commit e1e419a by .ci/run on a clean clone (SIGNOFF OPEN, 1580 s, 152 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS. Both planted faults of this configuration were caught.
+Sign-off run of commit 2502eec by .ci/run on a clean clone (SIGNOFF OPEN, 2016 s, 167 CPU minutes on 8 cores), with the chain extracted (fingers merged) and the other blocks as schematics. signoff marks every row "on the schematic" because bias_dac, tap_mux and out_schmitt are not drawn. signoff run signoff/chain.toml in the same run: SIGNOFF PASS. All three planted faults of this configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
