@@ -435,3 +435,21 @@ range and 1.88, 3.07 and 0.80 % in the fast range. The ss transistors carry a ri
 at tap 16 that the model, with one current per node, does not have, and that is most of its error there.
 At a tap's own slope the Schmitt trips near 0.83 V and 0.45 V at tt, wider than its static hysteresis,
 because its starved input lags.
+
+DAC bench operating point at ss
+-------------------------------
+
+After the bias diodes were doubled, the dac bench at ss 1.08 V 0 C failed the operating point of the fast
+range at code 16 (make review). ngspice's transient fallback then settled at 133 nA against 82.5 nA, and the
+bench read the DAC as non-monotonic with 34 LSB of DNL. A transient from a supply and bench-current ramp at
+the same code settled on 82.5 nA after about 300 us, so the circuit has the one operating point and the
+fallback had not settled. The bench's 66 operating points each start from scratch, and with 50 gmin steps
+instead of ngspice's default every one of them converges: monotonic, 0.33 % worst deviation at ss.
+
+Wider chain layout
+------------------
+
+With the starvers doubled, the folded starver rows of eight fingers put the inner NMOS devices more than
+20 um from the substrate ties at the rails (126 LU.b findings from layout/rules.py). Rows of sixteen fingers
+keep the chain flat (317.8 um x 27.7 um, 8795 um2). The longer rail ties then placed their last contact
+outside Activ (Cnt.g in the kit's DRC), and the contact count now keeps it 0.22 um inside the tie's end.
