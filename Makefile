@@ -3,7 +3,7 @@ RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
 
-.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check datasheet
+.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check model-fit datasheet
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -57,6 +57,14 @@ pex: extract
 	    END { if (total <= 0) { print "error: no wiring capacitance in build/extracted/chain.spice"; exit 1 } \
 	          for (name in net) if (name ~ /^(IN|N[0-9]+|VCTRLP|VCTRLN|xc[0-9]+_x|xload_x)$$/) printf "%-8s %7.2f fF\n", name, net[name] * 1e15 | "sort -V"; \
 	          close("sort -V"); printf "total    %7.2f fF\n", total * 1e15 }' build/extracted/chain.spice
+
+# the line model fitted at tt, ss and ff in both ranges on the extracted chain, recorded for the sar bench
+model-fit: extract
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	for corner in tt ss ff; do for range in slow fast; do \
+	    $(PYTHON) benches/model_line.py --corner $$corner --range $$range --no-sweep \
+	        --folder build/model_fit/$${corner}_$$range || exit 1; done; done
+	$(PYTHON) benches/model_fit.py build/model_fit
 
 # the line model against the extracted transistors at one corner
 model-check: extract

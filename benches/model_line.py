@@ -17,8 +17,9 @@ sys.path.insert(0, str(ROOT))
 from ladder.delays import TAPS, edge_delay, error_pct, nominal_ns  # noqa: E402
 from ladder.line import (CORNERS, FALL_LIMIT, LAUNCH_NS, MAX_STEP_NS, OPTIONS, RANGES, STEPS,  # noqa: E402
                          Line, SimulationError, failure_of, kit_header, signoff_header, typical_code)
+from ladder.cosim import (TRIM_SAR, WRAPPER, WRAPPER_OUTPUTS, CosimError, code_of, compile_logic,  # noqa: E402
+                          cosim_failure, logic_lines, measures)
 from ladder.schedule import EDGE_NS, HIGH_SPAN, edges_pwl  # noqa: E402
-from ladder.search import is_late, sar_search  # noqa: E402
 from ladder.waveform import MeasurementError, crossings, read_table  # noqa: E402
 
 SOURCE = ROOT / "model" / "gyre_line.va"
@@ -34,6 +35,10 @@ TRIP_DECK = "schmitt_trip"
 CALIBRATION_ROUNDS = 3
 # an internal node of the model instance, written by wrdata only in quotes
 MODEL_NODE = "nline#n[{}]"
+# trim_sar searches both edges of both ranges from reset in 3.8 ms at its default waits
+RESET_NS = 1000.0
+SEARCH_NS = 4.1e6
+SEARCH_LEVELS = ("trim0", "trim1", "trim2", "trim3", "trim4", "trimh", "range", "done")
 
 
 # chain widths
@@ -159,7 +164,7 @@ def static_levels(code, trimh, range_name, vdd):
     return [f"v{name} {name} 0 {vdd * level:g}" for name, level in bits]
 
 
-def run_ngspice(folder, name, text, osdi=None):
+def run_ngspice(folder, name, text, osdi=None, failure=failure_of):
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck"]
     pdk = os.environ.get("PDK_ROOT")
@@ -174,7 +179,7 @@ def run_ngspice(folder, name, text, osdi=None):
                             capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    reason = failure_of(log) or (f"exit status {result.returncode}" if result.returncode else None)
+    reason = failure(log) or (f"exit status {result.returncode}" if result.returncode else None)
     if reason:
         raise SimulationError(f"ngspice failed in {folder} ({reason}), see {name}.log")
 
@@ -259,6 +264,49 @@ def model_deck(name, params, vdd, code, trimh, range_name, falling=True, probes=
     return "\n".join(lines) + "\n"
 
 
+def search_deck(name, params, vdd, range_name, image, stop_ns=SEARCH_NS):
+    # trim_sar from reset with range_ext held, tap 16 of the model on its tap input
+    line_nodes = {"in_line": "in", "trimh": "trimh", "range_line": "range", "done": "done",
+                  **{f"trim{bit}": f"trim{bit}" for bit in range(5)}}
+    card = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    lines = [
+        f"* {name}",
+        f".option {OPTIONS}",
+        f"vdd vdd 0 {vdd:g}",
+        f"vrst rst_n 0 pwl({edges_pwl([(RESET_NS, 1)], vdd=f'{vdd:g}')})",
+        f"vrange range_ext 0 {vdd * RANGES[range_name]:g}",
+        "vin in_ext 0 0",
+        *logic_lines(image, ["rst_n", "range_ext", "in_ext", "out"],
+                     [line_nodes.get(name) for name in WRAPPER_OUTPUTS], vdd),
+        "nline in out trim4 trim3 trim2 trim1 trim0 trimh range vdd 0 line",
+        f".model line gyre_line {card}",
+        "cload out 0 10f",
+        *[f".meas tran {node}_end find v({node}) at={stop_ns - 100:.0f}n" for node in SEARCH_LEVELS],
+        ".control",
+        "save" + "".join(f" v({node})" for node in SEARCH_LEVELS),
+        f"tran 10n {stop_ns:.0f}n",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_search(folder, osdi, params, vdd, range_name):
+    """The code that trim_sar stores for the range, searching the model in d_cosim."""
+    folder = pathlib.Path(folder) / "trim_sar"
+    image = compile_logic(folder, "trim_sar_cosim", [WRAPPER, TRIM_SAR])
+    name = "search"
+    run_ngspice(folder, name, search_deck(name, params, vdd, range_name, image), osdi,
+                lambda log: cosim_failure(log, failure_of))
+    levels = measures((folder / f"{name}.log").read_text(), [f"{node}_end" for node in SEARCH_LEVELS])
+    levels = {key[:-4]: value for key, value in levels.items()}
+    if levels["done"] < 0.9 * vdd:
+        raise MeasurementError(f"trim_sar not done {SEARCH_NS / 1e6:g} ms after reset")
+    if levels["trimh"] < 0.9 * vdd or abs(levels["range"] - vdd * RANGES[range_name]) > 0.1 * vdd:
+        raise MeasurementError(f"trimh at {levels['trimh']:g} V, range at {levels['range']:g} V after the search")
+    return code_of(levels, vdd)
+
+
 def compile_model(folder):
     if shutil.which("openvaf") is None:
         raise SimulationError("openvaf is not on PATH")
@@ -341,12 +389,8 @@ class ModelBench:
             self.params = calibrated(self.params, ratios, chain, model)
         return model
 
-    def late(self, code):
-        try:
-            delay = self.model(code, 0, falling=False)["rise"]
-        except MeasurementError:
-            return True
-        return is_late(delay, nominal_ns(TAPS, self.range_name))
+    def search(self):
+        return run_search(self.folder, self.osdi, self.params, self.vdd, self.range_name)
 
     def sweep(self):
         with concurrent.futures.ThreadPoolExecutor(self.jobs) as pool:
@@ -414,18 +458,28 @@ def main(argv=None):
             for node in (10, 18, 20):
                 print(f"n{node}_{edge}_ns = {arrivals[node, edge]:.3f}")
                 print(f"model_n{node}_{edge}_ns = {model[node, edge]:.3f}")
-        print(f"tap16_err_pct = {tap16_error_pct(model, transistor):.3f}")
+        errors = [tap16_error_pct(model, transistor)]
+        print(f"tap16_fit_code_err_pct = {errors[0]:.3f}")
 
         if args.sweep:
             swept = bench.sweep()
             best = best_code(swept, args.range_name)
-            searched = sar_search(bench.late)
+            searched = bench.search()
             print(f"best_code = {best}")
             print(f"best_rise_code = {best_code(swept, args.range_name, edges=('rise',))}")
             print(f"search_code = {searched}")
-            # the stand-in search of ladder/line.py, not trim_sar
-            print(f"standin_code_error = {abs(searched - best)}")
-    except (SimulationError, MeasurementError) as error:
+            print(f"code_error = {abs(searched - best)}")
+
+            # the model against the transistors again at the code that trim_sar settles on
+            if searched != code:
+                transistor = bench.transistor(searched, 1)[0]
+                for edge in ("rise", "fall"):
+                    print(f"searched_tap16_{edge}_ns = {transistor[edge]:.3f}")
+                    print(f"searched_model_tap16_{edge}_ns = {swept[searched][edge]:.3f}")
+                errors.append(tap16_error_pct(swept[searched], transistor))
+                print(f"tap16_search_code_err_pct = {errors[-1]:.3f}")
+        print(f"tap16_err_pct = {max(errors):.3f}")
+    except (SimulationError, MeasurementError, CosimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"bench_s = {time.time() - begin:.1f}")

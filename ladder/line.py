@@ -9,7 +9,7 @@ import sys
 
 from .delays import TAPS, edge_delay, error_pct, nominal_ns, step_pct, worst
 from .schedule import EDGE_NS, HIGH_SPAN, edges_pwl
-from .search import is_late, sar_search
+from .search import is_late, mean_search
 from .waveform import MeasurementError, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -123,6 +123,7 @@ class Line:
         self.folder = pathlib.Path(folder)
         self.range_name = range_name
         self.jobs = max(1, jobs)
+        self.trials = {}
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def deck(self, name, tap, code, trimh, stop_ns, fall_ns=None, probes=(), until=None):
@@ -196,21 +197,31 @@ class Line:
                        for tap in range(1, TAPS + 1)}
             return {tap: future.result() for tap, future in futures.items()}
 
-    def late(self, code):
+    def trial(self, code):
+        # one run as trim_sar's trial: IN high for twice the nominal delay, the run ending once the counter
+        # after the falling edge has ended or OUT has fallen
+        if code in self.trials:
+            return self.trials[code]
         nominal = nominal_ns(TAPS, self.range_name)
+        fall = LAUNCH_NS + HIGH_SPAN * nominal
         name = f"search_code{code:02d}"
-        # the counter ends at exactly the nominal delay, so the run need not go further, and an early edge ends it
-        until = f"stop when v(out) > {0.9 * self.vdd:.4f}"
-        stop = LAUNCH_NS + EDGE_NS + 1.02 * nominal
-        table = self.simulate(name, self.deck(name, TAPS, code, 0, stop, until=until))
-        try:
-            delay = edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, "rise") * 1e9
-        except MeasurementError:
-            return True
-        return is_late(delay, nominal)
+        until = f"stop when time > {fall + EDGE_NS:.3f}n when v(out) < {0.1 * self.vdd:.4f}"
+        stop = fall + EDGE_NS + 1.02 * nominal
+        table = self.simulate(name, self.deck(name, TAPS, code, 0, stop, fall, until=until))
+        late = {}
+        for edge, start in (("rise", 0.0), ("fall", (fall - 1) * 1e-9)):
+            try:
+                delay = edge_delay(table["time"], table["v(in)"], table["v(out)"], self.vdd, edge, start) * 1e9
+            except MeasurementError:
+                late[edge] = True
+            else:
+                late[edge] = is_late(delay, nominal)
+        self.trials[code] = late
+        return late
 
     def search(self):
-        return sar_search(self.late)
+        self.trials = {}
+        return mean_search(lambda code: self.trial(code)["rise"], lambda code: self.trial(code)["fall"])
 
 
 def errors_of(delays, range_name):

@@ -27,6 +27,11 @@ def sar_search(late, bits=5):
     return code
 
 
+def mean_search(late_rise, late_fall, bits=5):
+    # one search for each edge, as trim_sar makes them, and the mean code rounded down
+    return (sar_search(late_rise, bits) + sar_search(late_fall, bits)) // 2
+
+
 def span_covers(slowest, fastest):
     # delays over nominal at code 0 and at code 31: the search reaches nominal only if
     # both edges are still long at code 0 and both already short at code 31

@@ -8,7 +8,8 @@ module tb_trim_sar;
     localparam int  SETTLE     = 2500;
     localparam int  SLOW_COUNT = 40;
     localparam int  FAST_COUNT = 10;
-    localparam int  SEARCH_CLOCKS = 2 * (FIRST_WAIT + 4 * STEP_WAIT);
+    localparam int  SEARCH_CLOCKS = 4 * (FIRST_WAIT + 4 * STEP_WAIT);
+    localparam real SKEW       = 2.0;
     localparam int  TIMEOUT_CLOCKS = 3 * SEARCH_CLOCKS;
 
     logic clk = 1'b0;
@@ -39,7 +40,7 @@ module tb_trim_sar;
         .trim, .trimh, .range_line, .in_line, .sel_line, .out_ext, .busy, .done
     );
 
-    line_standin #(.PERIOD(PERIOD), .SLOW_COUNT(SLOW_COUNT), .FAST_COUNT(FAST_COUNT)) line (
+    line_standin #(.PERIOD(PERIOD), .SLOW_COUNT(SLOW_COUNT), .FAST_COUNT(FAST_COUNT), .SKEW(SKEW)) line (
         .in_line, .trim, .trimh, .range_line, .best_slow, .best_fast, .tap
     );
 
@@ -165,7 +166,7 @@ module tb_trim_sar;
         launches = 0;
         reset_pulse();
         wait_done(what);
-        if (launches != 10) fail($sformatf("%s: %0d trials, not 10", what, launches));
+        if (launches != 20) fail($sformatf("%s: %0d trials, not 20", what, launches));
         wait_idle(what);
         check_code(what);
         check_pass(what);
@@ -183,11 +184,11 @@ module tb_trim_sar;
         range_ext = 1'b0;
         launches = 0;
         reset_pulse();
-        while (!(range_line && launches == 7) && count < TIMEOUT_CLOCKS) begin
+        while (!(range_line && launches == 13) && count < TIMEOUT_CLOCKS) begin
             @(posedge clk);
             count++;
         end
-        if (!(range_line && launches == 7)) fail({what, ": third fast trial never came"});
+        if (!(range_line && launches == 13)) fail({what, ": third fast trial never came"});
         clocks(5);
 
         #(PERIOD * 0.3);
@@ -203,7 +204,7 @@ module tb_trim_sar;
         launches = 0;
 
         wait_done(what);
-        if (launches != 10) fail($sformatf("%s: %0d trials after the restart, not 10", what, launches));
+        if (launches != 20) fail($sformatf("%s: %0d trials after the restart, not 20", what, launches));
         if ($realtime - release_time < SEARCH_CLOCKS * PERIOD)
             fail($sformatf("%s: done %0.0f ns after release, a whole search is longer",
                            what, $realtime - release_time));

@@ -34,6 +34,7 @@ module trim_sar #(
 
     typedef enum logic [2:0] {
         WAIT,
+        HOLD,
         COUNT,
         SYNC,
         RETURN,
@@ -73,22 +74,28 @@ module trim_sar #(
     // search state
     state_t state;
     logic [WIDTH-1:0] timer;
-    logic [4:0] code, slow_code, fast_code;
+    logic [4:0] code, rise_code, slow_code, fast_code;
     logic [2:0] bit_index;
+    logic fall_pass;
     logic launch;
     logic pass;
 
     wire [4:0] mask = 5'b00001 << bit_index;
     wire [WIDTH-1:0] count = range_line ? WIDTH'(FAST_COUNT) : WIDTH'(SLOW_COUNT);
+    wire [5:0] code_sum = {1'b0, rise_code} + {1'b0, code};
+    wire [4:0] mean_code = code_sum[5:1];
+    wire early = fall_pass ? !tap_now : tap_now;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state <= WAIT;
             timer <= WIDTH'(FIRST_WAIT);
             code <= 5'b10000;
+            rise_code <= 5'b00000;
             slow_code <= 5'b00000;
             fast_code <= 5'b00000;
             bit_index <= 3'd4;
+            fall_pass <= 1'b0;
             launch <= 1'b0;
             pass <= 1'b0;
             range_line <= 1'b0;
@@ -101,6 +108,21 @@ module trim_sar #(
                     if (timer > 1) timer <= timer - 1'b1;
                     else begin
                         launch <= 1'b1;
+                        if (fall_pass) begin
+                            timer <= WIDTH'(count << 1);
+                            state <= HOLD;
+                        end else begin
+                            timer <= count;
+                            state <= COUNT;
+                        end
+                    end
+
+                // a falling trial holds the line's input high for twice the count, so that tap 16 has
+                // risen even at code 0, and then counts from the falling edge
+                HOLD:
+                    if (timer > 1) timer <= timer - 1'b1;
+                    else begin
+                        launch <= 1'b0;
                         timer <= count;
                         state <= COUNT;
                     end
@@ -118,7 +140,7 @@ module trim_sar #(
                     if (timer > 1) timer <= timer - 1'b1;
                     else begin
                         launch <= 1'b0;
-                        if (tap_now) code <= code & ~mask;
+                        if (early) code <= code & ~mask;
                         timer <= WIDTH'(RETURN_WAIT);
                         state <= RETURN;
                     end
@@ -133,8 +155,17 @@ module trim_sar #(
                             trim <= code | (mask >> 1);
                             timer <= WIDTH'(STEP_WAIT);
                             state <= WAIT;
+                        end else if (!fall_pass) begin
+                            rise_code <= code;
+                            fall_pass <= 1'b1;
+                            bit_index <= 3'd4;
+                            code <= 5'b10000;
+                            trim <= 5'b10000;
+                            timer <= WIDTH'(FIRST_WAIT);
+                            state <= WAIT;
                         end else if (!range_line) begin
-                            slow_code <= code;
+                            slow_code <= mean_code;
+                            fall_pass <= 1'b0;
                             range_line <= 1'b1;
                             bit_index <= 3'd4;
                             code <= 5'b10000;
@@ -142,10 +173,11 @@ module trim_sar #(
                             timer <= WIDTH'(FIRST_WAIT);
                             state <= WAIT;
                         end else begin
-                            fast_code <= code;
+                            fast_code <= mean_code;
+                            fall_pass <= 1'b0;
                             done <= 1'b1;
                             range_line <= range_now;
-                            trim <= range_now ? code : slow_code;
+                            trim <= range_now ? mean_code : slow_code;
                             trimh <= 1'b1;
                             timer <= WIDTH'(SETTLE);
                             state <= SETTLING;

@@ -88,7 +88,17 @@ def test_reset_test_sees_unreset_trim(tmp_path):
 
 
 def test_bench_sees_swapped_decision(tmp_path):
-    design = mutated_design(tmp_path, "if (tap_now) code <= code & ~mask;", "if (!tap_now) code <= code & ~mask;")
+    design = mutated_design(tmp_path, "if (early) code <= code & ~mask;", "if (!early) code <= code & ~mask;")
+    assert sar_reset.run_figure("tb_trim_sar", tmp_path, design) > 0
+
+
+def test_bench_sees_falling_trials_at_the_rising_polarity(tmp_path):
+    design = mutated_design(tmp_path, "wire early = fall_pass ? !tap_now : tap_now;", "wire early = tap_now;")
+    assert sar_reset.run_figure("tb_trim_sar", tmp_path, design) > 0
+
+
+def test_bench_sees_the_rising_code_stored(tmp_path):
+    design = mutated_design(tmp_path, "slow_code <= mean_code;", "slow_code <= rise_code;")
     assert sar_reset.run_figure("tb_trim_sar", tmp_path, design) > 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ladder import MeasurementError, is_late, sar_search, span_covers
+from ladder import MeasurementError, is_late, mean_search, sar_search, span_covers
 
 
 def model_delay_ns(code):
@@ -114,3 +114,29 @@ def test_span_swapped_codes_fail_to_cover():
 def test_span_garbled_ratios_fail(slowest):
     with pytest.raises(MeasurementError):
         span_covers(slowest, {"rise": 0.8, "fall": 0.8})
+
+
+# mean_search
+
+def test_mean_of_skewed_edges():
+    # rise needs code 17 and fall code 9 to reach nominal, so the mean is 13
+    def late_rise(code):
+        return is_late(model_delay_ns(code - 4), 3852.0)
+
+    def late_fall(code):
+        return is_late(model_delay_ns(code + 4), 3852.0)
+
+    assert sar_search(late_rise) == 17
+    assert sar_search(late_fall) == 9
+    assert mean_search(late_rise, late_fall) == 13
+    assert mean_search(late_fall, late_rise) == 13
+
+
+def test_mean_rounds_down():
+    assert mean_search(lambda code: code <= 6, lambda code: code <= 9) == 7
+    assert mean_search(lambda code: code <= 9, lambda code: code <= 6) == 7
+
+
+def test_mean_garbled_answer_fails():
+    with pytest.raises(MeasurementError):
+        mean_search(lambda code: True, lambda code: "late")
