@@ -3,7 +3,7 @@ RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
 
-.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check datasheet
+.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check record datasheet
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -63,6 +63,9 @@ model-check: extract
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
 	$(PYTHON) benches/model_line.py --range $(RANGE) --corner $(CORNER)
 
-datasheet:
-	@echo "error: make $@ is not built yet (listed in signoff/pending)"
-	@exit 1
+# the figures of the last whole sign-off run into runs/signoff, for the commit that was run (COMMIT=...)
+record:
+	$(PYTHON) benches/record_run.py $(if $(COMMIT),--commit $(COMMIT))
+
+datasheet: layout
+	$(PYTHON) doc/datasheet.py
