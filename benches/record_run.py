@@ -76,6 +76,37 @@ def check_row(values, tap, range_name, where):
                               f"not the printed {values[f'{edge}_pct']:+.2f} %")
 
 
+def read_table(lines, index, range_name, where):
+    title = TABLE_TITLE.match(lines[index].strip()) if index < len(lines) else None
+    if title is None:
+        raise RecordError(f"{where}:{index + 1}: expected a line 'code N trimh 0|1, {range_name} range'")
+    code, trimh, printed_range = int(title[1]), int(title[2]), title[3]
+    if printed_range != range_name:
+        raise RecordError(f"{where}:{index + 1}: a {printed_range} range table in the {range_name} range's log")
+    index += 1
+    if index >= len(lines) or lines[index].split() != TABLE_HEADER:
+        raise RecordError(f"{where}:{index}: the table title is not followed by its column header")
+    index += 1
+
+    rows = {}
+    for tap in range(1, TAPS + 1):
+        at = f"{where}:{index + 1}"
+        fields = lines[index].split() if index < len(lines) else []
+        if len(fields) != len(TABLE_HEADER) or not fields[0].isdigit():
+            raise RecordError(f"{at}: expected the row of tap {tap}, found {' '.join(fields)!r}")
+        if int(fields[0]) != tap:
+            raise RecordError(f"{at}: expected the row of tap {tap}, found tap {fields[0]}")
+        values = {name: number(field, at) for name, field in zip(TAP_COLUMNS, fields[1:])}
+        check_row(values, tap, range_name, at)
+        rows[tap] = values
+        index += 1
+    return {"code": code, "trimh": trimh, "rows": rows}, index
+
+
+def worst_pct(table):
+    return max(abs(row[f"{edge}_pct"]) for row in table["rows"].values() for edge in ("rise", "fall"))
+
+
 def parse_line_log(text, range_name, where="command.log"):
     tables, figures = [], {}
     lines = text.splitlines()
@@ -83,32 +114,15 @@ def parse_line_log(text, range_name, where="command.log"):
     while index < len(lines):
         line = lines[index].strip()
         at = f"{where}:{index + 1}"
-        index += 1
         if not line:
+            index += 1
             continue
 
-        title = TABLE_TITLE.match(line)
-        if title:
-            code, trimh, printed_range = int(title[1]), int(title[2]), title[3]
-            if printed_range != range_name:
-                raise RecordError(f"{at}: a {printed_range} range table in the {range_name} range's log")
-            if index >= len(lines) or lines[index].split() != TABLE_HEADER:
-                raise RecordError(f"{at}: the table title is not followed by its column header")
-            index += 1
-            rows = {}
-            for tap in range(1, TAPS + 1):
-                at = f"{where}:{index + 1}"
-                fields = lines[index].split() if index < len(lines) else []
-                if len(fields) != len(TABLE_HEADER) or not fields[0].isdigit():
-                    raise RecordError(f"{at}: expected the row of tap {tap}, found {' '.join(fields)!r}")
-                if int(fields[0]) != tap:
-                    raise RecordError(f"{at}: expected the row of tap {tap}, found tap {fields[0]}")
-                values = {name: number(field, at) for name, field in zip(TAP_COLUMNS, fields[1:])}
-                check_row(values, tap, range_name, at)
-                rows[tap] = values
-                index += 1
-            tables.append({"code": code, "trimh": trimh, "rows": rows})
+        if line.startswith("code ") and not line.startswith("code ="):
+            table, index = read_table(lines, index, range_name, where)
+            tables.append(table)
             continue
+        index += 1
 
         figure = FIGURE.match(line)
         if figure:
@@ -135,7 +149,7 @@ def parse_line_log(text, range_name, where="command.log"):
     for state, table, name in (("mid", mid, "mid_err_pct"), ("trimmed", trimmed, "trim_err_pct")):
         if name not in figures:
             raise RecordError(f"{where}: no line '{name} = number'")
-        worst = max(abs(row[f"{edge}_pct"]) for row in table["rows"].values() for edge in ("rise", "fall"))
+        worst = worst_pct(table)
         if abs(worst - figures[name]) > 0.006:
             raise RecordError(f"{where}: {name} = {figures[name]} but the {state} table's worst is {worst}")
         table["state"] = state
