@@ -12,7 +12,8 @@ RECORD = ROOT / "runs" / "model_fit.txt"
 CORNERS = ("tt", "ss", "ff")
 RANGES = ("slow", "fast")
 # fitted apart in each range; the fast range's value goes to NAME_fast
-PER_RANGE = ("csel", "vw", "vhigh", "vlow", *[f"r{cell}" for cell in range(1, 21)])
+PER_RANGE = ("csel", "vw", "vhigh", "vlow", "count_fit", "vhigh0", "vlow0", "vhigh31", "vlow31",
+             *[f"r{cell}" for cell in range(1, 21)])
 SHARED = ("c", "vth")
 TITLE = "# line model fits on the extracted chain, written by benches/model_fit.py (make model-fit)"
 

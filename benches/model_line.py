@@ -32,6 +32,7 @@ PROBES = ("xdut.n9", "xdut.n10", "xdut.n18", "xdut.n19", "xdut.n20")
 # below this the tanh input of the model is steeper than the kit inverters ever are
 MIN_WIDTH = 0.005
 TRIP_DECK = "schmitt_trip"
+TRIP_CODES = (0, 31)
 CALIBRATION_ROUNDS = 3
 # an internal node of the model instance, written by wrdata only in quotes
 MODEL_NODE = "nline#n[{}]"
@@ -371,7 +372,7 @@ class ModelBench:
         return delays, arrivals, chain
 
     def trips(self, code, trimh, slope):
-        folder = self.folder / TRIP_DECK
+        folder = self.folder / f"{TRIP_DECK}_code{code:02d}"
         run_ngspice(folder, TRIP_DECK, trip_deck(self.header, self.vdd, code, trimh, self.range_name, slope))
         table = read_table(folder / f"{TRIP_DECK}.txt", ["v(tap)", "v(out)"])
         return trip_points(table["time"], table["v(tap)"], table["v(out)"], self.vdd)
@@ -441,12 +442,19 @@ def main(argv=None):
 
         # transistors, the fit from c10, c19, c20 and the schmitt alone, then the model matched on c10 and c19
         transistor, arrivals, chain = bench.transistor(code, 1)
-        trips = bench.trips(code, 1, 0.5 * (chain["s20_rise"] + chain["s20_fall"]))
+        slope = 0.5 * (chain["s20_rise"] + chain["s20_fall"])
+        trips = bench.trips(code, 1, slope)
         bench.params = fit_parameters(vdd, args.range_name, code, 1, ratios, chain, trips)
+
+        # the schmitt's trip points at the ends of the span, each run at its own node slope
+        for end in TRIP_CODES:
+            high, low = bench.trips(end, 1, slope * (N0 + end + 0.5) / (N0 + code + 0.5))
+            bench.params.update({f"vhigh{end}": high, f"vlow{end}": low})
+        bench.params["count_fit"] = code + 0.5
         bench.calibrate(code, 1, ratios, chain)
         (folder / "model_params.txt").write_text("".join(f"{key} = {value:.6g}\n" for key, value in
                                                          bench.params.items()))
-        for key in ("ip20", "csel", "vw", "vhigh", "vlow", "r1", "r5", "r10"):
+        for key in ("ip20", "csel", "vw", "vhigh", "vlow", "vhigh0", "vlow0", "vhigh31", "vlow31", "r1", "r5", "r10"):
             print(f"fit_{key} = {bench.params[key]:.6g}")
         print(f"c10_ns = {1e9 * chain['t10']:.3f}")
         print(f"c19_ns = {1e9 * chain['t19']:.3f}")

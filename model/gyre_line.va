@@ -6,6 +6,12 @@
 // a parameter of the fast range, or the slow range's where it is not given
 `define RANGED(slow, fast) ((fast) > 0 ? (slow) + fast_level * ((fast) - (slow)) : (slow))
 
+// a trip point from its value at the fitted count and, where given, at the counts of codes 0 and 31
+`define TRIP(fitted, at0, at31) \
+    (count < fit_count ? ((at0) > 0 ? (fitted) + ((at0) - (fitted)) * (fit_count - count) / (fit_count - 0.5) \
+        : (fitted)) : ((at31) > 0 ? (fitted) + ((at31) - (fitted)) * (count - fit_count) / (31.5 - fit_count) \
+        : (fitted)))
+
 // one inverting node: c dv/dt = I tanh((v_th - v_prev) / v_w), the pull-up and pull-down each fading at its rail
 `define NODE(prev, node, ratio, cap) \
     I(node, vss) <+ ddt((cap) * V(node, vss)) \
@@ -43,9 +49,15 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     parameter real vrail = 0.01 from (0:inf);
     parameter real vlogic = 0.02 from (0:inf);
 
-    // schmitt trip points on the last node, and its output
+    // schmitt trip points on the last node at the fitted count, and at codes 0 and 31 where given, since the
+    // starved input stage moves them with the bias; its output
     parameter real vhigh = 0.65;
     parameter real vlow = 0.55;
+    parameter real count_fit = 12.5 from (0.5:31.5);
+    parameter real vhigh0 = 0 from [0:inf);
+    parameter real vlow0 = 0 from [0:inf);
+    parameter real vhigh31 = 0 from [0:inf);
+    parameter real vlow31 = 0 from [0:inf);
     parameter real vsharp = 0.005 from (0:inf);
     parameter real tout = 0.5n from (0:inf);
     parameter real rout = 1k from (0:inf);
@@ -79,6 +91,11 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     parameter real vw_fast = 0 from [0:inf);
     parameter real vhigh_fast = 0 from [0:inf);
     parameter real vlow_fast = 0 from [0:inf);
+    parameter real count_fit_fast = 0 from [0:31.5);
+    parameter real vhigh0_fast = 0 from [0:inf);
+    parameter real vlow0_fast = 0 from [0:inf);
+    parameter real vhigh31_fast = 0 from [0:inf);
+    parameter real vlow31_fast = 0 from [0:inf);
     parameter real r1_fast = 0 from [0:inf);
     parameter real r2_fast = 0 from [0:inf);
     parameter real r3_fast = 0 from [0:inf);
@@ -103,7 +120,7 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
     // the bias and state nodes carry dimensionless values through a small conductance
     parameter real gnorm = 1u from (0:inf);
 
-    real code, fast_level, scale, iup, idown, width, high, low, sense;
+    real code, count, fit_count, fast_level, scale, iup, idown, width, high, low, sense;
 
     analog begin
         // dac count, and the fast range's gain
@@ -111,8 +128,10 @@ module gyre_line(in, out, trim4, trim3, trim2, trim1, trim0, trimh, range, vdd, 
         fast_level = `BIT(range);
         scale = (n0 + code + 0.5 * `BIT(trimh)) / nref * (1 + (gain_fast - 1) * fast_level);
         width = `RANGED(vw, vw_fast);
-        high = `RANGED(vhigh, vhigh_fast);
-        low = `RANGED(vlow, vlow_fast);
+        count = code + 0.5 * `BIT(trimh);
+        fit_count = `RANGED(count_fit, count_fit_fast);
+        high = `TRIP(`RANGED(vhigh, vhigh_fast), `RANGED(vhigh0, vhigh0_fast), `RANGED(vhigh31, vhigh31_fast));
+        low = `TRIP(`RANGED(vlow, vlow_fast), `RANGED(vlow0, vlow0_fast), `RANGED(vlow31, vlow31_fast));
 
         // bias lines lag the dac by one time constant
         I(bias) <+ gnorm * (V(bias) - scale) + ddt(gnorm * tlag * V(bias));
