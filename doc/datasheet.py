@@ -309,7 +309,7 @@ def code_table(tables, figures, corners):
             model_codes = [f"{model[name]:.0f}" if name in model else "not printed"
                            for name in ("best_code", "search_code")]
             body.append([range_name, corner, line["code"], *model_codes])
-    return list_table(["Range", "Corner", "Line bench (extracted)", "Model, best code", "Model, stand-in search"],
+    return list_table(["Range", "Corner", "Line bench (extracted)", "Model, best code", "trim_sar on the model"],
                       body, [10, 10, 20, 20, 20])
 
 
@@ -324,9 +324,12 @@ def model_table(figures, corners):
                 if name not in model:
                     raise DatasheetError(f"model.csv has no {name} for {range_name} {corner}")
                 cells.append(f"{model[name]:.1f}" if name.endswith("_ns") else f"{model[name]:.2f}")
+            # printed only where trim_sar settles away from the fitted code
+            searched = model.get("tap16_search_code_err_pct")
+            cells.insert(-1, f"{searched:.2f}" if searched is not None else "at the fitted code")
             body.append([range_name, corner, *cells])
     return list_table(["Range", "Corner", "Rise, extracted (ns)", "Rise, model (ns)", "Fall, extracted (ns)",
-                       "Fall, model (ns)", "Worst error (%)"], body)
+                       "Fall, model (ns)", "Error at trim_sar's code (%)", "Worst error (%)"], body)
 
 
 def crossing_table(crossings):
@@ -446,7 +449,7 @@ def plot_errors(tables, range_name, corners, run_label, path):
 
 def plot_codes(tables, figures, corners, run_label, path):
     figure, panels = plt.subplots(1, 2, figsize=(8, 5), sharey=True)
-    series = (("line bench (extracted)", None, "tab:blue"), ("model, search", "search_code", "tab:orange"),
+    series = (("line bench (extracted)", None, "tab:blue"), ("trim_sar on the model", "search_code", "tab:orange"),
               ("model, best code", "best_code", "0.55"))
     for axes, range_name in zip(panels, RANGES):
         for offset, (label, name, colour) in zip((-0.27, 0, 0.27), series):
@@ -593,7 +596,7 @@ def document(inputs):
         "current-starved cells of one inverter pair each, whose delay is set by the width of their starving "
         "devices alone. tap_mux is a 16:1 transmission-gate mux with dummy inputs on the untapped nodes, and "
         "out_schmitt is a Schmitt-trigger buffer whose input stage is starved from the same bias. The trim "
-        "logic trim_sar is SystemVerilog and runs on its own supply.",
+        "logic trim_sar is synthesisable SystemVerilog placed beside the line.",
         "",
         "Pins",
         "----",
@@ -639,21 +642,25 @@ def document(inputs):
         "Start-up search",
         "~~~~~~~~~~~~~~~",
         "",
-        "After reset trim_sar searches the slow range and then the fast range, each by a 5-bit successive "
-        "approximation on tap 16. Every trial sets the next bit, waits for the bias, raises IN with SEL at 15 "
-        "and counts the 96.3 ns bench clock, 40 periods in the slow range and 10 in the fast range (3852 ns "
-        "and 963 ns). The bit is kept while OUT is still low at the end of the count. After the fifth bit the "
-        "code is stored and TRIMH is set. The first trial of each range waits 6000 periods and the later "
-        "trials 800 (77 us), so both searches take about 1.9 ms. busy is high and out_ext is held low during "
-        "the search, and done rises once both codes are stored.",
+        "After reset trim_sar searches the slow range and then the fast range. Each range is searched in "
+        "two passes of a 5-bit successive approximation on tap 16, one on its rising edge and one on its "
+        "falling edge, and the range's code is the mean of the two, rounded down. Every trial sets the next "
+        "bit, waits for the bias and counts the 96.3 ns bench clock with SEL at 15, 40 periods in the slow "
+        "range and 10 in the fast range (3852 ns and 963 ns), from the rising edge of IN in a rising trial "
+        "and from its falling edge in a falling trial, where IN is first held high for twice the count. The "
+        "bit is kept while OUT has not yet followed IN at the end of the count. The first trial of each pass "
+        "waits 6000 periods and the later trials 800 (77 us), so both searches take about 3.8 ms. TRIMH is "
+        "set once both codes are stored. busy is high and out_ext is held low during the search, and done "
+        "rises once both codes are stored.",
         "",
         "After the search RANGE only selects between the two stored codes. in_ext reaches IN and OUT reaches "
         "out_ext through one gate each, so the path adds no clock quantisation. After every change of "
         "range_ext the path is closed for 2500 periods (241 us) while the bias steps, and it reopens only when "
         "in_ext and OUT are both low.",
         "",
-        "Note that the sign-off line benches do not yet run trim_sar. They find the code with a search of the "
-        "same rule in ladder/line.py from a settled bias, and the codes below come from that search.",
+        "The sign-off line benches find their code with a search of the same rule in ladder/line.py on the "
+        "transistors from a settled bias. trim_sar itself runs in the model benches and the sar bench around "
+        "the line model, and in the cold-start runs around the transistors.",
         "",
         "Characteristics",
         "---------------",
@@ -704,9 +711,9 @@ def document(inputs):
         "Trim codes",
         "~~~~~~~~~~",
         "",
-        "The line benches find the code on tap 16's rising edge and measure every tap at that code with "
-        "TRIMH set. The model benches print the code that puts the model's tap 16 nearest nominal on both "
-        "edges (best code) and the code that the stand-in search finds on the model.",
+        "The line benches find the code with trim_sar's rule on the transistors and measure every tap at "
+        "that code with TRIMH set. The model benches print the code that puts the model's tap 16 nearest "
+        "nominal on both edges (best code) and the code that trim_sar settles on around the model.",
         "",
         *code_table(tables, figures, corners),
         ".. figure:: plots/trim_codes.png",
@@ -719,8 +726,9 @@ def document(inputs):
         "Model against transistors",
         "~~~~~~~~~~~~~~~~~~~~~~~~~",
         "",
-        "The model's tap 16 is compared with the extracted transistors at OUT at the typical code with TRIMH "
-        f"set ({run_label}, model_slow and model_fast benches).",
+        "The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical "
+        "code at which the model is fitted (delays below) and at the code that trim_sar settles on around the "
+        f"model ({run_label}, model_slow and model_fast benches). The row takes the worse of the two.",
         "",
         *model_table(figures, corners),
         "Recorded runs",

@@ -453,3 +453,43 @@ With the starvers doubled, the folded starver rows of eight fingers put the inne
 20 um from the substrate ties at the rails (126 LU.b findings from layout/rules.py). Rows of sixteen fingers
 keep the chain flat (317.8 um x 27.7 um, 8795 um2). The longer rail ties then placed their last contact
 outside Activ (Cnt.g in the kit's DRC), and the contact count now keeps it 0.22 um inside the tie's end.
+
+Search on one edge
+------------------
+
+trim_sar first searched each range on the rising edge of tap 16 alone. Around the line model at ss in the slow
+range that search settled on code 5 while the code that centres both edges is 3, because the transistors' rising
+and falling delays at tap 16 part by about 10 % there (3262 ns and 2970 ns at code 12), so the sar_slow limit of one
+code was missed by one. Each range is now searched twice, once on each edge, and stores the mean of the two codes.
+Around the model the search then settles on the best code at ss (3) and ff (27) in the slow range and within one
+code everywhere (model benches, make model-check). The search takes 3.8 ms instead of 1.9 ms. The line benches'
+stand-in search in ladder/line.py follows the same rule, with one transistor run a trial code giving both edges.
+
+Co-simulation with Icarus
+-------------------------
+
+d_cosim lists the bits of a Verilog vector top bit first, as Verilog concatenates them, so ladder/cosim.py writes
+the instance's node lists reversed from the bit-0-first lists that the benches keep. When ngspice rejects a time
+step after Icarus has already run up to it, the Icarus shim prints 'Error: time reversal (a->b)' and waits for
+ngspice. The reversals seen were 0.4 ns or less, below half the bridges' 2 ns edges and far below the clock's
+half period, so the co-simulation benches accept those under 1 ns and fail on larger ones and on every other error.
+
+Model away from the fitted code
+-------------------------------
+
+Compared at the code that trim_sar settles on, the model first missed the extracted transistors by 6.3 % at ff in
+the slow range (code 27, against 2.4 % at the fitted code 12). The chain's segments followed the DAC count within
+1 % between the two codes, but the time from N20 to OUT grew from 82 ns to 189 ns, because the Schmitt's starved
+input stage moves its trip points with the bias: at ff the upper trip point is 0.63, 0.75 and 0.90 V at codes 0, 12
+and 31. The fit now measures the trip points at codes 0 and 31 as well, and the model moves them linearly with the
+count on either side of the fitted code. At ff code 27 the model is then within 4.1 % (make model-check).
+
+Planted circuit fault that moves the model
+------------------------------------------
+
+The planted fault of c15's starvers at their sizes from before the doubling moved the model's tap 16 with the
+transistors, because the model reads the cell widths from cells/chain.spice, so only function_tt caught it, and
+that run of the whole function deck took 472 s of every CI run. It was replaced by TRIM4's leg drawn at the size
+of TRIM3's (tests/faults/dac_trim4_half.patch). The model keeps the binary weights of the design, so where trim_sar
+settles on a code with TRIM4 set (ff, slow range) the model and the transistors part by about 16 %, and model_slow
+catches it (make model-check on a patched copy).

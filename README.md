@@ -86,8 +86,10 @@ nominal with the code used. A fixed code runs with TRIMH set, as after a search.
 code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs the
 search and taps 1 and 16 in both ranges at the crossings on the extracted chain into runs/crossings.csv, and `make fit` refits the
 chain widths at tt on the extracted chain. `make model-check CORNER=tt RANGE=slow` compiles the model and compares it with the extracted transistors at one
-corner. `make mismatch-fast` runs the mismatch bench once in the fast range
-into runs/mismatch_fast.csv. `make layout` draws build/gds/chain.gds and checks LU.b and the wide-metal spacing
+corner. `make model-fit` records the model's fit at tt, ss and ff in both ranges
+(runs/model_fit.txt) for the sar bench. `make mismatch-fast` runs the mismatch bench once in the fast range
+into runs/mismatch_fast.csv. `make record COMMIT=...` copies the figures of the last whole sign-off run into
+runs/signoff/, and `make datasheet` writes doc/datasheet.rst and its plots in doc/plots/ from runs/. `make layout` draws build/gds/chain.gds and checks LU.b and the wide-metal spacing
 rules with layout/rules.py, `make extract` extracts it and merges its fingers, and `make pex` prints each net's
 wiring capacitance.
 
@@ -111,10 +113,11 @@ ngspice process for each run that signoff starts side by side.
 | signoff | the project's sign-off, `signoff run signoff/chain.toml` and `signoff run signoff/gyre_ladder.toml`, with the DRC, LVS (Magic, netgen) and extraction it runs |
 | Python 3.11 with numpy and pytest | measurement package `ladder`, benches, tests |
 | OpenVAF | compiles model/gyre_line.va for ngspice (model benches, `make model-check`) |
-| Icarus Verilog (iverilog, vvp) | trim_sar's reset test (sar bench) and its testbench around a stand-in line |
+| Icarus Verilog (iverilog, vvp) | trim_sar's reset test, its testbenches, and trim_sar inside ngspice through d_cosim (ivlng) around the line model |
+| matplotlib | the datasheet's plots (`make datasheet`) |
 | Yosys with read_slang, OpenROAD and the stock OpenROAD flow under FLOW_HOME | trim_sar through the kit's flow at the slow and fast corners (sar_flow bench) |
 
-numpy and pytest are installed from PyPI by `.ci/run`. Only a last line of SIGNOFF PASS from `signoff run` is
+numpy, pytest and matplotlib are installed from PyPI by `.ci/run`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is not a sign-off.
 
 ## Blocks
@@ -135,8 +138,13 @@ Its flow is in logic/flow/ and runs by benches/sar_flow.py.
 gyre_line is the line from IN to OUT with tap 16 selected, for simulation in place of the transistors. Each node
 follows C dv/dt = I tanh((v_in - v_th) / v_w) with soft rail limits, I follows the code, TRIMH and RANGE with a
 first-order bias lag, the last node carries the selected path's extra capacitance, and OUT switches at the
-Schmitt's two trip points. benches/model_line.py fits it at each corner from the transistors' c10 and c19 delays,
-the last nodes' slopes and a run of the Schmitt alone, and compares its tap 16 with the transistors' at OUT.
+Schmitt's two trip points, which move with the count. benches/model_line.py fits it at each corner and in each
+range from the transistors' c10 and c19 delays, the last nodes' slopes and runs of the Schmitt alone at the fitted
+code and at codes 0 and 31. It compares the model's tap 16 with the transistors' at OUT at the fitted code and at the
+code that trim_sar settles on around the model in d_cosim, and prints that code's distance from the best code of a
+sweep of the model (code_error). The fast range's own fit can be given to the same model as NAME_fast parameters,
+which `make model-fit` records for both ranges at tt, ss and ff in runs/model_fit.txt, and the sar bench runs
+trim_sar's self-checking testbench around those three models.
 
 The DAC is an NMOS mirror of stacked units fed by the bench current, which flows into IREF. A unit carries
 about 0.39 nA, which at ff 70 C is far below saturation, so a minimum NMOS follower from IREF drives the unit
