@@ -3,7 +3,7 @@ RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
 
-.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check model-fit record datasheet
+.PHONY: sim trim test review crossings fit bias-loop mismatch-fast check signoff layout extract pex model-check model-fit record datasheet
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -22,6 +22,10 @@ crossings: extract
 
 fit:
 	$(PYTHON) benches/fit_chain.py
+
+# loop gain of bias_dac's reference loop, cut at the follower's gate, at the corners and crossings
+bias-loop:
+	$(PYTHON) benches/bias_loop.py
 
 # the mismatch bench once in the fast range, outside CI
 mismatch-fast: extract

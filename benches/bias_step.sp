@@ -1,5 +1,5 @@
-* bias_step: settling of VCTRLN and VCTRLP after a trim step from code 15 to 16 and a range step, slow range, and the
-* reference loop's response to a step of bench current
+* bias_step: settling of VCTRLN and VCTRLP after a trim step from code 15 to 16 in the slow range and a range step
+* each way, and the reference loop's response to a step of bench current
 .include cells/gyre_ladder.spice
 .param code=15 trimh=0 rng=0
 .include benches/fixture.inc
@@ -23,9 +23,9 @@ let r5 = 5*hi/8
 let r6 = 6*hi/8
 let r7 = 7*hi/8
 let step_time = 10u
-let settle = vector(2)
-let tau = vector(2)
-let drift = vector(2)
+let settle = vector(3)
+let tau = vector(3)
+let drift = vector(3)
 let lsb_n = 0
 let lsb_p = 0
 save v(xdut.vctrln) v(xdut.vctrlp) v(xdut.xbias.ref)
@@ -33,7 +33,7 @@ let ref_overshoot = 0
 let ref_rise = 0
 
 let run = 0
-while run < 2
+while run < 3
   if run = 0
     * code 15 to 16, every bit changes
     alter @vtrim4[pwl] = [ 0 0 10u 0 10.00025u $&r1 10.0005u $&r2 10.00075u $&r3 10.001u $&r4 10.00125u $&r5 10.0015u $&r6 10.00175u $&r7 10.002u $&hi ]
@@ -41,7 +41,8 @@ while run < 2
     alter @vtrim2[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
     alter @vtrim1[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
     alter @vtrim0[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
-  else
+  end
+  if run = 1
     * range 0 to 1 at code 16
     alter @vtrim4[pwl] = [ 0 $&hi 1 $&hi ]
     alter @vtrim3[pwl] = [ 0 0 1 0 ]
@@ -49,6 +50,10 @@ while run < 2
     alter @vtrim1[pwl] = [ 0 0 1 0 ]
     alter @vtrim0[pwl] = [ 0 0 1 0 ]
     alter @vrange[pwl] = [ 0 0 10u 0 10.00025u $&r1 10.0005u $&r2 10.00075u $&r3 10.001u $&r4 10.00125u $&r5 10.0015u $&r6 10.00175u $&r7 10.002u $&hi ]
+  end
+  if run = 2
+    * range 1 to 0 at code 16
+    alter @vrange[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
   end
   tran 100n 400u
 
@@ -60,8 +65,12 @@ while run < 2
   let vp_end = vp[last]
   if run = 0
     wrdata code_step.txt vn vp
-  else
+  end
+  if run = 1
     wrdata range_step.txt vn vp
+  end
+  if run = 2
+    wrdata range_down_step.txt vn vp
   end
 
   * the code step is exactly one LSB of current, so a quarter of each line's own step is its band;
@@ -123,7 +132,7 @@ else
 end
 let lsb_n_mv = lsb_n*1e3
 let lsb_p_mv = lsb_p*1e3
-let end_drift_lsb = max(drift[0], drift[1])
+let end_drift_lsb = max(max(drift[0], drift[1]), drift[2])
 print lsb_n_mv lsb_p_mv end_drift_lsb
 
 * a figure that was not reached is printed as failed, and so is every figure if the end value still moves
@@ -132,6 +141,8 @@ let settle_us = settle[0]*1e6
 let tau_us = tau[0]*1e6
 let range_settle_us = settle[1]*1e6
 let range_tau_us = tau[1]*1e6
+let range_down_settle_us = settle[2]*1e6
+let range_down_tau_us = tau[2]*1e6
 if trusted*(settle[0] gt 0)
   print settle_us
 else
@@ -151,6 +162,16 @@ if trusted*(tau[1] gt 0)
   print range_tau_us
 else
   echo range_tau_us = failed
+end
+if trusted*(settle[2] gt 0)
+  print range_down_settle_us
+else
+  echo range_down_settle_us = failed
+end
+if trusted*(tau[2] gt 0)
+  print range_down_tau_us
+else
+  echo range_down_tau_us = failed
 end
 .endc
 
