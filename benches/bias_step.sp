@@ -42,8 +42,14 @@ while run < 3
     alter @vtrim1[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
     alter @vtrim0[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
   end
+  * the operating point takes each source's dc value, so that is set to the level before the step
   if run = 1
     * range 0 to 1 at code 16
+    alter @vtrim4[dc] = $&hi
+    alter @vtrim3[dc] = 0
+    alter @vtrim2[dc] = 0
+    alter @vtrim1[dc] = 0
+    alter @vtrim0[dc] = 0
     alter @vtrim4[pwl] = [ 0 $&hi 1 $&hi ]
     alter @vtrim3[pwl] = [ 0 0 1 0 ]
     alter @vtrim2[pwl] = [ 0 0 1 0 ]
@@ -53,9 +59,10 @@ while run < 3
   end
   if run = 2
     * range 1 to 0 at code 16
+    alter @vrange[dc] = $&hi
     alter @vrange[pwl] = [ 0 $&hi 10u $&hi 10.00025u $&r7 10.0005u $&r6 10.00075u $&r5 10.001u $&r4 10.00125u $&r3 10.0015u $&r2 10.00175u $&r1 10.002u 0 ]
   end
-  tran 100n 400u
+  tran 100n 800u
 
   let vn = v(xdut.vctrln)
   let vp = v(xdut.vctrlp)
@@ -98,13 +105,14 @@ while run < 3
   end
 
   * the end value is taken as final, so the last 50 us must not move by more than a small part of an LSB
-  let tail = time gt 350u
+  let tail = time gt 750u
   let const.drift[run] = max(vecmax(tail*abs(vn - vn_end))/lsb_n, vecmax(tail*abs(vp - vp_end))/lsb_p)
 
   let run = run + 1
 end
 
 * bench current from 20 to 21 nA at code 16 in the slow range; the unit gate line must settle without ringing
+alter @vrange[dc] = 0
 alter @vrange[pwl] = [ 0 0 1 0 ]
 let i1 = 20n + 1n/8
 let i2 = 20n + 2n/8

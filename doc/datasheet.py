@@ -92,7 +92,9 @@ REVIEW_FIGURES = [
     ("schmitt", "rise_ns", "OUT rise time, ns", "under 2"),
     ("schmitt", "fall_ns", "OUT fall time, ns", "under 2"),
     ("bias_step", "settle_us", "bias settling to a quarter LSB after a trim step, us", "within 77 (STEP_WAIT)"),
-    ("bias_step", "range_settle_us", "bias settling after a RANGE step, us", "within 241 (SETTLE)"),
+    ("bias_step", "range_settle_us", "bias settling after a RANGE step from slow to fast, us", "within 337 (SETTLE)"),
+    ("bias_step", "range_down_settle_us", "bias settling after a RANGE step from fast to slow, us",
+     "within 337 (SETTLE)"),
 ]
 
 
@@ -377,6 +379,28 @@ def review_table(review, corners):
     return list_table(["Figure (bench)", "Design target", *corners, "View"], body, [40, 14, 9, 9, 9, 10])
 
 
+def loop_table(rows):
+    cases = {}
+    for row in rows:
+        if row.get("status") != "ok":
+            raise DatasheetError(f"bias_loop.csv: {row.get('corner')} {row.get('range')} did not run: "
+                                 f"{row.get('status')}")
+        cases[row["corner"], row["range"]] = row
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    body = []
+    for corner in corners:
+        cells = [corner]
+        for range_name in RANGES:
+            if (corner, range_name) not in cases:
+                raise DatasheetError(f"bias_loop.csv has no {corner} {range_name}")
+            row = cases[corner, range_name]
+            cells += [f"{number(row['unity_khz'], 'bias_loop.csv'):.2f}",
+                      f"{number(row['phase_margin_deg'], 'bias_loop.csv'):.1f}"]
+        body.append(cells)
+    return list_table(["Corner", "Slow, unity gain (kHz)", "Slow, phase margin (deg)", "Fast, unity gain (kHz)",
+                       "Fast, phase margin (deg)"], body, [15, 20, 20, 20, 20])
+
+
 def mismatch_row(path, limits):
     rows = read_csv(path)
     specs = {row["name"]: row for row in limits["spec"]}
@@ -655,7 +679,7 @@ def document(inputs):
         "",
         "After the search RANGE only selects between the two stored codes. in_ext reaches IN and OUT reaches "
         "out_ext through one gate each, so the path adds no clock quantisation. After every change of "
-        "range_ext the path is closed for 2500 periods (241 us) while the bias steps, and it reopens only when "
+        "range_ext the path is closed for 3500 periods (337 us) while the bias steps, and it reopens only when "
         "in_ext and OUT are both low.",
         "",
         "The sign-off line benches find their code with a search of the same rule in ladder/line.py on the "
@@ -743,6 +767,11 @@ def document(inputs):
         "crossings). A code within two of either end of the span is marked near a rail.",
         "",
         *crossing_table(inputs["crossings"]),
+        "bias_dac's reference is a loop through the follower that lifts the reference drains. Its loop gain "
+        "is taken with the loop cut at the follower's gate, the operating point passed through an inductor, "
+        "at code 16 at the locked corners and the crossings (runs/bias_loop.csv, make bias-loop, schematic).",
+        "",
+        *loop_table(inputs["loop"]),
         "Design benches",
         "~~~~~~~~~~~~~~",
         "",
@@ -783,6 +812,7 @@ def gather(signoff=SIGNOFF, runs=RUNS):
         "rows": figure_rows(read_csv(signoff / "values.csv"), limits, pending, run_label),
         "tables": tables, "figures": model_figures(read_csv(signoff / "model.csv")),
         "crossings": read_csv(runs / "crossings.csv"), "review": read_csv(runs / "review.csv"),
+        "loop": read_csv(runs / "bias_loop.csv"),
         "mismatch": mismatch_row(runs / "mismatch_fast.csv", limits), "fit": fit_row(runs / "fit.txt"),
     }
 

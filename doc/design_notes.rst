@@ -493,3 +493,23 @@ that run of the whole function deck took 472 s of every CI run. It was replaced 
 of TRIM3's (tests/faults/dac_trim4_half.patch). The model keeps the binary weights of the design, so where trim_sar
 settles on a code with TRIM4 set (ff, slow range) the model and the transistors part by about 16 %, and model_slow
 catches it (make model-check on a patched copy).
+
+Reference loop gain
+-------------------
+
+benches/bias_loop.py cuts bias_dac's reference loop at the follower's gate in a copy of the netlist: the gate
+takes the operating point from IREF through an inductor of 1 TH and the test signal through a capacitor of
+1 F, and the loop gain is the returned IREF voltage over the injected one, with its sign turned (make bias-loop,
+runs/bias_loop.csv). The phase margin is 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast
+range over tt, ss, ff and the nine crossings, with unity gain between 3.9 and 6.9 kHz, the lowest margin at ss
+with bcs capacitors. The follower's gate loads the cut with a fraction of a femtofarad against the 5 pF on
+IREF, so the cut does not move the loop's poles.
+
+Range step from fast to slow
+----------------------------
+
+The bias_step bench now steps RANGE both ways, from an operating point in the range before the step. From
+fast to slow the reference units that reconnect pull IREF down and the bias lines ring before they settle, and
+at ff this took 285 us to a quarter LSB (a 1.2 ms run of the bench), longer than trim_sar's hold of 2500 clocks
+(241 us), while the bench's 400 us window still moved by 0.1 LSB at its end and so gave no figure. The hold is
+now 3500 clocks (337 us), and the bench runs 800 us with its last 50 us as the settled value.

@@ -5,7 +5,8 @@ The plan was read before any circuit was drawn, for faults in ordinary operation
 changes, and against the budgets. A second reading of the plan and the specification added the cases C1
 to C3. The first cut was then read as a design review, which gave F1 to F10, and the plan revised after
 it was read once more, which gave V1 to V4. The built bias DAC, which departs from the revised plan, was
-read on its own and worked through in simulation, which gave W1 and W2. Each finding below has its failing case, its severity, the
+read on its own and worked through in simulation, which gave W1 and W2. The start-up search and the
+model, as built, gave S1 and S2. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
 its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
@@ -73,15 +74,15 @@ Findings
      - breaks sar and model rows
      - TRIM, TRIMH and RANGE inputs on the model
      - model rows
-     - the model is not built yet
-     - not built yet
+     - gyre_line has TRIM[4:0], TRIMH and RANGE inputs; model_slow 0.55, 4.46 and 4.09 % and model_fast 1.99, 4.08 and 0.98 % at tt, ss and ff, each the worse of the fitted code and trim_sar's code; trim_sar around the model settles 0, 0 and 0 codes from the model's best in the slow range and 1, 1 and 1 in the fast range (sar_slow, sar_fast)
+     - fixed
    * - R8
      - a RANGE change mid-cycle puts test pulses on OUT
      - harvester over-current
      - both ranges searched at start-up, RANGE selects, IN and OUT gated while busy
      - range_step bench, logic testbench
-     - trim_sar is built: out_ext stays low and sel_line at 15 through both searches in the testbench around a stand-in line (logic/tb_trim_sar.sv, 0 failures); the range_step bench on the transistor line is not built
-     - open
+     - trim_sar holds out_ext low and sel_line at 15 through both searches around the line model at the fits of tt, ss and ff (sar bench, tb_sar_model, 0 failures) and around the stand-in line (logic/tb_trim_sar.sv, 0 failures); the range_step run around the transistor line is recorded in runs/range_step.csv
+     - fixed
    * - R9
      - ss 1.08 V 0 C, fast tap 1: mux dead zone adds 5 to 10 ns
      - breaks trim_fast at ss
@@ -100,9 +101,9 @@ Findings
      - trim_sar has one range port, so the code stored for the other range is wrong
      - wrong fast-range code on chip
      - range_ext input and range_line output, written into the trim_sar rule in signoff/pending
-     - sar bench case sar_ranges
-     - trim_sar has range_ext and range_line and stores a code per range; around the stand-in line both stored codes are within one of the best from either range_ext (logic/tb_trim_sar.sv, 0 failures); the case around the Verilog-A model needs the model
-     - open
+     - sar bench (tb_sar_model around the line model)
+     - both stored codes within one of the model's best from either range_ext, then both edges of tap 16 within the model's own error in both ranges without a reset, at the fits of tt, ss and ff (sar bench, tb_sar_model cases from range_ext 0 and 1, 0 failures)
+     - fixed
    * - C2
      - the first trial after power-up runs before the bias is up and keeps the top bit
      - wrong code at ss
@@ -230,6 +231,20 @@ Findings
      - loop-gain and start-up benches, to be built
      - phase margin 56.8 degrees at worst (ff 1.32 V 0 C, slow range) and 57 to 78 degrees at tt, ss, ff and six crossings in both ranges; start-up at ss settles 462 us after VDD and IREF are up (AC and transient runs made for this reading, not kept as benches); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
      - open
+   * - S1
+     - ss, slow range: a search on tap 16's rising edge alone settles on code 5 around the model, where the code that centres both edges is 3, because the rising and falling delays part by about 10 %
+     - breaks sar_slow at ss
+     - each range searched on each edge, the mean code stored (trim_sar and the line benches' stand-in search)
+     - sar_slow, sar_fast, sar bench
+     - 0, 0 and 0 codes from the model's best in the slow range and 1, 1 and 1 in the fast range at tt, ss and ff; the search takes 3.8 ms
+     - fixed
+   * - S2
+     - ff, slow range: the model compared at the code that trim_sar settles on (27) misses the extracted transistors by 6.3 %, against 2.4 % at the fitted code, because the Schmitt's trip points move with the bias
+     - breaks model_slow at ff once the row is taken at the code in use
+     - the Schmitt's trip points fitted at codes 0 and 31 as well, and moved with the count in the model
+     - model_slow, model_fast at the fitted code and at trim_sar's code
+     - 4.09 % at ff in the slow range; every model row within 4.5 %
+     - fixed
 
 Notes
 -----

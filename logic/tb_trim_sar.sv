@@ -5,7 +5,7 @@ module tb_trim_sar;
     localparam real PERIOD     = 96.3;
     localparam int  FIRST_WAIT = 6000;
     localparam int  STEP_WAIT  = 800;
-    localparam int  SETTLE     = 2500;
+    localparam int  SETTLE     = 3500;
     localparam int  SLOW_COUNT = 40;
     localparam int  FAST_COUNT = 10;
     localparam int  SEARCH_CLOCKS = 4 * (FIRST_WAIT + 4 * STEP_WAIT);

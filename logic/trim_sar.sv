@@ -3,7 +3,7 @@
 module trim_sar #(
     parameter int FIRST_WAIT  = 6000,
     parameter int STEP_WAIT   = 800,
-    parameter int SETTLE      = 2500,
+    parameter int SETTLE      = 3500,
     parameter int SLOW_COUNT  = 40,
     parameter int FAST_COUNT  = 10,
     parameter int RETURN_WAIT = 100

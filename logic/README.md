@@ -28,7 +28,7 @@ units.
 |---|---|---|
 | FIRST_WAIT | 6000 | 578 us |
 | STEP_WAIT | 800 | 77 us |
-| SETTLE | 2500 | 241 us |
+| SETTLE | 3500 | 337 us |
 | SLOW_COUNT | 40 | 3852 ns |
 | FAST_COUNT | 10 | 963 ns |
 | RETURN_WAIT | 100 | 9.6 us |
