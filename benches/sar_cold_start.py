@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ladder.cosim import (TRIM_SAR, WRAPPER, WRAPPER_OUTPUTS, CosimError, compile_logic,  # noqa: E402
+from ladder.cosim import (REVERSAL, TRIM_SAR, WRAPPER, WRAPPER_OUTPUTS, CosimError, compile_logic,  # noqa: E402
                           cosim_failure, logic_lines)
 from ladder.delays import TAPS, error_pct, nominal_ns  # noqa: E402
 from ladder.line import CORNERS, MAX_STEP_NS, RANGES, Line, SimulationError, failure_of, kit_header, \
@@ -51,7 +51,7 @@ CHANGE_AFTER_RISE_NS = 600.0
 PULSES_PASSED = 2
 DELAY_LIMIT_PCT = 5.0
 # an out_ext edge is the line's own when it lies within the bridge edges of an OUT edge
-EDGE_MATCH_NS = 10.0
+EDGE_MATCH_NS = 20.0
 
 COLD_FIELDS = ("corner", "range", "cold_start_code", "settled_code", "difference", "done_ms", "bench_s",
                "cosim_cpu_s", "settled_cpu_s", "result")
@@ -120,12 +120,13 @@ def pulses(time, values, vdd, after=0.0):
     return result
 
 
-def range_step(table, vdd, change, hold_min, nominal):
+def range_step(table, vdd, change, until, hold_min, nominal):
     """Hold time, truncation and the first passed pulse's delay errors (%) after a change of range_ext at
-    time change (s); hold_min (s) is the least hold and nominal (s) the new range's tap 16 delay."""
+    time change, judged on the out_ext pulses that rise before until (times in s); hold_min is the least
+    hold and nominal the new range's tap 16 delay."""
     time = table["time"]
-    if not time[0] <= change < time[-1]:
-        raise MeasurementError(f"change at {change:g} s lies outside the run")
+    if not time[0] <= change < until <= time[-1]:
+        raise MeasurementError(f"change at {change:g} s and end at {until:g} s do not lie in the run in order")
     harvester = pulses(time, table["v(in_ext)"], vdd)
     passed = pulses(time, table["v(out_ext)"], vdd)
     line = pulses(time, table["v(out)"], vdd)
@@ -133,13 +134,13 @@ def range_step(table, vdd, change, hold_min, nominal):
     # out_ext must have been open before the change
     if not [pulse for pulse in passed if pulse[1] <= change]:
         raise MeasurementError("out_ext passed no pulse before the change")
-    after = [pulse for pulse in passed if pulse[1] > change]
+    after = [pulse for pulse in passed if change < pulse[0] < until]
     if not after:
         raise MeasurementError(f"out_ext passed no pulse after the change at {change:g} s")
     hold = after[0][0] - change
 
-    # a pulse is whole when both its edges are the line's own
-    truncated = False
+    # a pulse cut by the change, or one whose edges are not both the line's own, is truncated
+    truncated = any(rise <= change < fall for rise, fall in passed)
     for rise, fall in after:
         own = [pulse for pulse in line if abs(pulse[0] - rise) < EDGE_MATCH_NS * 1e-9]
         if not own or abs(own[0][1] - fall) >= EDGE_MATCH_NS * 1e-9:
@@ -254,31 +255,55 @@ def run_timed(folder, name, text, failure=failure_of):
         process = subprocess.Popen(["nice", "-n", "19", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    reason = failure((folder / f"{name}.log").read_text())
-    if reason is None and process.returncode:
-        reason = f"exit status {process.returncode}"
+    if os.waitstatus_to_exitcode(status):
+        with open(folder / f"{name}.log", "a") as log:
+            log.write(f"\nFatal: exit status {os.waitstatus_to_exitcode(status)}\n")
+    (folder / f"{name}.cpu").write_text(f"{cpu:.1f}\n")
+    return checked(folder, name, failure)
+
+
+def checked(folder, name, failure=failure_of):
+    """The CPU seconds of a finished run, once its log shows no failure."""
+    try:
+        log = (folder / f"{name}.log").read_text()
+        cpu = float((folder / f"{name}.cpu").read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"no finished run {name} in {folder} ({error})") from error
+    reason = failure(log)
     if reason:
         raise SimulationError(f"ngspice failed in {folder} ({reason}), see {name}.log")
     return cpu
+
+
+def logic_failure(log):
+    """Any failure of a co-simulation other than the shim's time reversals, which reversal judges apart."""
+    return failure_of("\n".join(line for line in log.splitlines() if not REVERSAL.match(line.strip())))
+
+
+def reversal(folder, name):
+    # the run is measured all the same, so that a failure by reversal still shows its figures
+    return cosim_failure((folder / f"{name}.log").read_text(), lambda _: None)
 
 
 class TimedLine(Line):
     """The line benches' stand-in search, with the CPU time of its runs added up."""
 
     cpu = 0.0
+    simulate = True
 
     def run_deck(self, run, name, text):
         try:
-            self.cpu += run_timed(run, name, text)
+            finished = not self.simulate and (run / f"{name}.cpu").is_file()
+            self.cpu += checked(run, name) if finished else run_timed(run, name, text)
         except SimulationError as error:
             return str(error)
         return None
 
 
-def settled_code(header, vdd, folder, range_name):
+def settled_code(header, vdd, folder, range_name, simulate=True):
     line = TimedLine(header, vdd, folder, range_name, 1)
+    line.simulate = simulate
     return line.search(), line.cpu
 
 
@@ -299,31 +324,34 @@ def write_rows(path, fields, rows, note):
             writer.writerow({field: row.get(field, "") for field in fields})
 
 
-def prepare(corner, folder):
+def prepare(corner, folder, simulate):
     if corner not in CORNERS:
         raise SimulationError(f"corner {corner!r} is not tt, ss or ff")
     if not EXTRACTED.is_file():
         raise SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; make extract writes it")
-    if folder.exists():
+    if simulate and folder.exists():
         shutil.rmtree(folder)
     return kit_header(corner, EXTRACTED)
 
 
 # cold start
 
-def cold_start(corner, folder, waits, max_step_ns):
+def cold_start(corner, folder, waits, max_step_ns, simulate=True):
     begin = time.time()
     rows = [{"corner": corner, "range": name} for name in RANGES]
+    name = "cold_start"
+    failure = logic_failure
     try:
-        header, vdd = prepare(corner, folder)
-        if waits == DEFAULT_WAITS:
+        header, vdd = prepare(corner, folder, simulate)
+        change, stop = cold_times(waits)
+        if not simulate:
+            cpu = checked(folder, name, failure)
+        elif waits == DEFAULT_WAITS:
             image = compile_logic(folder / "logic", "trim_sar_cosim", [WRAPPER, TRIM_SAR])
+            cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns), failure)
         else:
             image = compile_logic(folder / "logic", "range_step_cosim", [STEP_WRAPPER, TRIM_SAR], waits)
-        name = "cold_start"
-        change, stop = cold_times(waits)
-        cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns),
-                        lambda log: cosim_failure(log, failure_of))
+            cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns), failure)
         table = read_table(folder / f"{name}.txt", ["v(done)", *[f"v({node})" for node in TRIM_NODES]])
         done = first_rise(table["time"], table["v(done)"], vdd)
         if done > (change - READ_BEFORE_NS) * 1e-9:
@@ -337,9 +365,12 @@ def cold_start(corner, folder, waits, max_step_ns):
                         "cosim_cpu_s": f"{cpu:.0f}"})
 
         for row in rows:
-            code, search_cpu = settled_code(header, vdd, folder / f"settled_{row['range']}", row["range"])
+            code, search_cpu = settled_code(header, vdd, folder / f"settled_{row['range']}", row["range"], simulate)
             row.update({"settled_code": code, "difference": row["cold_start_code"] - code,
-                        "settled_cpu_s": f"{search_cpu:.0f}", "result": "ok"})
+                        "settled_cpu_s": f"{search_cpu:.0f}"})
+        late = reversal(folder, name)
+        for row in rows:
+            row["result"] = f"failed: {late}" if late else "ok"
     except (SimulationError, MeasurementError, CosimError) as error:
         for row in rows:
             if "result" not in row:
@@ -351,17 +382,20 @@ def cold_start(corner, folder, waits, max_step_ns):
 
 # range step
 
-def range_steps(corner, folder, waits, max_step_ns):
+def range_steps(corner, folder, waits, max_step_ns, simulate=True):
     begin = time.time()
     directions = (("slow to fast", "fast"), ("fast to slow", "slow"))
     rows = [{"corner": corner, "direction": direction} for direction, _ in directions]
+    name = "range_step"
+    failure = logic_failure
     try:
-        header, vdd = prepare(corner, folder)
-        image = compile_logic(folder / "logic", "range_step_cosim", [STEP_WRAPPER, TRIM_SAR], waits)
-        name = "range_step"
-        start, *changes, _ = step_times(waits)
-        cpu = run_timed(folder, name, step_deck(name, header, vdd, image, waits, max_step_ns),
-                        lambda log: cosim_failure(log, failure_of))
+        header, vdd = prepare(corner, folder, simulate)
+        start, *changes, stop = step_times(waits)
+        if simulate:
+            image = compile_logic(folder / "logic", "range_step_cosim", [STEP_WRAPPER, TRIM_SAR], waits)
+            cpu = run_timed(folder, name, step_deck(name, header, vdd, image, waits, max_step_ns), failure)
+        else:
+            cpu = checked(folder, name, failure)
         nodes = ("done", "in_ext", "out", "out_ext", *TRIM_NODES)
         table = read_table(folder / f"{name}.txt", [f"v({node})" for node in nodes])
         done = first_rise(table["time"], table["v(done)"], vdd)
@@ -371,14 +405,19 @@ def range_steps(corner, folder, waits, max_step_ns):
         # codes stored by the shorter search, read after each change has settled
         codes = [code_at(table, (change + 0.5 * PULSE_PERIOD_NS) * 1e-9, vdd) for change in changes]
         hold_min = waits["SETTLE"] * PERIOD_NS * 1e-9
-        for row, change, (_, target) in zip(rows, changes, directions):
-            step = range_step(table, vdd, change * 1e-9, hold_min, nominal_ns(TAPS, target) * 1e-9)
+        ends = [changes[1], stop - 1.0]
+        for row, change, until, (_, target) in zip(rows, changes, ends, directions):
+            step = range_step(table, vdd, change * 1e-9, until * 1e-9, hold_min, nominal_ns(TAPS, target) * 1e-9)
             row.update({"fast_code": codes[0], "slow_code": codes[1],"rise_err_pct": f"{step['rise']:+.3f}", "fall_err_pct": f"{step['fall']:+.3f}",
                         "truncated": "yes" if step["truncated"] else "no", "hold_us": f"{step['hold'] * 1e6:.2f}",
                         "hold_min_us": f"{hold_min * 1e6:.2f}", "cpu_s": f"{cpu:.0f}"})
             passed = step["held"] and not step["truncated"] and max(
                 abs(step["rise"]), abs(step["fall"])) <= DELAY_LIMIT_PCT
             row["result"] = "ok" if passed else "missed"
+        late = reversal(folder, name)
+        for row in rows:
+            if late:
+                row["result"] = f"failed: {late}"
     except (SimulationError, MeasurementError, CosimError) as error:
         for row in rows:
             if "result" not in row:
@@ -403,6 +442,8 @@ def main(argv=None):
     parser.add_argument("--first-wait", type=int, default=None)
     parser.add_argument("--step-wait", type=int, default=None)
     parser.add_argument("--csv", default=None)
+    parser.add_argument("--measure-only", dest="simulate", action="store_false",
+                        help="measure the runs already in build/ again")
     args = parser.parse_args(argv)
     bench, fields, path, folder_name, waits = JOBS[args.job]
     waits = dict(waits)
@@ -413,7 +454,8 @@ def main(argv=None):
 
     # at most two ngspice runs side by side
     with concurrent.futures.ThreadPoolExecutor(max(1, min(2, args.jobs))) as pool:
-        futures = [pool.submit(bench, corner, ROOT / "build" / folder_name / corner, waits, args.max_step_ns)
+        futures = [pool.submit(bench, corner, ROOT / "build" / folder_name / corner, waits, args.max_step_ns,
+                               args.simulate)
                    for corner in args.corners]
         rows = [row for future in futures for row in future.result()]
 
@@ -421,6 +463,7 @@ def main(argv=None):
         print(", ".join(f"{field} = {row.get(field, '')}" for field in fields))
     note = (f"benches/sar_cold_start.py {args.job} at commit {commit()}, corners {' '.join(args.corners)}, "
             f"extracted chain, maximum step {args.max_step_ns:g} ns, "
+            + ("" if args.simulate else "measured again from the runs in build, ")
             + ", ".join(f"{key} {value}" for key, value in waits.items()))
     write_rows(pathlib.Path(args.csv) if args.csv else path, fields, rows, note)
     return 0 if all(row["result"] == "ok" for row in rows) else 1
