@@ -2,8 +2,10 @@ CORNER ?= tt
 RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
+CORNERS ?= tt ss ff
 
-.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check model-fit datasheet
+.PHONY: sim trim test review crossings fit mismatch-fast check signoff layout extract pex model-check model-fit datasheet \
+	cold-start range-step
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -70,6 +72,13 @@ model-fit: extract
 model-check: extract
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
 	$(PYTHON) benches/model_line.py --range $(RANGE) --corner $(CORNER)
+
+# trim_sar in d_cosim around the extracted transistor line, from a cold start and through a range step
+cold-start: extract
+	$(PYTHON) benches/sar_cold_start.py cold-start --corners $(CORNERS)
+
+range-step: extract
+	$(PYTHON) benches/sar_cold_start.py range-step --corners $(CORNERS)
 
 datasheet:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)"

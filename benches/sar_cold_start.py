@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 from ladder.cosim import (REVERSAL, TRIM_SAR, WRAPPER, WRAPPER_OUTPUTS, CosimError, compile_logic,  # noqa: E402
                           cosim_failure, logic_lines)
 from ladder.delays import TAPS, error_pct, nominal_ns  # noqa: E402
-from ladder.line import CORNERS, MAX_STEP_NS, RANGES, Line, SimulationError, failure_of, kit_header, \
-    spiceinit  # noqa: E402
-from ladder.schedule import edges_pwl, pwl, ramp  # noqa: E402
+from ladder.line import (CORNERS, MAX_STEP_NS, RANGES, Line, SimulationError, failure_of, kit_header,  # noqa: E402
+                         spiceinit)
+from ladder.schedule import edges_pwl, pwl  # noqa: E402
 from ladder.waveform import MeasurementError, crossings, read_table  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "chain_merged.spice"
@@ -132,7 +132,7 @@ def range_step(table, vdd, change, until, hold_min, nominal):
     line = pulses(time, table["v(out)"], vdd)
 
     # out_ext must have been open before the change
-    if not [pulse for pulse in passed if pulse[1] <= change]:
+    if not [pulse for pulse in passed if pulse[0] <= change]:
         raise MeasurementError("out_ext passed no pulse before the change")
     after = [pulse for pulse in passed if change < pulse[0] < until]
     if not after:
@@ -140,14 +140,17 @@ def range_step(table, vdd, change, until, hold_min, nominal):
     hold = after[0][0] - change
 
     # a pulse cut by the change, or one whose edges are not both the line's own, is truncated
-    truncated = any(rise <= change < fall for rise, fall in passed)
-    for rise, fall in after:
-        own = [pulse for pulse in line if abs(pulse[0] - rise) < EDGE_MATCH_NS * 1e-9]
-        if not own or abs(own[0][1] - fall) >= EDGE_MATCH_NS * 1e-9:
-            truncated = True
+    def whole(pulse):
+        own = [edges for edges in line if abs(edges[0] - pulse[0]) < EDGE_MATCH_NS * 1e-9]
+        return bool(own) and abs(own[0][1] - pulse[1]) < EDGE_MATCH_NS * 1e-9
+
+    truncated = any(rise <= change < fall for rise, fall in passed) or not all(whole(pulse) for pulse in after)
+    kept = [pulse for pulse in after if whole(pulse)]
+    if not kept:
+        raise MeasurementError(f"out_ext passed no whole pulse after the change at {change:g} s")
 
     # the first whole pulse against the harvester pulse that launched it
-    rise, fall = after[0]
+    rise, fall = kept[0]
     launches = [pulse for pulse in harvester if pulse[0] < rise]
     if not launches:
         raise MeasurementError(f"no in_ext pulse before the out_ext pulse at {rise:g} s")
@@ -402,14 +405,14 @@ def range_steps(corner, folder, waits, max_step_ns, simulate=True):
         if done > start * 1e-9:
             raise MeasurementError(f"trim_sar done at {done * 1e3:.3f} ms, after in_ext started")
 
-        # codes stored by the shorter search, read after each change has settled
+        # trim follows range_ext within three clocks, so each stored code is read soon after its change
         codes = [code_at(table, (change + 0.5 * PULSE_PERIOD_NS) * 1e-9, vdd) for change in changes]
         hold_min = waits["SETTLE"] * PERIOD_NS * 1e-9
         ends = [changes[1], stop - 1.0]
         for row, change, until, (_, target) in zip(rows, changes, ends, directions):
             step = range_step(table, vdd, change * 1e-9, until * 1e-9, hold_min, nominal_ns(TAPS, target) * 1e-9)
-            row.update({"fast_code": codes[0], "slow_code": codes[1],"rise_err_pct": f"{step['rise']:+.3f}", "fall_err_pct": f"{step['fall']:+.3f}",
-                        "truncated": "yes" if step["truncated"] else "no", "hold_us": f"{step['hold'] * 1e6:.2f}",
+            row.update({"fast_code": codes[0], "slow_code": codes[1], "rise_err_pct": f"{step['rise']:+.3f}",
+                        "fall_err_pct": f"{step['fall']:+.3f}", "truncated": "yes" if step["truncated"] else "no", "hold_us": f"{step['hold'] * 1e6:.2f}",
                         "hold_min_us": f"{hold_min * 1e6:.2f}", "cpu_s": f"{cpu:.0f}"})
             passed = step["held"] and not step["truncated"] and max(
                 abs(step["rise"]), abs(step["fall"])) <= DELAY_LIMIT_PCT
@@ -462,7 +465,7 @@ def main(argv=None):
     for row in rows:
         print(", ".join(f"{field} = {row.get(field, '')}" for field in fields))
     note = (f"benches/sar_cold_start.py {args.job} at commit {commit()}, corners {' '.join(args.corners)}, "
-            f"extracted chain, maximum step {args.max_step_ns:g} ns, "
+            f"extracted chain, maximum step {args.max_step_ns:g} ns, times from the start of the run, "
             + ("" if args.simulate else "measured again from the runs in build, ")
             + ", ".join(f"{key} {value}" for key, value in waits.items()))
     write_rows(pathlib.Path(args.csv) if args.csv else path, fields, rows, note)
