@@ -412,8 +412,9 @@ def range_steps(corner, folder, waits, max_step_ns, simulate=True):
         for row, change, until, (_, target) in zip(rows, changes, ends, directions):
             step = range_step(table, vdd, change * 1e-9, until * 1e-9, hold_min, nominal_ns(TAPS, target) * 1e-9)
             row.update({"fast_code": codes[0], "slow_code": codes[1], "rise_err_pct": f"{step['rise']:+.3f}",
-                        "fall_err_pct": f"{step['fall']:+.3f}", "truncated": "yes" if step["truncated"] else "no", "hold_us": f"{step['hold'] * 1e6:.2f}",
-                        "hold_min_us": f"{hold_min * 1e6:.2f}", "cpu_s": f"{cpu:.0f}"})
+                        "fall_err_pct": f"{step['fall']:+.3f}", "truncated": "yes" if step["truncated"] else "no",
+                        "hold_us": f"{step['hold'] * 1e6:.2f}", "hold_min_us": f"{hold_min * 1e6:.2f}",
+                        "cpu_s": f"{cpu:.0f}"})
             passed = step["held"] and not step["truncated"] and max(
                 abs(step["rise"]), abs(step["fall"])) <= DELAY_LIMIT_PCT
             row["result"] = "ok" if passed else "missed"
