@@ -3,6 +3,7 @@ import concurrent.futures
 import csv
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -317,13 +318,29 @@ def commit():
     return (result.stdout.strip() or "unknown") + ("+changes" if dirty else "")
 
 
+def recorded(path):
+    """The note lines and rows of a results file, or none."""
+    if not path.is_file():
+        return [], []
+    lines = path.read_text().splitlines()
+    notes = [line[2:] for line in lines if line.startswith("# ")]
+    return notes, list(csv.DictReader(line for line in lines if not line.startswith("#")))
+
+
 def write_rows(path, fields, rows, note):
+    """Writes rows under their note, keeping the rows and notes of the corners that this run left out."""
+    corners = {row["corner"] for row in rows}
+    notes, earlier = recorded(path)
+    covered = [re.findall(r"corners ([a-z ]+),", text) for text in notes]
+    notes = [text for text, found in zip(notes, covered) if not (found and set(found[0].split()) <= corners)]
+    kept = [row for row in earlier if row["corner"] not in corners]
+    order = list(CORNERS)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {note}\n")
+        handle.write("".join(f"# {text}\n" for text in [*notes, note]))
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
-        for row in rows:
+        for row in sorted(kept + rows, key=lambda row: order.index(row["corner"]) if row["corner"] in order else 9):
             writer.writerow({field: row.get(field, "") for field in fields})
 
 
@@ -455,6 +472,8 @@ def main(argv=None):
         waits["FIRST_WAIT"] = args.first_wait
     if args.step_wait is not None:
         waits["STEP_WAIT"] = args.step_wait
+    path = pathlib.Path(args.csv) if args.csv else path
+    version = commit()
 
     # at most two ngspice runs side by side
     with concurrent.futures.ThreadPoolExecutor(max(1, min(2, args.jobs))) as pool:
@@ -463,13 +482,19 @@ def main(argv=None):
                    for corner in args.corners]
         rows = [row for future in futures for row in future.result()]
 
+    # a measurement again keeps the bench time of the run that it measures
+    if not args.simulate:
+        earlier = {(row["corner"], row[fields[1]]): row for row in recorded(path)[1]}
+        for row in rows:
+            row["bench_s"] = earlier.get((row["corner"], row[fields[1]]), {}).get("bench_s", "")
+
     for row in rows:
         print(", ".join(f"{field} = {row.get(field, '')}" for field in fields))
-    note = (f"benches/sar_cold_start.py {args.job} at commit {commit()}, corners {' '.join(args.corners)}, "
+    note = (f"benches/sar_cold_start.py {args.job} at commit {version}, corners {' '.join(args.corners)}, "
             f"extracted chain, maximum step {args.max_step_ns:g} ns, times from the start of the run, "
             + ("" if args.simulate else "measured again from the runs in build, ")
             + ", ".join(f"{key} {value}" for key, value in waits.items()))
-    write_rows(pathlib.Path(args.csv) if args.csv else path, fields, rows, note)
+    write_rows(path, fields, rows, note)
     return 0 if all(row["result"] == "ok" for row in rows) else 1
 
 

@@ -151,3 +151,16 @@ def test_truncated_pulse_is_not_measured():
     result = bench.range_step(step_case("truncated"), VDD, CHANGE, UNTIL, 30e-6, FAST_NS * 1e-9)
     assert result["rise"] == pytest.approx(100 * (1002 / FAST_NS - 1), abs=1e-3)
     assert result["fall"] == pytest.approx(100 * (952 / FAST_NS - 1), abs=1e-3)
+
+
+# results file
+
+def test_rows_of_other_corners_are_kept(tmp_path):
+    path = tmp_path / "results.csv"
+    fields = ("corner", "range", "result")
+    bench.write_rows(path, fields, [{"corner": "ss", "range": "slow", "result": "ok"}], "run, corners ss, waits")
+    bench.write_rows(path, fields, [{"corner": "tt", "range": "slow", "result": "missed"}], "run, corners tt, waits")
+    bench.write_rows(path, fields, [{"corner": "ss", "range": "slow", "result": "failed"}], "again, corners ss, x")
+    notes, rows = bench.recorded(path)
+    assert notes == ["run, corners tt, waits", "again, corners ss, x"]
+    assert [(row["corner"], row["result"]) for row in rows] == [("tt", "missed"), ("ss", "failed")]
