@@ -267,6 +267,11 @@ def run_timed(folder, name, text, failure=failure_of):
     return checked(folder, name, failure)
 
 
+def run_seconds(folder, name):
+    # the wall time of a kept run, from its deck to the record of its CPU time
+    return (folder / f"{name}.cpu").stat().st_mtime - (folder / f"{name}.sp").stat().st_mtime
+
+
 def checked(folder, name, failure=failure_of):
     """The CPU seconds of a finished run, once its log shows no failure."""
     try:
@@ -294,11 +299,11 @@ class TimedLine(Line):
     """The line benches' stand-in search, with the CPU time of its runs added up."""
 
     cpu = 0.0
-    simulate = True
+    fresh = True
 
     def run_deck(self, run, name, text):
         try:
-            finished = not self.simulate and (run / f"{name}.cpu").is_file()
+            finished = not self.fresh and (run / f"{name}.cpu").is_file()
             self.cpu += checked(run, name) if finished else run_timed(run, name, text)
         except SimulationError as error:
             return str(error)
@@ -307,7 +312,7 @@ class TimedLine(Line):
 
 def settled_code(header, vdd, folder, range_name, simulate=True):
     line = TimedLine(header, vdd, folder, range_name, 1)
-    line.simulate = simulate
+    line.fresh = simulate
     return line.search(), line.cpu
 
 
@@ -366,6 +371,7 @@ def cold_start(corner, folder, waits, max_step_ns, simulate=True):
         change, stop = cold_times(waits)
         if not simulate:
             cpu = checked(folder, name, failure)
+            begin -= run_seconds(folder, name)
         elif waits == DEFAULT_WAITS:
             image = compile_logic(folder / "logic", "trim_sar_cosim", [WRAPPER, TRIM_SAR])
             cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns), failure)
@@ -416,6 +422,7 @@ def range_steps(corner, folder, waits, max_step_ns, simulate=True):
             cpu = run_timed(folder, name, step_deck(name, header, vdd, image, waits, max_step_ns), failure)
         else:
             cpu = checked(folder, name, failure)
+            begin -= run_seconds(folder, name)
         nodes = ("done", "in_ext", "out", "out_ext", *TRIM_NODES)
         table = read_table(folder / f"{name}.txt", [f"v({node})" for node in nodes])
         done = first_rise(table["time"], table["v(done)"], vdd)
@@ -482,11 +489,6 @@ def main(argv=None):
                    for corner in args.corners]
         rows = [row for future in futures for row in future.result()]
 
-    # a measurement again keeps the bench time of the run that it measures
-    if not args.simulate:
-        earlier = {(row["corner"], row[fields[1]]): row for row in recorded(path)[1]}
-        for row in rows:
-            row["bench_s"] = earlier.get((row["corner"], row[fields[1]]), {}).get("bench_s", "")
 
     for row in rows:
         print(", ".join(f"{field} = {row.get(field, '')}" for field in fields))

@@ -164,3 +164,7 @@ def test_rows_of_other_corners_are_kept(tmp_path):
     notes, rows = bench.recorded(path)
     assert notes == ["run, corners tt, waits", "again, corners ss, x"]
     assert [(row["corner"], row["result"]) for row in rows] == [("tt", "missed"), ("ss", "failed")]
+
+
+def test_timed_line_keeps_the_line_methods():
+    assert callable(bench.TimedLine.simulate) and callable(bench.TimedLine.search)
