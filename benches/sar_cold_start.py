@@ -51,6 +51,7 @@ CHANGE_AFTER_RISE_NS = 600.0
 # whole harvester pulses passed before each change and after each hold
 PULSES_PASSED = 2
 DELAY_LIMIT_PCT = 5.0
+CODE_LIMIT = 1
 # an out_ext edge is the line's own when it lies within the bridge edges of an OUT edge
 EDGE_MATCH_NS = 20.0
 
@@ -396,7 +397,9 @@ def cold_start(corner, folder, waits, max_step_ns, simulate=True):
                         "settled_cpu_s": f"{search_cpu:.0f}"})
         late = reversal(folder, name)
         for row in rows:
-            row["result"] = f"failed: {late}" if late else "ok"
+            row["result"] = "ok" if abs(row["difference"]) <= CODE_LIMIT else "missed"
+            if late:
+                row["result"] = f"failed: {late}"
     except (SimulationError, MeasurementError, CosimError) as error:
         for row in rows:
             if "result" not in row:
