@@ -300,12 +300,14 @@ class TimedLine(Line):
     """The line benches' stand-in search, with the CPU time of its runs added up."""
 
     cpu = 0.0
+    kept_seconds = 0.0
     fresh = True
 
     def run_deck(self, run, name, text):
         try:
             finished = not self.fresh and (run / f"{name}.cpu").is_file()
             self.cpu += checked(run, name) if finished else run_timed(run, name, text)
+            self.kept_seconds += run_seconds(run, name) if finished else 0.0
         except SimulationError as error:
             return str(error)
         return None
@@ -314,7 +316,7 @@ class TimedLine(Line):
 def settled_code(header, vdd, folder, range_name, simulate=True):
     line = TimedLine(header, vdd, folder, range_name, 1)
     line.fresh = simulate
-    return line.search(), line.cpu
+    return line.search(), line.cpu, line.kept_seconds
 
 
 def commit():
@@ -392,7 +394,9 @@ def cold_start(corner, folder, waits, max_step_ns, simulate=True):
                         "cosim_cpu_s": f"{cpu:.0f}"})
 
         for row in rows:
-            code, search_cpu = settled_code(header, vdd, folder / f"settled_{row['range']}", row["range"], simulate)
+            code, search_cpu, kept = settled_code(header, vdd, folder / f"settled_{row['range']}", row["range"],
+                                                  simulate)
+            begin -= kept
             row.update({"settled_code": code, "difference": row["cold_start_code"] - code,
                         "settled_cpu_s": f"{search_cpu:.0f}"})
         late = reversal(folder, name)
