@@ -2,8 +2,10 @@ CORNER ?= tt
 RANGE ?= slow
 TRIM ?= auto
 PYTHON ?= python3
+CORNERS ?= tt ss ff
 
-.PHONY: sim trim test review crossings fit bias-loop mismatch-fast check signoff layout extract pex model-check model-fit record datasheet
+.PHONY: sim trim test review crossings fit bias-loop mismatch-fast check signoff layout extract pex model-check model-fit \
+	record datasheet cold-start range-step
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -74,6 +76,13 @@ model-fit: extract
 model-check: extract
 	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
 	$(PYTHON) benches/model_line.py --range $(RANGE) --corner $(CORNER)
+
+# trim_sar in d_cosim around the extracted transistor line, from a cold start and through a range step
+cold-start: extract
+	$(PYTHON) benches/sar_cold_start.py cold-start --corners $(CORNERS)
+
+range-step: extract
+	$(PYTHON) benches/sar_cold_start.py range-step --corners $(CORNERS)
 
 # the figures of the last whole sign-off run into runs/signoff, for the commit that was run (COMMIT=...)
 record:
