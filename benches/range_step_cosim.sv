@@ -5,7 +5,7 @@ module range_step_cosim #(
     parameter real PERIOD     = 96.3,
     parameter int  FIRST_WAIT = 6000,
     parameter int  STEP_WAIT  = 800,
-    parameter int  SETTLE     = 2500
+    parameter int  SETTLE     = 3500
 ) (
     input  logic [3:0]  pins_in,
     output logic [14:0] pins_out

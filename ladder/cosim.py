@@ -16,9 +16,11 @@ WRAPPER_OUTPUTS = ("in_line", "trim0", "trim1", "trim2", "trim3", "trim4", "trim
                    "sel0", "sel1", "sel2", "sel3", "out_ext", "busy", "done")
 EDGE_NS = 2.0
 COMPILE_TIMEOUT_S = 120
-# icarus may run ahead of a timestep that ngspice then rejects; the shim reports it and waits, which is
-# harmless while the step lost is below half the bridges' edges and far below the clock period
-REVERSAL_LIMIT_S = 1e-9
+# icarus may run ahead of a timestep that ngspice then rejects; the shim reports it and waits. A reversal moves an
+# input event against the bench clock by at most its own length, so under a ninth of the 96.3 ns period it can
+# only move a sample of tap 16 whose edge lies that close to the sampling edge, under 0.3 % of the slow count
+# and 1.1 % of the fast, half a code at most
+REVERSAL_LIMIT_S = 10e-9
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$")
 
 

@@ -176,3 +176,31 @@ def test_ports_of_trim_sar():
     assert "   * - sel_line" in lines
     width = lines[lines.index("   * - sel_line") + 2]
     assert width.strip() == "- 4"
+
+
+# reference loop table
+
+LOOP_ROWS = [
+    {"corner": "tt", "range": "slow", "unity_khz": "5.699", "phase_margin_deg": "59.1", "gain_db": "45.1",
+     "status": "ok"},
+    {"corner": "tt", "range": "fast", "unity_khz": "5.320", "phase_margin_deg": "76.0", "gain_db": "43.8",
+     "status": "ok"},
+]
+
+
+def test_loop_table_puts_each_range_in_its_columns():
+    text = "\n".join(datasheet.loop_table(LOOP_ROWS))
+    assert text.index("5.70") < text.index("59.1") < text.index("5.32") < text.index("76.0")
+    swapped = "\n".join(datasheet.loop_table(LOOP_ROWS[::-1]))
+    assert swapped == text
+
+
+def test_loop_table_missing_range_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no tt fast"):
+        datasheet.loop_table(LOOP_ROWS[:1])
+
+
+def test_loop_table_failed_run_fails():
+    rows = [dict(LOOP_ROWS[0], status="failed: no crossing"), LOOP_ROWS[1]]
+    with pytest.raises(datasheet.DatasheetError, match="did not run"):
+        datasheet.loop_table(rows)
