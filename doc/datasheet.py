@@ -120,6 +120,32 @@ def read_csv(path):
     return rows
 
 
+def read_noted_csv(path):
+    """A recorded run's table, whose first lines starting with '#' name its generator and settings."""
+    if not path.is_file():
+        raise DatasheetError(f"missing file {path}")
+    lines = path.read_text().splitlines()
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader([line for line in lines if not line.startswith("#")]))
+    if not rows or not notes:
+        raise DatasheetError(f"{path} has no rows or no note of its generator")
+    return notes, rows
+
+
+def cold_table(rows):
+    body = [[row["corner"], row["range"], row["cold_start_code"] or "-", row["settled_code"] or "-",
+             row["done_ms"] or "-", row["result"]] for row in rows]
+    return list_table(["Corner", "Range", "Code from a cold start", "Code on the settled line", "Done (ms)",
+                       "Result"], body, [10, 10, 15, 15, 10, 40])
+
+
+def step_table(rows):
+    body = [[row["corner"], row["direction"], row["rise_err_pct"] or "-", row["fall_err_pct"] or "-",
+             row["truncated"] or "-", row["hold_us"] or "-", row["result"]] for row in rows]
+    return list_table(["Corner", "Change", "First pulse, rise (%)", "First pulse, fall (%)", "Truncated pulse",
+                       "Hold (us)", "Result"], body, [10, 14, 12, 12, 10, 10, 32])
+
+
 def number(text, where):
     try:
         value = float(text)
@@ -772,6 +798,16 @@ def document(inputs):
         "at code 16 at the locked corners and the crossings (runs/bias_loop.csv, make bias-loop, schematic).",
         "",
         *loop_table(inputs["loop"]),
+        "trim_sar runs in d_cosim around the transistor line (extracted chain) from a cold start, with VDD and "
+        "IREF ramped from zero, and its code is compared with the line benches' search on the settled line "
+        "(runs/sar_cold_start.csv, make cold-start). The same set-up changes range_ext while IN runs after a "
+        "shorter search and watches out_ext (runs/range_step.csv, make range-step). Each file's notes give the "
+        "commit and the waits:",
+        "",
+        *[f"- {note}" for note in inputs["cold"][0] + inputs["step"][0]],
+        "",
+        *cold_table(inputs["cold"][1]),
+        *step_table(inputs["step"][1]),
         "Design benches",
         "~~~~~~~~~~~~~~",
         "",
@@ -813,6 +849,7 @@ def gather(signoff=SIGNOFF, runs=RUNS):
         "tables": tables, "figures": model_figures(read_csv(signoff / "model.csv")),
         "crossings": read_csv(runs / "crossings.csv"), "review": read_csv(runs / "review.csv"),
         "loop": read_csv(runs / "bias_loop.csv"),
+        "cold": read_noted_csv(runs / "sar_cold_start.csv"), "step": read_noted_csv(runs / "range_step.csv"),
         "mismatch": mismatch_row(runs / "mismatch_fast.csv", limits), "fit": fit_row(runs / "fit.txt"),
     }
 

@@ -471,8 +471,11 @@ Co-simulation with Icarus
 d_cosim lists the bits of a Verilog vector top bit first, as Verilog concatenates them, so ladder/cosim.py writes
 the instance's node lists reversed from the bit-0-first lists that the benches keep. When ngspice rejects a time
 step after Icarus has already run up to it, the Icarus shim prints 'Error: time reversal (a->b)' and waits for
-ngspice. The reversals seen were 0.4 ns or less, below half the bridges' 2 ns edges and far below the clock's
-half period, so the co-simulation benches accept those under 1 ns and fail on larger ones and on every other error.
+ngspice. Around the line model the reversals were 0.4 ns or less, and around the transistor line, whose steps
+reach 10 ns, up to 7.1 ns. A reversal moves an input event against the bench clock by at most its length, so
+under a ninth of the 96.3 ns period it can only move a sample of tap 16 whose edge lies that close to the
+sampling edge, under 0.3 % of the slow count and 1.1 % of the fast. The co-simulation benches accept reversals
+under 10 ns and fail on larger ones and on every other error.
 
 Model away from the fitted code
 -------------------------------

@@ -222,8 +222,8 @@ Findings
      - a settle time sized from one direction releases OUT about 70 us early after a range change
      - step RANGE both ways in the bias_step bench and take the longer settle time for trim_sar's hold
      - bias_step bench in both directions at tt, ss and ff
-     - 213 us fast to slow and 141 us slow to fast at ss (a transient run of the whole line made for this reading, not kept as a bench)
-     - open
+     - from fast to slow the bias settles to a quarter LSB in 229, 216 and 285 us at tt, ss and ff, from slow to fast in 141, 142 and 161 us (bias_step bench, runs/review.csv); trim_sar's hold is now 3500 clocks (337 us)
+     - fixed
    * - W2
      - the follower and the reference form a loop (DC loop gain 33 to 48, unity gain at 4.4 to 6.5 kHz), while the plan says no block has a feedback amplifier or self-biased loop, so no row shows its stability or start-up
      - a sign-off coverage gap, no failure found

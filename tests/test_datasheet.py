@@ -204,3 +204,23 @@ def test_loop_table_failed_run_fails():
     rows = [dict(LOOP_ROWS[0], status="failed: no crossing"), LOOP_ROWS[1]]
     with pytest.raises(datasheet.DatasheetError, match="did not run"):
         datasheet.loop_table(rows)
+
+
+# recorded co-simulation runs
+
+def test_noted_csv(tmp_path):
+    path = tmp_path / "cold.csv"
+    path.write_text("# benches/sar_cold_start.py cold-start at commit abc1234\ncorner,range,cold_start_code,"
+                    "settled_code,difference,done_ms,bench_s,cosim_cpu_s,settled_cpu_s,result\n"
+                    "tt,slow,12,12,0,3.9,100,90,10,ok\nss,slow,,,,,50,,,failed: timestep too small\n")
+    notes, rows = datasheet.read_noted_csv(path)
+    assert notes == ["benches/sar_cold_start.py cold-start at commit abc1234"]
+    text = "\n".join(datasheet.cold_table(rows))
+    assert text.index("tt") < text.index("ok") < text.index("ss") < text.index("failed: timestep too small")
+
+
+def test_noted_csv_without_note_fails(tmp_path):
+    path = tmp_path / "cold.csv"
+    path.write_text("corner,range\ntt,slow\n")
+    with pytest.raises(datasheet.DatasheetError, match="no note"):
+        datasheet.read_noted_csv(path)
