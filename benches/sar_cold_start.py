@@ -23,7 +23,6 @@ from ladder.schedule import edges_pwl, pwl  # noqa: E402
 from ladder.waveform import MeasurementError, crossings, read_table  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "chain_merged.spice"
-STEP_WRAPPER = ROOT / "benches" / "range_step_cosim.sv"
 COLD_CSV = ROOT / "runs" / "sar_cold_start.csv"
 STEP_CSV = ROOT / "runs" / "range_step.csv"
 
@@ -375,11 +374,8 @@ def cold_start(corner, folder, waits, max_step_ns, simulate=True):
         if not simulate:
             cpu = checked(folder, name, failure)
             begin -= run_seconds(folder, name)
-        elif waits == DEFAULT_WAITS:
-            image = compile_logic(folder / "logic", "trim_sar_cosim", [WRAPPER, TRIM_SAR])
-            cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns), failure)
         else:
-            image = compile_logic(folder / "logic", "range_step_cosim", [STEP_WRAPPER, TRIM_SAR], waits)
+            image = compile_logic(folder / "logic", "trim_sar_cosim", [WRAPPER, TRIM_SAR], waits)
             cpu = run_timed(folder, name, cold_deck(name, header, vdd, image, waits, max_step_ns), failure)
         table = read_table(folder / f"{name}.txt", ["v(done)", *[f"v({node})" for node in TRIM_NODES]])
         done = first_rise(table["time"], table["v(done)"], vdd)
@@ -425,7 +421,7 @@ def range_steps(corner, folder, waits, max_step_ns, simulate=True):
         header, vdd = prepare(corner, folder, simulate)
         start, *changes, stop = step_times(waits)
         if simulate:
-            image = compile_logic(folder / "logic", "range_step_cosim", [STEP_WRAPPER, TRIM_SAR], waits)
+            image = compile_logic(folder / "logic", "trim_sar_cosim", [WRAPPER, TRIM_SAR], waits)
             cpu = run_timed(folder, name, step_deck(name, header, vdd, image, waits, max_step_ns), failure)
         else:
             cpu = checked(folder, name, failure)

@@ -50,7 +50,7 @@ def run_testbench(top, folder, design=DESIGN):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
     sources = [str(LOGIC / f"{top}.sv"), *map(str, design)]
-    run_tool(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *sources], folder,
+    run_tool(["iverilog", "-g2012", "-Wall", "-I", str(LOGIC), "-s", top, "-o", str(image), *sources], folder,
              folder / f"{top}_compile.log")
     output = run_tool(["vvp", "-n", str(image)], folder, folder / f"{top}.log")
     return output

@@ -1,8 +1,12 @@
 `timescale 1ns / 1ps
 
-// trim_sar as the top of an ngspice d_cosim instance, with one input and one output vector
+// trim_sar as the top of an ngspice d_cosim instance, with one input and one output vector;
+// the waits default to trim_sar's own, and a bench may shorten them
 module trim_sar_cosim #(
-    parameter real PERIOD = 96.3
+    parameter real PERIOD     = 96.3,
+    parameter int  FIRST_WAIT = 6000,
+    parameter int  STEP_WAIT  = 800,
+    parameter int  SETTLE     = 3500
 ) (
     input  logic [3:0]  pins_in,
     output logic [14:0] pins_out
@@ -16,7 +20,11 @@ module trim_sar_cosim #(
     // bench clock
     always #(PERIOD / 2) clk = ~clk;
 
-    trim_sar dut (
+    trim_sar #(
+        .FIRST_WAIT(FIRST_WAIT),
+        .STEP_WAIT(STEP_WAIT),
+        .SETTLE(SETTLE)
+    ) dut (
         .clk,
         .rst_n(pins_in[0]),
         .range_ext(pins_in[1]),

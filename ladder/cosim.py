@@ -35,7 +35,7 @@ def compile_logic(folder, top, sources, parameters=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = (folder / top).resolve()
-    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)]
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "logic"), "-s", top, "-o", str(image)]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     command += [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_TIMEOUT_S)

@@ -50,10 +50,7 @@ module tb_sar_model #(
         .trim, .trimh, .range_line, .in_line, .sel_line, .out_ext, .busy, .done
     );
 
-    task automatic fail(input string what);
-        failures++;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
-    endtask
+    `include "tb_tasks.svh"
 
     // harvester input, high for twice tap 16's slow delay every 21.7 us, off the clock grid, so that
     // the line's nodes settle between edges as the line's specification assumes
@@ -88,28 +85,6 @@ module tb_sar_model #(
         if (!busy && in_line !== in_ext) fail("in_line does not follow in_ext");
         if (!busy && out_ext !== tap) fail("out_ext does not follow tap");
     end
-
-    task automatic clocks(input int count);
-        repeat (count) @(posedge clk);
-    endtask
-
-    task automatic wait_done(input string what);
-        int count = 0;
-        while (!done && count < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            count++;
-        end
-        if (!done) fail({what, ": search never done"});
-    endtask
-
-    task automatic wait_idle(input string what);
-        int count = 0;
-        while (busy && count < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            count++;
-        end
-        if (busy) fail({what, ": still busy"});
-    endtask
 
     function automatic bit near(input logic [4:0] code, input int best);
         return int'(code) - best <= 1 && best - int'(code) <= 1;
@@ -170,13 +145,6 @@ module tb_sar_model #(
         wait_idle(what);
         check_applied(what);
         check_pass(what);
-    endtask
-
-    task automatic reset_pulse();
-        #(PERIOD * 0.3);
-        rst_n = 1'b0;
-        #(PERIOD * 3.7);
-        rst_n = 1'b1;
     endtask
 
     task automatic run_from(input bit start_range);

@@ -44,10 +44,7 @@ module tb_trim_sar;
         .in_line, .trim, .trimh, .range_line, .best_slow, .best_fast, .tap
     );
 
-    task automatic fail(input string what);
-        failures++;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
-    endtask
+    `include "tb_tasks.svh"
 
     // harvester input, 1 us high every 10.7 us, off the clock grid
     initial forever begin
@@ -79,28 +76,6 @@ module tb_trim_sar;
         if (!busy && out_ext !== tap) fail("out_ext does not follow tap");
         if (done && sel_line !== sel_ext) fail("sel_line does not follow sel_ext");
     end
-
-    task automatic clocks(input int count);
-        repeat (count) @(posedge clk);
-    endtask
-
-    task automatic wait_done(input string what);
-        int count = 0;
-        while (!done && count < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            count++;
-        end
-        if (!done) fail({what, ": search never done"});
-    endtask
-
-    task automatic wait_idle(input string what);
-        int count = 0;
-        while (busy && count < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            count++;
-        end
-        if (busy) fail({what, ": still busy"});
-    endtask
 
     task automatic check_code(input string what);
         int best, error;
@@ -147,13 +122,6 @@ module tb_trim_sar;
         wait_idle(what);
         check_code(what);
         check_pass(what);
-    endtask
-
-    task automatic reset_pulse();
-        #(PERIOD * 0.3);
-        rst_n = 1'b0;
-        #(PERIOD * 3.7);
-        rst_n = 1'b1;
     endtask
 
     task automatic run_case(input int slow, input int fast, input bit start_range);

@@ -88,3 +88,13 @@ def test_instance_without_ports_fails():
     from ladder.cosim import CosimError
     with pytest.raises(CosimError):
         logic_lines("/x/image", [], ["p"], 1.2)
+
+
+def test_wrapper_waits_are_trim_sar_defaults():
+    import re
+    from ladder.cosim import TRIM_SAR, WRAPPER
+    pattern = r"parameter\s+int\s+{}\s*=\s*(\d+)"
+    for name in ("FIRST_WAIT", "STEP_WAIT", "SETTLE"):
+        own = re.findall(pattern.format(name), TRIM_SAR.read_text())
+        wrapper = re.findall(pattern.format(name), WRAPPER.read_text())
+        assert len(own) == 1 and own == wrapper, name

@@ -168,3 +168,10 @@ def test_rows_of_other_corners_are_kept(tmp_path):
 
 def test_timed_line_keeps_the_line_methods():
     assert callable(bench.TimedLine.simulate) and callable(bench.TimedLine.search)
+
+
+def test_default_waits_are_trim_sar_defaults():
+    text = (ROOT / "logic" / "trim_sar.sv").read_text()
+    for name, value in bench.DEFAULT_WAITS.items():
+        assert re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text) == [str(value)], name
+    assert bench.SHORT_WAITS["SETTLE"] == bench.DEFAULT_WAITS["SETTLE"]
