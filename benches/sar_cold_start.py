@@ -295,6 +295,20 @@ def reversal(folder, name):
     return cosim_failure((folder / f"{name}.log").read_text(), lambda _: None)
 
 
+def failed(rows, reason, every=False):
+    # a reason marks the rows still without a result, or every row
+    if reason:
+        for row in rows:
+            if every or "result" not in row:
+                row["result"] = f"failed: {reason}"
+
+
+def timed(rows, begin):
+    for row in rows:
+        row["bench_s"] = f"{time.time() - begin:.0f}"
+    return rows
+
+
 class TimedLine(Line):
     """The line benches' stand-in search, with the CPU time of its runs added up."""
 
@@ -395,18 +409,12 @@ def cold_start(corner, folder, waits, max_step_ns, simulate=True):
             begin -= kept
             row.update({"settled_code": code, "difference": row["cold_start_code"] - code,
                         "settled_cpu_s": f"{search_cpu:.0f}"})
-        late = reversal(folder, name)
         for row in rows:
             row["result"] = "ok" if abs(row["difference"]) <= CODE_LIMIT else "missed"
-            if late:
-                row["result"] = f"failed: {late}"
+        failed(rows, reversal(folder, name), every=True)
     except (SimulationError, MeasurementError, CosimError) as error:
-        for row in rows:
-            if "result" not in row:
-                row["result"] = f"failed: {error}"
-    for row in rows:
-        row["bench_s"] = f"{time.time() - begin:.0f}"
-    return rows
+        failed(rows, error)
+    return timed(rows, begin)
 
 
 # range step
@@ -445,17 +453,10 @@ def range_steps(corner, folder, waits, max_step_ns, simulate=True):
             passed = step["held"] and not step["truncated"] and max(
                 abs(step["rise"]), abs(step["fall"])) <= DELAY_LIMIT_PCT
             row["result"] = "ok" if passed else "missed"
-        late = reversal(folder, name)
-        for row in rows:
-            if late:
-                row["result"] = f"failed: {late}"
+        failed(rows, reversal(folder, name), every=True)
     except (SimulationError, MeasurementError, CosimError) as error:
-        for row in rows:
-            if "result" not in row:
-                row["result"] = f"failed: {error}"
-    for row in rows:
-        row["bench_s"] = f"{time.time() - begin:.0f}"
-    return rows
+        failed(rows, error)
+    return timed(rows, begin)
 
 
 JOBS = {
