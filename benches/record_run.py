@@ -223,6 +223,18 @@ def run_summary(report_path, commit):
     return "\n".join(lines) + "\n"
 
 
+def ci_summary(path):
+    """The duration (s) and the CPU time of every process (min) that .ci/run prints at its end."""
+    text = read_text(path)
+    duration = re.findall(r"^ci duration: (\d+) s$", text, re.M)
+    cpu = re.findall(r"^ci cpu time \(user, system\): (\d+)m([\d.]+)s (\d+)m([\d.]+)s$", text, re.M)
+    if len(duration) != 1 or len(cpu) != 1:
+        raise RecordError(f"{path} has {len(duration)} duration and {len(cpu)} CPU time lines, expected one each")
+    user_min, user_s, system_min, system_s = cpu[0]
+    minutes = int(user_min) + float(user_s) / 60 + int(system_min) + float(system_s) / 60
+    return [f"ci_seconds = {duration[0]}", f"ci_cpu_minutes = {minutes:.1f}"]
+
+
 def git_commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
@@ -239,17 +251,21 @@ def write_csv(path, columns, rows):
                              for name, value in row.items()})
 
 
-def record(run, output, commit, corners):
+def record(run, output, commit, corners, ci_log=None):
     # copied byte for byte, since signoff writes it with CRLF line ends
     values = read_values(run / "spec" / "values.csv")
+    table = read_text(run / "spec" / "table.md")
     taps, model = collect(run, corners)
     summary = run_summary(run / "report.json", commit)
+    if ci_log is not None:
+        summary += "\n".join(ci_summary(ci_log)) + "\n"
 
     output.mkdir(parents=True, exist_ok=True)
     (output / "values.csv").write_bytes(values)
     write_csv(output / "taps.csv", ["range", "corner", "state", "code", "trimh", "tap", *TAP_COLUMNS], taps)
     write_csv(output / "model.csv", ["range", "corner", "name", "value"], model)
     (output / "run.txt").write_text(summary)
+    (output / "table.md").write_text(table)
     return len(taps), len(model)
 
 
@@ -258,11 +274,12 @@ def main(argv=None):
     parser.add_argument("--run", type=pathlib.Path, default=RUN)
     parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
     parser.add_argument("--commit")
+    parser.add_argument("--ci-log", type=pathlib.Path, help="the output of the .ci/run that made the run")
     args = parser.parse_args(argv)
 
     try:
         commit = args.commit or git_commit()
-        tap_rows, model_rows = record(args.run, args.out, commit, corners_of())
+        tap_rows, model_rows = record(args.run, args.out, commit, corners_of(), args.ci_log)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -625,6 +625,9 @@ def document(inputs):
     slow_code, fast_code = typical_code("slow"), typical_code("fast")
     seconds = run.get("checks_seconds")
     duration = f" after {float(seconds):.0f} s of checks" if seconds else ""
+    if run.get("ci_seconds") and run.get("ci_cpu_minutes"):
+        duration += (f", in a .ci/run of {float(run['ci_seconds']):.0f} s and {float(run['ci_cpu_minutes']):.0f} "
+                     "minutes of CPU")
     typical_text = (f"The typical code is {slow_code} in both ranges." if slow_code == fast_code else
                     f"The typical code is {slow_code} in the slow range and {fast_code} in the fast range.")
 

@@ -11,7 +11,7 @@ fix or the reason for none, the run that covers it, its latest figure and its st
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
 its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
 the passive crossings are `make crossings` (runs/crossings.csv, run on the extracted chain of the redesign), and the
-sign-off figures are from `signoff run signoff/gyre_ladder.toml` (runs/signoff_table.md).
+sign-off figures are from `signoff run signoff/gyre_ladder.toml` (runs/signoff/, `make record`).
 
 Findings
 --------

@@ -25,6 +25,7 @@ def make_run(folder, corners=CORNERS, report=None):
     spec_folder = folder / "spec"
     spec_folder.mkdir(parents=True)
     (spec_folder / "values.csv").write_bytes(VALUES)
+    (spec_folder / "table.md").write_text("| Row | Limit |\n|---|---|\n")
     logs = {"line_slow": "record_line_slow.log", "line_fast": "record_line_fast.log",
             "model_slow": "record_model_slow.log", "model_fast": "record_model_slow.log"}
     for corner in corners:
@@ -167,3 +168,32 @@ def test_main_reports_an_error(tmp_path, capsys):
     assert record_run.main(["--run", str(tmp_path / "nothing"), "--out", str(tmp_path / "out"),
                             "--commit", "abc1234"]) == 1
     assert "error: missing file" in capsys.readouterr().err
+
+
+# the .ci/run output
+
+def test_ci_log_known_answer(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("SIGNOFF OPEN gyre_ladder\nci duration: 2526 s\nci cpu time (user, system): 194m41.017s 5m41.648s\n")
+    assert record_run.ci_summary(log) == ["ci_seconds = 2526", "ci_cpu_minutes = 200.4"]
+    run = make_run(tmp_path / "run")
+    record_run.record(run, tmp_path / "out", "abc1234", CORNERS, log)
+    text = (tmp_path / "out" / "run.txt").read_text()
+    assert "ci_seconds = 2526\n" in text and "ci_cpu_minutes = 200.4\n" in text
+    assert (tmp_path / "out" / "table.md").read_text().startswith("| Row |")
+
+
+@pytest.mark.parametrize("text", ["", "ci duration: 2526 s\n", "ci duration: x s\nci cpu time (user, system): 1m0s 0m0s\n",
+                                  "ci duration: 1 s\nci duration: 2 s\nci cpu time (user, system): 1m0s 0m0s\n"])
+def test_ci_log_garbled_fails(tmp_path, text):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    with pytest.raises(RecordError):
+        record_run.ci_summary(log)
+
+
+def test_missing_table_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "table.md").unlink()
+    with pytest.raises(RecordError, match="missing file"):
+        record_run.record(run, tmp_path / "out", "abc1234", CORNERS)

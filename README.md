@@ -41,18 +41,20 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 2502eec, with the chain extracted from its
-layout (fingers merged) and the other blocks as schematics (runs/signoff_table.md). It ended SIGNOFF OPEN after
-2016 s and 167 minutes of CPU on 8 cores. `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+The last whole sign-off run was `.ci/run` on a clean clone of commit 54ba1d4, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 2526 s and 200 minutes
+of CPU on 8 cores, while other runs shared the machine, and its figures are recorded in runs/signoff/ (`make record`) and tabled with their views in
+doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
-all three planted faults of signoff/gyre_ladder.toml were caught.
+all four planted faults of signoff/gyre_ladder.toml were caught.
 
 | planted fault | patch | caught by |
 |---|---|---|
 | a VCTRLN gate line of the NMOS starver rows cut halfway along the chain | tests/faults/cut_vctrln.patch | LVS (chain.toml) |
 | out_schmitt's input starvers tied to the rails | tests/faults/schmitt_unstarved.patch | power_slow |
-| c15's starvers left at their sizes from before the doubling, which also moves the model's tap 16 | tests/faults/c15_single_finger.patch | function_tt |
+| TRIM4's leg drawn at the size of TRIM3's, which the model, with the design's binary weights, does not follow | tests/faults/dac_trim4_half.patch | model_slow (ff) |
 | trimh left out of trim_sar's reset | tests/faults/sar_trimh_unreset.patch | sar_reset |
+| the falling trials of the search read tap 16 with the rising trials' polarity | tests/faults/sar_fall_polarity.patch | sar_bench |
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -62,18 +64,24 @@ all three planted faults of signoff/gyre_ladder.toml were caught.
 | step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.1 to 27.1 % | 17.9 to 20.4 % |
 | mismatch of tap 16, sigma over mean, 30 samples | 3 % | 1.97 % rise, 2.76 % fall | | |
 | line power, 100 kHz | 300 nW | 246 nW | | |
-| trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 12.1 % (code 4) | 20.3 % (code 31) |
-| trim_fast, after trim (pending) | 5 % | 8.1 % (code 9) | 12.6 % (code 4) | 12.6 % (code 24) |
+| trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 10.1 % (code 2) | 21.7 % (code 30) |
+| trim_fast, after trim (pending) | 5 % | 6.1 % (code 8) | 17.7 % (code 2) | 12.6 % (code 24) |
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
+| model_slow, model's tap 16 against the extracted transistors | 5 % | 0.55 % | 4.46 % | 4.09 % |
+| model_fast, the same in the fast range | 5 % | 1.99 % | 4.08 % | 0.98 % |
+| sar_slow, trim_sar around the model, codes from the model's best | 1 | 0 | 0 | 0 |
+| sar_fast, the same in the fast range | 1 | 1 | 1 | 1 |
+| sar_bench, failures around the models of tt, ss and ff | 0 | 0 | | |
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
-| sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.66 ns, 0.13 ns | | |
-| model_slow, model's tap 16 against the extracted transistors | 5 % | 0.46 % | 4.59 % | 2.42 % |
-| model_fast, the same in the fast range | 5 % | 1.88 % | 3.07 % | 0.80 % |
-| trim search on the model (sar_slow, sar_fast) | 1 code | not built yet | | |
+| sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.67 ns, 0.13 ns | | |
 
-The mismatch bench in the fast range (signoff sim, `make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall)
-(runs/mismatch_fast.csv). The crossings are in runs/crossings.csv (`make crossings`, extracted chain). The figures
-of the first cut and of the redesign before the starvers were doubled are in the history of runs/signoff_table.md.
+The model rows take the worse of two comparisons at each corner, at the code at which the model is fitted (12)
+and at the code that trim_sar settles on around the model. The sar bench runs trim_sar's self-checking testbench
+around the models fitted at tt, ss and ff (runs/model_fit.txt, `make model-fit`). The mismatch bench in the fast
+range (`make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall) (runs/mismatch_fast.csv). The crossings are in
+runs/crossings.csv (`make crossings`, extracted chain), the reference loop's gain in runs/bias_loop.csv (`make
+bias-loop`) and trim_sar around the transistor line from a cold start and through a range step in
+runs/sar_cold_start.csv and runs/range_step.csv (`make cold-start`, `make range-step`).
 
 ## Use
 
