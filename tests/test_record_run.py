@@ -26,8 +26,8 @@ def make_run(folder, corners=CORNERS, report=None):
     spec_folder.mkdir(parents=True)
     (spec_folder / "values.csv").write_bytes(VALUES)
     (spec_folder / "table.md").write_text("| Row | Limit |\n|---|---|\n")
-    logs = {"line_slow": "record_line_slow.log", "line_fast": "record_line_fast.log",
-            "model_slow": "record_model_slow.log", "model_fast": "record_model_slow.log"}
+    logs = {"line_slow": "record_line_slow.txt", "line_fast": "record_line_fast.txt",
+            "model_slow": "record_model_slow.txt", "model_fast": "record_model_slow.txt"}
     for corner in corners:
         for bench, name in logs.items():
             (spec_folder / bench / corner).mkdir(parents=True)
@@ -42,7 +42,7 @@ def make_run(folder, corners=CORNERS, report=None):
 # known tables
 
 def test_line_log_known_answer():
-    mid, trimmed = record_run.parse_line_log(case("record_line_fast.log"), "fast")
+    mid, trimmed = record_run.parse_line_log(case("record_line_fast.txt"), "fast")
     assert (mid["state"], mid["code"], mid["trimh"]) == ("mid", 16, 0)
     assert (trimmed["state"], trimmed["code"], trimmed["trimh"]) == ("trimmed", 9, 1)
     assert sorted(mid["rows"]) == list(range(1, 17))
@@ -53,7 +53,7 @@ def test_line_log_known_answer():
 
 
 def test_model_log_known_answer():
-    figures = record_run.parse_model_log(case("record_model_slow.log"))
+    figures = record_run.parse_model_log(case("record_model_slow.txt"))
     assert figures["tap16_err_pct"] == "4.586"
     assert figures["best_code"] == "3"
     assert figures["search_code"] == "5"
@@ -64,11 +64,11 @@ def test_model_log_known_answer():
 # faults in a table, each of which must stop the record
 
 @pytest.mark.parametrize("name, message", [
-    ("record_line_missing_tap.log", "expected the row of tap 7, found tap 8"),
-    ("record_line_garbled.log", "'23O.7' is not a number"),
-    ("record_line_unparsed.log", "unparsed line 'warning: timestep too small"),
-    ("record_line_swapped.log", "tap 5 rise of 128.8 ns"),
-    ("record_line_no_code.log", "no line 'code = N'"),
+    ("record_line_missing_tap.txt", "expected the row of tap 7, found tap 8"),
+    ("record_line_garbled.txt", "'23O.7' is not a number"),
+    ("record_line_unparsed.txt", "unparsed line 'warning: timestep too small"),
+    ("record_line_swapped.txt", "tap 5 rise of 128.8 ns"),
+    ("record_line_no_code.txt", "no line 'code = N'"),
 ])
 def test_line_log_faults(name, message):
     with pytest.raises(RecordError, match=message.replace("(", r"\(")):
@@ -77,11 +77,11 @@ def test_line_log_faults(name, message):
 
 def test_line_log_of_the_other_range():
     with pytest.raises(RecordError, match="a fast range table in the slow range's log"):
-        record_run.parse_line_log(case("record_line_fast.log"), "slow")
+        record_run.parse_line_log(case("record_line_fast.txt"), "slow")
 
 
 def test_line_log_cut_short():
-    text = "\n".join(case("record_line_fast.log").splitlines()[:30])
+    text = "\n".join(case("record_line_fast.txt").splitlines()[:30])
     with pytest.raises(RecordError, match="expected the row of tap"):
         record_run.parse_line_log(text, "fast")
 
@@ -93,11 +93,11 @@ def test_line_log_empty():
 
 def test_model_log_garbled():
     with pytest.raises(RecordError, match="'4.58.6' is not a number"):
-        record_run.parse_model_log(case("record_model_garbled.log"))
+        record_run.parse_model_log(case("record_model_garbled.txt"))
 
 
 def test_model_log_without_its_figure():
-    text = "\n".join(line for line in case("record_model_slow.log").splitlines()
+    text = "\n".join(line for line in case("record_model_slow.txt").splitlines()
                      if not line.startswith("tap16_err_pct"))
     with pytest.raises(RecordError, match="no line 'tap16_err_pct = number'"):
         record_run.parse_model_log(text)
