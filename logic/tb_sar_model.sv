@@ -131,18 +131,7 @@ module tb_sar_model #(
 
     // range change with in_ext running
     task automatic change_range(input string what);
-        int count = 0;
-        range_ext = ~range_ext;
-        while (range_line !== range_ext && count < 10) begin
-            @(posedge clk);
-            count++;
-        end
-        if (range_line !== range_ext) fail({what, ": range_line never followed"});
-        #1;
-        hold_expected = 1'b1;
-        clocks(SETTLE - 1);
-        hold_expected = 1'b0;
-        wait_idle(what);
+        change_and_hold(what);
         check_applied(what);
         check_pass(what);
     endtask
@@ -167,35 +156,7 @@ module tb_sar_model #(
     // reset during the fast range's third trial
     task automatic run_mid_reset();
         string what = "reset mid-search";
-        realtime release_time;
-        int count = 0;
-        range_ext = 1'b0;
-        launches = 0;
-        reset_pulse();
-        while (!(range_line && launches == 13) && count < TIMEOUT_CLOCKS) begin
-            @(posedge clk);
-            count++;
-        end
-        if (!(range_line && launches == 13)) fail({what, ": third fast trial never came"});
-        clocks(5);
-
-        #(PERIOD * 0.3);
-        rst_n = 1'b0;
-        #1;
-        if (busy !== 1'b1 || done !== 1'b0 || range_line !== 1'b0 || in_line !== 1'b0
-                || trim !== 5'd16 || trimh !== 1'b0 || out_ext !== 1'b0)
-            fail($sformatf("%s: outputs busy %b done %b range %b in %b trim %0d trimh %b out %b",
-                           what, busy, done, range_line, in_line, trim, trimh, out_ext));
-        #(PERIOD * 3.7);
-        rst_n = 1'b1;
-        release_time = $realtime;
-        launches = 0;
-
-        wait_done(what);
-        if (launches != 20) fail($sformatf("%s: %0d trials after the restart, not 20", what, launches));
-        if ($realtime - release_time < SEARCH_CLOCKS * PERIOD)
-            fail($sformatf("%s: done %0.0f ns after release, a whole search is longer",
-                           what, $realtime - release_time));
+        reset_in_search(what);
         check_codes(what);
         harvester_running = 1'b1;
         wait_idle(what);
