@@ -35,9 +35,9 @@ RAMP_NS = 40e3
 RESET_NS = 50e3
 READ_BEFORE_NS = 1e3
 # trim_sar's own waits, and the shorter ones that the range step starts from: the first wait still covers a
-# range step (141 us at tt) and the wait per step is near the 32 us that a trim step takes to a quarter LSB
+# range step up (161 us at ff) and the wait per step a trim step to a quarter LSB (35 us at ff, bias_step bench)
 DEFAULT_WAITS = {"FIRST_WAIT": 6000, "STEP_WAIT": 800, "SETTLE": 3500}
-SHORT_WAITS = {"FIRST_WAIT": 1600, "STEP_WAIT": 300, "SETTLE": 3500}
+SHORT_WAITS = {"FIRST_WAIT": 1800, "STEP_WAIT": 400, "SETTLE": 3500}
 SLOW_COUNT, FAST_COUNT, RETURN_WAIT = 40, 10, 100
 # margin on the search's own length for the reset release and the wait for tap 16 to return
 SEARCH_MARGIN = 1.02
