@@ -296,11 +296,12 @@ def reversal(folder, name):
 
 
 def failed(rows, reason, every=False):
-    # a reason marks the rows still without a result, or every row
+    # a reason marks the rows still without a result, or every row, with the project's paths relative
     if reason:
+        text = str(reason).replace(f"{ROOT}/", "")
         for row in rows:
             if every or "result" not in row:
-                row["result"] = f"failed: {reason}"
+                row["result"] = f"failed: {text}"
 
 
 def timed(rows, begin):
