@@ -132,16 +132,21 @@ def read_noted_csv(path):
     return notes, rows
 
 
+def result_text(text):
+    # a failure names its run folder, shown from the project's build folder
+    return re.sub(r"/\S*/(build/)", r"\1", text)
+
+
 def cold_table(rows):
     body = [[row["corner"], row["range"], row["cold_start_code"] or "-", row["settled_code"] or "-",
-             row["done_ms"] or "-", row["result"]] for row in rows]
+             row["done_ms"] or "-", result_text(row["result"])] for row in rows]
     return list_table(["Corner", "Range", "Code from a cold start", "Code on the settled line", "Done (ms)",
                        "Result"], body, [10, 10, 15, 15, 10, 40])
 
 
 def step_table(rows):
     body = [[row["corner"], row["direction"], row["rise_err_pct"] or "-", row["fall_err_pct"] or "-",
-             row["truncated"] or "-", row["hold_us"] or "-", row["result"]] for row in rows]
+             row["truncated"] or "-", row["hold_us"] or "-", result_text(row["result"])] for row in rows]
     return list_table(["Corner", "Change", "First pulse, rise (%)", "First pulse, fall (%)", "Truncated pulse",
                        "Hold (us)", "Result"], body, [10, 14, 12, 12, 10, 10, 32])
 
@@ -681,8 +686,9 @@ def document(inputs):
         "~~~~~",
         "",
         "RANGE low selects the slow range and RANGE high the fast range, in which 39 of the 52 reference "
-        "units are steered to VDD, so the DAC current is four times larger. The bias takes about 140 us to "
-        "settle after a change of RANGE. trim_sar holds OUT low for that time, as described below.",
+        "units are steered to VDD, so the DAC current is four times larger. The bias takes up to 161 us to "
+        "settle after a change of RANGE from slow to fast and up to 285 us from fast to slow (bias_step bench, "
+        "runs/review.csv). trim_sar holds OUT low for longer than that, as described below.",
         "",
         "Trim",
         "~~~~",

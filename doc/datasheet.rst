@@ -6,7 +6,7 @@ gyre-ladder
 
 gyre-ladder is a nanowatt delay line with sixteen non-inverting taps in a 1.2 geometric progression, built for the inductor on-time of an energy-harvesting power-management chip. It is made in IHP SG13G2 with sg13_lv devices and works from 1.08 to 1.32 V over 0 to 70 C. In the slow range tap 1 is 250 ns and tap 16 is 3851.8 ns. The fast range quadruples the starving current, so each tap is a quarter of its slow value.
 
-The line contains four analog blocks. bias_dac mirrors the bench current into the control voltages VCTRLP and VCTRLN through a 5-bit binary-weighted NMOS mirror. The chain is twenty current-starved cells of one inverter pair each, whose delay is set by the width of their starving devices alone. tap_mux is a 16:1 transmission-gate mux with dummy inputs on the untapped nodes, and out_schmitt is a Schmitt-trigger buffer whose input stage is starved from the same bias. The trim logic trim_sar is SystemVerilog and runs on its own supply.
+The line contains four analog blocks. bias_dac mirrors the bench current into the control voltages VCTRLP and VCTRLN through a 5-bit binary-weighted NMOS mirror. The chain is twenty current-starved cells of one inverter pair each, whose delay is set by the width of their starving devices alone. tap_mux is a 16:1 transmission-gate mux with dummy inputs on the untapped nodes, and out_schmitt is a Schmitt-trigger buffer whose input stage is starved from the same bias. The trim logic trim_sar is synthesisable SystemVerilog placed beside the line.
 
 Pins
 ----
@@ -201,7 +201,7 @@ The characteristics apply with IN driven by an sg13g2_buf_1, OUT loaded by an sg
 Range
 ~~~~~
 
-RANGE low selects the slow range and RANGE high the fast range, in which 39 of the 52 reference units are steered to VDD, so the DAC current is four times larger. The bias takes about 140 us to settle after a change of RANGE. trim_sar holds OUT low for that time, as described below.
+RANGE low selects the slow range and RANGE high the fast range, in which 39 of the 52 reference units are steered to VDD, so the DAC current is four times larger. The bias takes up to 161 us to settle after a change of RANGE from slow to fast and up to 285 us from fast to slow (bias_step bench, runs/review.csv). trim_sar holds OUT low for longer than that, as described below.
 
 Trim
 ~~~~
@@ -211,16 +211,16 @@ The DAC current is IREF (40 + TRIM + TRIMH / 2) / 52 in the slow range and four 
 Start-up search
 ~~~~~~~~~~~~~~~
 
-After reset trim_sar searches the slow range and then the fast range, each by a 5-bit successive approximation on tap 16. Every trial sets the next bit, waits for the bias, raises IN with SEL at 15 and counts the 96.3 ns bench clock, 40 periods in the slow range and 10 in the fast range (3852 ns and 963 ns). The bit is kept while OUT is still low at the end of the count. After the fifth bit the code is stored and TRIMH is set. The first trial of each range waits 6000 periods and the later trials 800 (77 us), so both searches take about 1.9 ms. busy is high and out_ext is held low during the search, and done rises once both codes are stored.
+After reset trim_sar searches the slow range and then the fast range. Each range is searched in two passes of a 5-bit successive approximation on tap 16, one on its rising edge and one on its falling edge, and the range's code is the mean of the two, rounded down. Every trial sets the next bit, waits for the bias and counts the 96.3 ns bench clock with SEL at 15, 40 periods in the slow range and 10 in the fast range (3852 ns and 963 ns), from the rising edge of IN in a rising trial and from its falling edge in a falling trial, where IN is first held high for twice the count. The bit is kept while OUT has not yet followed IN at the end of the count. The first trial of each pass waits 6000 periods and the later trials 800 (77 us), so both searches take about 3.8 ms. TRIMH is set once both codes are stored. busy is high and out_ext is held low during the search, and done rises once both codes are stored.
 
-After the search RANGE only selects between the two stored codes. in_ext reaches IN and OUT reaches out_ext through one gate each, so the path adds no clock quantisation. After every change of range_ext the path is closed for 2500 periods (241 us) while the bias steps, and it reopens only when in_ext and OUT are both low.
+After the search RANGE only selects between the two stored codes. in_ext reaches IN and OUT reaches out_ext through one gate each, so the path adds no clock quantisation. After every change of range_ext the path is closed for 3500 periods (337 us) while the bias steps, and it reopens only when in_ext and OUT are both low.
 
-Note that the sign-off line benches do not yet run trim_sar. They find the code with a search of the same rule in ladder/line.py from a settled bias, and the codes below come from that search.
+The sign-off line benches find their code with a search of the same rule in ladder/line.py on the transistors from a settled bias. trim_sar itself runs in the model benches and the sar bench around the line model, and in the cold-start runs around the transistors.
 
 Characteristics
 ---------------
 
-The figures come from the sign-off run of 2502eec (runs/signoff, recorded by make record), whose verdict was OPEN after 1855 s of checks. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
+The figures come from the sign-off run of 7b42e61 (runs/signoff, recorded by make record), whose verdict was OPEN after 1708 s of checks, in a .ci/run of 1864 s and 187 minutes of CPU. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
 
 .. list-table::
    :header-rows: 1
@@ -267,18 +267,18 @@ Specification
    * - Slow range: every tap within 5% of nominal after trim, both edges, every corner (``trim_slow``)
      - at most 5 %
      - 4.50
-     - 12.07
-     - 20.35
+     - 10.15
+     - 21.71
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - unmet (pending)
    * - Fast range: every tap within 5% of nominal after trim, both edges, every corner (``trim_fast``)
      - at most 5 %
-     - 8.12
-     - 12.58
+     - 6.14
+     - 17.66
      - 12.62
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - unmet (pending)
    * - Slow range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_slow_min``)
      - at least 12 %
@@ -286,7 +286,7 @@ Specification
      - 18.74
      - 17.24
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Slow range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_slow_max``)
      - at most 28 %
@@ -294,7 +294,7 @@ Specification
      - 23.69
      - 20
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Fast range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_fast_min``)
      - at least 12 %
@@ -302,7 +302,7 @@ Specification
      - 18.14
      - 17.89
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Fast range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_fast_max``)
      - at most 28 %
@@ -310,7 +310,7 @@ Specification
      - 27.10
      - 20.39
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Tap 16 rising delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_rise``)
      - at most 0.03
@@ -318,7 +318,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Tap 16 falling delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_fall``)
      - at most 0.03
@@ -326,7 +326,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Slow-range line power, 100 kHz input, without bench current and trim logic (``power_slow``)
      - at most 300 nW
@@ -334,39 +334,39 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Slow range: the trim search settles within one code of the best code (``sar_slow``)
      - at most 1 code
-     - no figure
-     - no figure
-     - no figure
+     - 0
+     - 0
+     - 0
      - model
-     - sign-off run of 2502eec
-     - unmet (pending)
+     - sign-off run of 7b42e61
+     - met
    * - Fast range: the trim search settles within one code of the best code (``sar_fast``)
      - at most 1 code
-     - no figure
-     - no figure
-     - no figure
+     - 1
+     - 1
+     - 1
      - model
-     - sign-off run of 2502eec
-     - unmet (pending)
+     - sign-off run of 7b42e61
+     - met
    * - Slow range: the model's tap-16 delay within 5% of the extracted transistors (``model_slow``)
      - at most 5 %
-     - 0.461
-     - 4.59
-     - 2.42
+     - 0.546
+     - 4.46
+     - 4.09
      - model
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Fast range: the model's tap-16 delay within 5% of the extracted transistors (``model_fast``)
      - at most 5 %
-     - 1.88
-     - 3.07
-     - 0.799
+     - 1.99
+     - 4.08
+     - 0.983
      - model
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT (``function_tt``)
      - at most 5 %
@@ -374,7 +374,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Whole circuit at every corner: each of the 16 taps passes both edges to OUT, one clean edge each (``function``)
      - at least 32 edges
@@ -382,23 +382,23 @@ Specification
      - 32
      - 32
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Self-checking bench of the trim search around the line model (``sar_bench``)
      - at most 0 failures
-     - no figure
+     - 0
      -  
      -  
      - logic
-     - sign-off run of 2502eec
-     - unmet (pending)
+     - sign-off run of 7b42e61
+     - met
    * - Reset test in Icarus: no output unknown after reset (``sar_reset``)
      - at most 0 outputs
      - 0
      -  
      -  
      - logic
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - The trim logic through the kit's OpenROAD flow: routed with no violation (``sar_route``)
      - at most 0 violations
@@ -406,15 +406,15 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Worst setup slack of the trim logic at the slow and fast corners with a 5% derate (``sar_setup``)
      - at least 0 ns
-     - 91.66
+     - 91.67
      -  
      -  
      - logic
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
    * - Worst hold slack of the trim logic at the slow and fast corners with a 5% derate (``sar_hold``)
      - at least 0 ns
@@ -422,7 +422,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - met
 
 The stretch rows are printed but gate nothing.
@@ -445,7 +445,7 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - stretch, missed
    * - Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_slow``)
      - at most 7 %
@@ -453,7 +453,7 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - stretch, missed
    * - Stretch: every fast-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_fast``)
      - at most 7 %
@@ -461,25 +461,16 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 2502eec
+     - sign-off run of 7b42e61
      - stretch, missed
 
 The unmet rows stand on the pending list (signoff/pending) as follows.
 
 ``trim_slow``
-   after trim the slow range is at 4.5 % at tt (code 12), 12.1 % at ss (code 4) and 20.3 % at ff (code 31, the top of the span) on the extracted chain (runs/signoff_table.md); the best of three recorded attempts at ff was 14.4 %, before the starvers were doubled for mismatch; the cells c1 to c10 do not follow C VDD / I over the corners because their starvers' drain junctions, about as large as the node's own capacitance, share charge with the node, so the early taps run 14 to 20 % long against tap 16 at ff (F2, F7, cell_tracking); the attempts are recorded in doc/design_notes.rst
+   after trim the slow range is at 4.5 % at tt (code 12), 10.1 % at ss (code 2) and 21.7 % at ff (code 30) on the extracted chain (sign-off run of 7b42e61, the search on both edges of tap 16); the best of three recorded attempts at ff was 14.4 %, before the starvers were doubled for mismatch; the cells c1 to c10 do not follow C VDD / I over the corners because their starvers' drain junctions, about as large as the node's own capacitance, share charge with the node, so the early taps run 14 to 20 % long against tap 16 at ff (F2, F7, cell_tracking); the attempts are recorded in doc/design_notes.rst
 
 ``trim_fast``
-   after trim the fast range misses by 8.1 % at tt (code 9), 12.6 % at ss (code 4) and 12.6 % at ff (code 24) on the extracted chain (runs/signoff_table.md), against 7.1, 8.8 and 7.1 % before the starvers were doubled, the best of three recorded attempts; the causes are those of trim_slow, with the mux lag of R9 on top at ss
-
-``sar_slow``
-   trim_sar does not run around the Verilog-A model in d_cosim yet; the model bench prints the stand-in search's distance from the model's best code instead (standin_code_error 1, 2 and 1 at tt, ss and ff, sign-off run of e1e419a), which this row does not take
-
-``sar_fast``
-   trim_sar does not run around the Verilog-A model in d_cosim yet; the model bench prints the stand-in search's distance from the model's best code instead (standin_code_error 0 at tt, ss and ff, sign-off run of e1e419a), which this row does not take
-
-``sar_bench``
-   the sar bench runs only trim_sar's reset test; its self-checking bench around the Verilog-A model in d_cosim needs the model, which is not built yet (a testbench around a stand-in line in SystemVerilog, logic/tb_trim_sar.sv, runs in make test)
+   after trim the fast range misses by 6.1 % at tt (code 8), 17.7 % at ss (code 2) and 12.6 % at ff (code 24) on the extracted chain (sign-off run of 7b42e61, the search on both edges of tap 16), against 7.1, 8.8 and 7.1 % before the starvers were doubled, the best of three recorded attempts; the causes are those of trim_slow, with the mux lag of R9 on top at ss, where the code that centres tap 16's two edges leaves the early taps further out than the rising edge's code did (12.6 % at code 4)
 
 Tap error after trim
 ~~~~~~~~~~~~~~~~~~~~
@@ -487,17 +478,17 @@ Tap error after trim
 .. figure:: plots/trim_slow.png
    :width: 800
 
-   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of 2502eec (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of 7b42e61 (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 .. figure:: plots/trim_fast.png
    :width: 800
 
-   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of 2502eec (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of 7b42e61 (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 Trim codes
 ~~~~~~~~~~
 
-The line benches find the code on tap 16's rising edge and measure every tap at that code with TRIMH set. The model benches print the code that puts the model's tap 16 nearest nominal on both edges (best code) and the code that the stand-in search finds on the model.
+The line benches find the code with trim_sar's rule on the transistors and measure every tap at that code with TRIMH set. The model benches print the code that puts the model's tap 16 nearest nominal on both edges (best code) and the code that trim_sar settles on around the model.
 
 .. list-table::
    :header-rows: 1
@@ -507,47 +498,47 @@ The line benches find the code on tap 16's rising edge and measure every tap at 
      - Corner
      - Line bench (extracted)
      - Model, best code
-     - Model, stand-in search
+     - trim_sar on the model
    * - slow
      - tt
      - 12
      - 12
-     - 13
+     - 12
    * - slow
      - ss
+     - 2
+     - 3
+     - 3
+   * - slow
+     - ff
+     - 30
+     - 27
+     - 27
+   * - fast
+     - tt
+     - 8
+     - 9
+     - 8
+   * - fast
+     - ss
+     - 2
      - 4
      - 3
-     - 5
-   * - slow
-     - ff
-     - 31
-     - 27
-     - 26
-   * - fast
-     - tt
-     - 9
-     - 9
-     - 9
-   * - fast
-     - ss
-     - 4
-     - 4
-     - 4
    * - fast
      - ff
      - 24
      - 24
-     - 24
+     - 23
 
 .. figure:: plots/trim_codes.png
    :width: 800
 
-   Trim code per corner in each range from the sign-off run of 2502eec: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
+   Trim code per corner in each range from the sign-off run of 7b42e61: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's tap 16 is compared with the extracted transistors at OUT at the typical code with TRIMH set (sign-off run of 2502eec, model_slow and model_fast benches).
+The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical code at which the model is fitted (delays below) and at the code that trim_sar settles on around the model (sign-off run of 7b42e61, model_slow and model_fast benches). The row takes the worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -558,49 +549,56 @@ The model's tap 16 is compared with the extracted transistors at OUT at the typi
      - Rise, model (ns)
      - Fall, extracted (ns)
      - Fall, model (ns)
+     - Error at trim_sar's code (%)
      - Worst error (%)
    * - slow
      - tt
      - 3887.2
-     - 3905.1
+     - 3908.4
      - 3828.7
-     - 3817.1
-     - 0.46
+     - 3816.5
+     - at the fitted code
+     - 0.55
    * - slow
      - ss
      - 3262.4
-     - 3314.4
+     - 3309.1
      - 2969.7
-     - 3105.9
-     - 4.59
+     - 3102.3
+     - 4.29
+     - 4.46
    * - slow
      - ff
      - 4969.7
-     - 4849.4
+     - 4850.4
      - 5119.1
-     - 5082.0
-     - 2.42
+     - 5091.0
+     - 4.09
+     - 4.09
    * - fast
      - tt
      - 901.5
-     - 918.4
+     - 919.4
      - 892.4
-     - 892.5
-     - 1.88
+     - 893.0
+     - 1.20
+     - 1.99
    * - fast
      - ss
      - 820.7
-     - 825.5
+     - 825.7
      - 769.5
-     - 793.2
-     - 3.07
+     - 795.3
+     - 4.08
+     - 4.08
    * - fast
      - ff
      - 1184.9
-     - 1178.6
+     - 1180.2
      - 1183.1
-     - 1173.6
-     - 0.80
+     - 1171.4
+     - 0.54
+     - 0.98
 
 Recorded runs
 ~~~~~~~~~~~~~
@@ -809,6 +807,188 @@ The crossings run the search and then taps 1 and 16 on the extracted chain once 
      - -0.22
      - over 5 %
 
+bias_dac's reference is a loop through the follower that lifts the reference drains. Its loop gain is taken with the loop cut at the follower's gate, the operating point passed through an inductor, at code 16 at the locked corners and the crossings (runs/bias_loop.csv, make bias-loop, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 20 20
+
+   * - Corner
+     - Slow, unity gain (kHz)
+     - Slow, phase margin (deg)
+     - Fast, unity gain (kHz)
+     - Fast, phase margin (deg)
+   * - tt
+     - 5.70
+     - 59.1
+     - 5.32
+     - 76.0
+   * - ss
+     - 6.00
+     - 59.8
+     - 5.45
+     - 76.8
+   * - ff
+     - 4.41
+     - 61.3
+     - 4.93
+     - 75.7
+   * - ss_bcs
+     - 6.85
+     - 56.3
+     - 6.38
+     - 74.6
+   * - ff_wcs
+     - 3.85
+     - 64.6
+     - 4.21
+     - 77.8
+   * - ff_lowv
+     - 4.42
+     - 61.1
+     - 4.92
+     - 75.7
+   * - ss_hot
+     - 4.86
+     - 61.4
+     - 4.44
+     - 77.6
+   * - ff_cold
+     - 6.52
+     - 56.9
+     - 6.24
+     - 74.4
+   * - sf_lowv
+     - 5.79
+     - 59.0
+     - 5.37
+     - 76.0
+   * - sf_highv
+     - 5.80
+     - 58.9
+     - 5.39
+     - 76.0
+   * - fs_lowv
+     - 5.63
+     - 59.4
+     - 5.30
+     - 76.0
+   * - fs_highv
+     - 5.64
+     - 59.3
+     - 5.32
+     - 76.0
+
+trim_sar runs in d_cosim around the transistor line (extracted chain) from a cold start, with VDD and IREF ramped from zero, and its code is compared with the line benches' search on the settled line (runs/sar_cold_start.csv, make cold-start). The same set-up changes range_ext while IN runs after a shorter search and watches out_ext (runs/range_step.csv, make range-step). Each file's notes give the commit and the waits:
+
+- benches/sar_cold_start.py cold-start at commit af03a69, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
+- benches/sar_cold_start.py cold-start at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
+- benches/sar_cold_start.py cold-start at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit af03a69, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 15 15 10 40
+
+   * - Corner
+     - Range
+     - Code from a cold start
+     - Code on the settled line
+     - Done (ms)
+     - Result
+   * - tt
+     - slow
+     - 12
+     - 12
+     - 3.8867
+     - ok
+   * - tt
+     - fast
+     - 8
+     - 8
+     - 3.8867
+     - ok
+   * - ss
+     - slow
+     - -
+     - -
+     - -
+     - failed: ngspice failed in build/sar_cold_start/ss (timestep too small), see cold_start.log
+   * - ss
+     - fast
+     - -
+     - -
+     - -
+     - failed: ngspice failed in build/sar_cold_start/ss (timestep too small), see cold_start.log
+   * - ff
+     - slow
+     - 30
+     - 30
+     - 3.8867
+     - ok
+   * - ff
+     - fast
+     - 24
+     - 24
+     - 3.8867
+     - ok
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 12 10 10 32
+
+   * - Corner
+     - Change
+     - First pulse, rise (%)
+     - First pulse, fall (%)
+     - Truncated pulse
+     - Hold (us)
+     - Result
+   * - tt
+     - slow to fast
+     - +2.308
+     - +1.221
+     - no
+     - 340.39
+     - ok
+   * - tt
+     - fast to slow
+     - +0.952
+     - -0.623
+     - no
+     - 343.29
+     - ok
+   * - ss
+     - slow to fast
+     - +3.744
+     - +0.660
+     - no
+     - 340.40
+     - ok
+   * - ss
+     - fast to slow
+     - +6.290
+     - +0.238
+     - no
+     - 343.50
+     - missed
+   * - ff
+     - slow to fast
+     - +0.548
+     - -0.222
+     - no
+     - 340.37
+     - ok
+   * - ff
+     - fast to slow
+     - +1.195
+     - -0.269
+     - no
+     - 343.30
+     - ok
+
 Design benches
 ~~~~~~~~~~~~~~
 
@@ -918,13 +1098,19 @@ The design benches check the blocks against the design targets from which the bu
      - within 77 (STEP_WAIT)
      - 32.8
      - 32
-     -  
+     - 34.8
      - schematic
-   * - bias settling after a RANGE step, us (bias_step)
-     - within 241 (SETTLE)
+   * - bias settling after a RANGE step from slow to fast, us (bias_step)
+     - within 337 (SETTLE)
      - 141
      - 142
-     -  
+     - 161
+     - schematic
+   * - bias settling after a RANGE step from fast to slow, us (bias_step)
+     - within 337 (SETTLE)
+     - 229
+     - 216
+     - 285
      - schematic
 
 Layout

@@ -516,3 +516,22 @@ fast to slow the reference units that reconnect pull IREF down and the bias line
 at ff this took 285 us to a quarter LSB (a 1.2 ms run of the bench), longer than trim_sar's hold of 2500 clocks
 (241 us), while the bench's 400 us window still moved by 0.1 LSB at its end and so gave no figure. The hold is
 now 3500 clocks (337 us), and the bench runs 800 us with its last 50 us as the settled value.
+
+trim_sar around the transistor line
+-----------------------------------
+
+benches/sar_cold_start.py runs trim_sar in d_cosim around the whole transistor line with the extracted chain.
+From VDD and IREF ramped from zero over 40 us, with trim_sar's own waits, both stored codes equal those of the
+line benches' search on the settled line at tt (12 and 8) and ff (30 and 24), done 3.89 ms after the start
+(make cold-start, runs/sar_cold_start.csv). Each run takes about 80 minutes of CPU. At ss ngspice stopped 3.61 ms
+into the run with 'timestep too small' on iref, in the fast range's falling pass, and a run with the first wait
+cut to 1600 clocks (154 us) had stopped the same way at 1.05 ms; the ss case has no figure. With the first wait cut
+to 154 us at tt the slow range stored code 18 against 12, because the first trial came before the bias had
+started (tap 16 took 88.7 us at 204 us and was settled by about 330 us), so the long first wait is needed.
+
+The range step (make range-step, runs/range_step.csv) first searches with shorter waits and then changes
+range_ext twice while IN runs. out_ext stayed low for 340 to 344 us after each change against the 337 us hold,
+and no truncated pulse reached it at tt, ss and ff in either direction. The first whole pulse after the hold was
+within 5 % of nominal on both edges at tt and ff. At ss from fast to slow its rising edge was 6.3 % long, because
+the shorter search's step wait of 300 clocks (29 us) is below the 32 us that a trim step takes to settle at ss,
+and the slow code came out 0 against 2. The short waits are now 1800 and 400 clocks, above the bias_step figures.

@@ -81,7 +81,7 @@ Findings
      - harvester over-current
      - both ranges searched at start-up, RANGE selects, IN and OUT gated while busy
      - range_step bench, logic testbench
-     - trim_sar holds out_ext low and sel_line at 15 through both searches around the line model at the fits of tt, ss and ff (sar bench, tb_sar_model, 0 failures) and around the stand-in line (logic/tb_trim_sar.sv, 0 failures); the range_step run around the transistor line is recorded in runs/range_step.csv
+     - trim_sar holds out_ext low and sel_line at 15 through both searches around the line model at the fits of tt, ss and ff (sar bench, tb_sar_model, 0 failures) and around the stand-in line (logic/tb_trim_sar.sv, 0 failures); around the transistor line a range change while IN runs passed no truncated pulse at tt, ss and ff (runs/range_step.csv)
      - fixed
    * - R9
      - ss 1.08 V 0 C, fast tap 1: mux dead zone adds 5 to 10 ns
@@ -109,8 +109,8 @@ Findings
      - wrong code at ss
      - a longer first wait per range, sized from cold-start and RANGE-step runs, written into the trim_sar rule
      - sar_cold_start
-     - trim_sar's first wait is a parameter (6000 clocks, 578 us, against the 462 us start-up at ss of W2); the cold start in d_cosim around the transistor line is not run yet
-     - open
+     - trim_sar's first wait is 6000 clocks (578 us) in each of its four passes; from VDD and IREF ramped from zero both stored codes equal the search on the settled line at tt and ff (runs/sar_cold_start.csv, make cold-start); at ss ngspice stopped 3.61 ms into the search, and a run with the first wait cut to 154 us stored 18 against 12 at tt, so the long wait is needed
+     - open for ss (sar_cold_start in signoff/pending)
    * - C3
      - the trim span is not checked with capacitors crossed against supply and transistors
      - tap 16 short at ss with bcs capacitors
@@ -145,7 +145,7 @@ Findings
      - NMOS mirror of cascoded units with a separate cascode line, the bench current flowing into IREF
      - dac bench at ss 1.08 V 0 C and ff 1.08 V 70 C in both ranges
      - NMOS mirror fed into IREF, with a follower-lifted reference in place of the cascode line (W1, W2): monotonic, within 1.2 % of the ideal ratio over codes 0 to 31 in both ranges at tt, ss, ff and ff 1.08 V 70 C, I_dac at the typical code 1.00 to 1.01 IREF (dac bench)
-     - fixed, with W1 and W2 open
+     - fixed, see W1 and W2
    * - F5
      - the mux_path bench loads MUXOUT with 2 fF, while the out_schmitt input is about 10 fF
      - understates the lag that trim cannot remove
@@ -206,9 +206,9 @@ Findings
      - range_ext changed after the search while IN runs: the bias steps fourfold over about 60 us with OUT live
      - harvester over-current
      - trim_sar holds OUT low and ignores IN for a settle time after every range_ext change
-     - range_step bench, sar bench case
-     - trim_sar holds out_ext low and in_line low for SETTLE (2500 clocks, 241 us) after every change of range_ext; checked around the stand-in line while in_ext runs (logic/tb_trim_sar.sv); the range_step bench is not built
-     - open
+     - range_step run (make range-step), sar bench
+     - out_ext held low for 340 to 344 us after each change, against SETTLE (3500 clocks, 337 us), at tt, ss and ff in both directions with no truncated pulse (runs/range_step.csv, make range-step), and around the line model and the stand-in line (tb_sar_model, tb_trim_sar); the first pulse after the hold within 5 % at tt and ff, 6.3 % at ss from fast to slow because the shortened search stored code 0 against 2
+     - fixed; the ss first-pulse figure is in signoff/pending (range_step)
    * - V4
      - the uncascoded PMOS copy's drain follows VDD, so I_N / I_P moves 4.6 % at tt from 1.08 to 1.32 V
      - uses most of the 1 % rise and fall budget
@@ -228,9 +228,9 @@ Findings
      - the follower and the reference form a loop (DC loop gain 33 to 48, unity gain at 4.4 to 6.5 kHz), while the plan says no block has a feedback amplifier or self-biased loop, so no row shows its stability or start-up
      - a sign-off coverage gap, no failure found
      - a loop-gain bench with the loop broken at the follower gate, a phase margin row, and a start-up run with VDD and IREF ramped from zero
-     - loop-gain and start-up benches, to be built
-     - phase margin 56.8 degrees at worst (ff 1.32 V 0 C, slow range) and 57 to 78 degrees at tt, ss, ff and six crossings in both ranges; start-up at ss settles 462 us after VDD and IREF are up (AC and transient runs made for this reading, not kept as benches); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
-     - open
+     - loop-gain bench with the loop cut at the follower gate, cold-start runs
+     - phase margin 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.9 to 6.9 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
+     - fixed; start-up at ss is listed with sar_cold_start
    * - S1
      - ss, slow range: a search on tap 16's rising edge alone settles on code 5 around the model, where the code that centres both edges is 3, because the rising and falling delays part by about 10 %
      - breaks sar_slow at ss

@@ -224,3 +224,10 @@ def test_noted_csv_without_note_fails(tmp_path):
     path.write_text("corner,range\ntt,slow\n")
     with pytest.raises(datasheet.DatasheetError, match="no note"):
         datasheet.read_noted_csv(path)
+
+
+def test_result_text_drops_the_machine_path():
+    text = "failed: ngspice failed in /some/checkout/build/sar_cold_start/ss (timestep too small), see cold_start.log"
+    assert datasheet.result_text(text) == ("failed: ngspice failed in build/sar_cold_start/ss (timestep too small), "
+                                           "see cold_start.log")
+    assert datasheet.result_text("ok") == "ok"

@@ -41,9 +41,9 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 54ba1d4, with the chain extracted from its
-layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 2526 s and 200 minutes
-of CPU on 8 cores, while other runs shared the machine, and its figures are recorded in runs/signoff/ (`make record`) and tabled with their views in
+The last whole sign-off run was `.ci/run` on a clean clone of commit 7b42e61, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 1864 s and 187 minutes
+of CPU on 8 cores, with three co-simulation runs sharing the machine for its first part, and its figures are recorded in runs/signoff/ (`make record`) and tabled with their views in
 doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
 all four planted faults of signoff/gyre_ladder.toml were caught.
@@ -81,7 +81,9 @@ around the models fitted at tt, ss and ff (runs/model_fit.txt, `make model-fit`)
 range (`make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall) (runs/mismatch_fast.csv). The crossings are in
 runs/crossings.csv (`make crossings`, extracted chain), the reference loop's gain in runs/bias_loop.csv (`make
 bias-loop`) and trim_sar around the transistor line from a cold start and through a range step in
-runs/sar_cold_start.csv and runs/range_step.csv (`make cold-start`, `make range-step`).
+runs/sar_cold_start.csv and runs/range_step.csv (`make cold-start`, `make range-step`). From a cold start trim_sar
+stores the settled line's codes at tt and ff, and at ss ngspice stopped 3.61 ms into the search. After a change of
+range_ext out_ext stays low for the 337 us hold and passes no truncated pulse at tt, ss and ff.
 
 ## Use
 
