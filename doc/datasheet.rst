@@ -884,9 +884,9 @@ trim_sar runs in d_cosim around the transistor line (extracted chain) from a col
 - benches/sar_cold_start.py cold-start at commit af03a69, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
 - benches/sar_cold_start.py cold-start at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
 - benches/sar_cold_start.py cold-start at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
-- benches/sar_cold_start.py range-step at commit af03a69, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
 - benches/sar_cold_start.py range-step at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
 - benches/sar_cold_start.py range-step at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit 7b42e61+changes, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1800, STEP_WAIT 400, SETTLE 3500
 
 .. list-table::
    :header-rows: 1
@@ -962,18 +962,18 @@ trim_sar runs in d_cosim around the transistor line (extracted chain) from a col
      - ok
    * - ss
      - slow to fast
-     - +3.744
-     - +0.660
-     - no
-     - 340.40
-     - ok
+     - -
+     - -
+     - -
+     - -
+     - failed: ngspice failed in build/range_step/ss (timestep too small), see range_step.log
    * - ss
      - fast to slow
-     - +6.290
-     - +0.238
-     - no
-     - 343.50
-     - missed
+     - -
+     - -
+     - -
+     - -
+     - failed: ngspice failed in build/range_step/ss (timestep too small), see range_step.log
    * - ff
      - slow to fast
      - +0.548
