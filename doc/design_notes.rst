@@ -534,6 +534,6 @@ range_ext twice while IN runs. out_ext stayed low for 340 to 344 us after each c
 and no truncated pulse reached it at tt, ss and ff in either direction. The first whole pulse after the hold was
 within 5 % of nominal on both edges at tt and ff. At ss from fast to slow its rising edge was 6.3 % long, because
 the shorter search's step wait of 300 clocks (29 us) is below the 32 us that a trim step takes to settle at ss,
-and the slow code came out 0 against 2. The short waits are now 1800 and 400 clocks, above the bias_step figures,
+and the slow code came out 0 against 2 (runs/range_step.csv as committed in 6e57b70). The short waits are now 1800 and 400 clocks, above the bias_step figures,
 and the run at ss with them stopped 1.54 ms in with 'timestep too small', as the cold start at ss did, so the file
 holds that stop for ss. Both stops are at ss in the co-simulation, while every sign-off bench at ss runs through.

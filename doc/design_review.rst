@@ -207,7 +207,7 @@ Findings
      - harvester over-current
      - trim_sar holds OUT low and ignores IN for a settle time after every range_ext change
      - range_step run (make range-step), sar bench
-     - out_ext held low for 340 to 344 us after each change, against SETTLE (3500 clocks, 337 us), with no truncated pulse and the first pulse after the hold within 5 % at tt and ff in both directions (runs/range_step.csv, make range-step), and around the line model and the stand-in line (tb_sar_model, tb_trim_sar); at ss a first run held and passed no truncated pulse, with its first pulse 6.3 % long after a shortened search that stored code 0 against 2, and the run with longer waits stopped in ngspice
+     - out_ext held low for 340 to 344 us after each change, against SETTLE (3500 clocks, 337 us), with no truncated pulse and the first pulse after the hold within 5 % at tt and ff in both directions (runs/range_step.csv, make range-step), and around the line model and the stand-in line (tb_sar_model, tb_trim_sar); at ss a first run held and passed no truncated pulse, with its first pulse 6.3 % long after a shortened search that stored code 0 against 2 (runs/range_step.csv as committed in 6e57b70), and the run with longer waits stopped in ngspice
      - fixed at tt and ff; ss is in signoff/pending (range_step)
    * - V4
      - the uncascoded PMOS copy's drain follows VDD, so I_N / I_P moves 4.6 % at tt from 1.08 to 1.32 V
