@@ -3,6 +3,7 @@ import cmath
 import concurrent.futures
 import csv
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -11,12 +12,14 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ladder.line import CORNERS, CROSSINGS, RANGES, SimulationError, failure_of, kit_header, spiceinit  # noqa: E402
+from ladder.line import (CORNERS, CROSSINGS, RANGES, SimulationError, failure_of, kit_header, signoff_header,  # noqa: E402
+                         spiceinit)
 from ladder.waveform import MeasurementError  # noqa: E402
 
 SOURCE = ROOT / "cells" / "bias_dac.spice"
 RECORD = ROOT / "runs" / "bias_loop.csv"
 FOLLOWER = re.compile(r"^(xfol\s+VDD\s+)IREF(\s+ref\s+VSS\s.*)$", re.M)
+SUBCKT = re.compile(r"^\.subckt\s+bias_dac\s.*?^\.ends\b[^\n]*$", re.M | re.S | re.I)
 CODE = 16
 
 
@@ -34,10 +37,16 @@ def open_loop(text):
     return "\n".join(lines) + "\n"
 
 
+def cut_netlist(text):
+    """A whole netlist with bias_dac's reference loop cut, the other blocks as they are."""
+    blocks = SUBCKT.findall(text)
+    if len(blocks) != 1:
+        raise SimulationError(f"the netlist has {len(blocks)} bias_dac subcircuits, expected one")
+    return text.replace(blocks[0], open_loop(blocks[0]).rstrip("\n"))
+
+
 def deck(name, header, range_name):
-    # the kit's cells and every block but bias_dac as sign-off includes them, and the cut bias_dac
-    lines = [f"* {name}", *[line for line in header if not line.endswith("/bias_dac.spice")],
-             f".include {name}_bias_dac.spice",
+    lines = [f"* {name}", *header,
              f".include {ROOT}/cells/gyre_ladder.spice",
              f".param code={CODE} trimh=0 rng={RANGES[range_name]}",
              f".include {ROOT}/benches/fixture.inc",
@@ -109,13 +118,23 @@ def unwrapped(phases):
     return result
 
 
-def run(folder, corner, range_name):
+def run(folder, corner, range_name, netlist=None):
+    """The loop at a corner of the project's own (kit header, cells/ as written), or at the sign-off corner with
+    the blocks of sign-off's netlist when netlist names it."""
     name = f"bias_loop_{corner}_{range_name}"
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    header, _ = kit_header(corner)
-    (folder / f"{name}_bias_dac.spice").write_text(open_loop(SOURCE.read_text()))
+    if netlist is None:
+        # the kit's cells and every block but bias_dac from cells/, and the cut bias_dac
+        header, _ = kit_header(corner)
+        header = [line for line in header if not line.endswith("/bias_dac.spice")]
+        (folder / f"{name}_bias_dac.spice").write_text(open_loop(SOURCE.read_text()))
+        header.append(f".include {name}_bias_dac.spice")
+    else:
+        header, _ = signoff_header()
+        (folder / f"{name}_netlist.spice").write_text(cut_netlist(pathlib.Path(netlist).read_text()))
+        header = [f".include {name}_netlist.spice" if line == f".include {netlist}" else line for line in header]
     (folder / f"{name}.sp").write_text(deck(name, header, range_name))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -130,11 +149,37 @@ def run(folder, corner, range_name):
     return margins(table["frequency"], returned, injected)
 
 
+def bench():
+    """Sign-off's corner: the worse phase margin of the two ranges, on sign-off's netlist."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not corner or not netlist:
+        print("error: SIGNOFF_CORNER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    margins_by_range = {}
+    for range_name in RANGES:
+        try:
+            unity, margin, gain = run(folder, corner, range_name, netlist)
+        except (SimulationError, MeasurementError) as error:
+            print(f"error: {range_name} range: {error}", file=sys.stderr)
+            return 1
+        print(f"{range_name}_unity_khz = {unity / 1e3:.3f}")
+        print(f"{range_name}_gain_db = {gain:.1f}")
+        print(f"{range_name}_margin_deg = {margin:.2f}")
+        margins_by_range[range_name] = margin
+    print(f"phase_margin_deg = {min(margins_by_range.values()):.2f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bias_loop.py")
+    parser.add_argument("job", nargs="?", choices=("sweep", "bench"), default="sweep")
     parser.add_argument("--folder", type=pathlib.Path, default=ROOT / "build" / "bias_loop")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    if args.job == "bench":
+        return bench()
     cases = [(corner, range_name) for corner in {**CORNERS, **CROSSINGS} for range_name in RANGES]
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max(1, min(2, args.jobs))) as pool:

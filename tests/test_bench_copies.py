@@ -43,3 +43,28 @@ def test_function_deck_is_generated():
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     assert (ROOT / "benches" / "function.sp").read_text() == generator.deck_text()
+
+
+def instances(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xbias", "xchain", "xmux", "xout"):
+            found[words[0].lower()] = [word.lower() for word in words[1:]]
+    return found
+
+
+def test_power_bench_blocks_are_the_top_level_split_by_supply():
+    top = instances((ROOT / "cells" / "gyre_ladder.spice").read_text())
+    bench = instances((ROOT / "benches" / "power.sp").read_text())
+    assert set(top) == set(bench) == {"xbias", "xchain", "xmux", "xout"}
+    supplies = set()
+    for name, nodes in top.items():
+        ours = bench[name]
+        assert len(ours) == len(nodes)
+        for node, bench_node in zip(nodes, ours):
+            if node == "vdd":
+                supplies.add(bench_node)
+            else:
+                assert bench_node == ("0" if node == "vss" else node), (name, node, bench_node)
+    assert len(supplies) == 4

@@ -87,3 +87,65 @@ def test_sweep_reader(tmp_path):
     path.write_text(" frequency a b\n 1.0 x 3.0\n")
     with pytest.raises(MeasurementError, match="not a number"):
         bias_loop.read_sweep(path, ["a"])
+
+
+NETLIST = """.subckt chain IN N1 VDD VSS
+xfol VDD IREF ref VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends chain
+.subckt bias_dac IREF VCTRLP VCTRLN VDD VSS
+xfol VDD IREF ref VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends bias_dac
+.subckt tap_mux N1 MUXOUT VDD VSS
+.ends tap_mux
+"""
+
+
+def test_cut_of_the_signoff_netlist():
+    text = bias_loop.cut_netlist(NETLIST)
+    chain, rest = text.split(".ends chain", 1)
+    assert "xfol VDD IREF ref VSS" in chain
+    dac = rest.split(".ends bias_dac")[0]
+    assert "xfol VDD gate_cut ref VSS" in dac
+    assert dac.index("vinject") > dac.index("xfol")
+    assert text.count(".ends") == 3
+    assert ".subckt tap_mux" in text.split(".ends bias_dac")[1]
+
+
+@pytest.mark.parametrize("netlist", [NETLIST.replace("bias_dac", "bias_other"),
+                                     NETLIST + NETLIST.split(".subckt tap_mux")[0].split(".ends chain\n")[1]])
+def test_netlist_without_one_bias_dac_fails(netlist):
+    with pytest.raises(SimulationError, match="bias_dac"):
+        bias_loop.cut_netlist(netlist)
+
+
+@pytest.mark.parametrize("slow, fast", [(59.0, 76.0), (76.0, 59.0)])
+def test_bench_prints_the_worse_range(monkeypatch, tmp_path, capsys, slow, fast):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = {"slow": (5.7e3, slow, 45.0), "fast": (5.3e3, fast, 44.0)}
+    monkeypatch.setattr(bias_loop, "run", lambda folder, corner, range_name, netlist: figures[range_name])
+    assert bias_loop.bench() == 0
+    out = capsys.readouterr().out
+    assert "phase_margin_deg = 59.00" in out
+    assert f"slow_margin_deg = {slow:.2f}" in out
+
+
+def test_bench_with_a_failed_range_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def run(folder, corner, range_name, netlist):
+        if range_name == "fast":
+            raise MeasurementError("the loop gain never falls through one")
+        return 5.7e3, 59.0, 45.0
+    monkeypatch.setattr(bias_loop, "run", run)
+    assert bias_loop.bench() == 1
+    assert "phase_margin_deg" not in capsys.readouterr().out
+
+
+def test_bench_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bias_loop.bench() == 1
