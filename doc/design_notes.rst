@@ -506,7 +506,9 @@ takes the operating point from IREF through an inductor of 1 TH and the test sig
 runs/bias_loop.csv). The phase margin is 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast
 range over tt, ss, ff and the nine crossings, with unity gain between 3.9 and 6.9 kHz, the lowest margin at ss
 with bcs capacitors. The follower's gate loads the cut with a fraction of a femtofarad against the 5 pF on
-IREF, so the cut does not move the loop's poles.
+IREF, so the cut does not move the loop's poles. The sign-off configuration runs the same cut as the bias_loop
+bench at tt, ss and ff in both ranges, on sign-off's own netlist of the blocks, and its row bias_loop_margin takes
+the worse range at each corner.
 
 Range step from fast to slow
 ----------------------------

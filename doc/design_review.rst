@@ -228,8 +228,8 @@ Findings
      - the follower and the reference form a loop (DC loop gain 33 to 48, unity gain at 4.4 to 6.5 kHz), while the plan says no block has a feedback amplifier or self-biased loop, so no row shows its stability or start-up
      - a sign-off coverage gap, no failure found
      - a loop-gain bench with the loop broken at the follower gate, a phase margin row, and a start-up run with VDD and IREF ramped from zero
-     - loop-gain bench with the loop cut at the follower gate, cold-start runs
-     - phase margin 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.9 to 6.9 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
+     - loop-gain bench with the loop cut at the follower gate, run by sign-off at tt, ss and ff in both ranges (bias_loop bench, row bias_loop_margin) and at the crossings by make bias-loop; cold-start runs
+     - phase margin 59.1 degrees at tt, the worse range (signoff sim bias_loop at b31ebe1); 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.9 to 6.9 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
      - fixed; start-up at ss is listed with sar_cold_start
    * - S1
      - ss, slow range: a search on tap 16's rising edge alone settles on code 5 around the model, where the code that centres both edges is 3, because the rising and falling delays part by about 10 %
