@@ -17,7 +17,8 @@ from ladder.line import SimulationError, kit_header, spiceinit
 BENCHES = {
     "cell": (("tt", "ss", "ff"), ("c20_slow_ns", "c20_fast_ns", "c5_slow_ns", "c5_fast_ns", "c5_fast31_ns",
                                   "c5_slow_over_c20", "c20_fast_over_slow", "c5_fast_over_slow")),
-    "leakage": (("ff",), ("i_c20_na", "node_leak_na", "node_leak_pct")),
+    "leakage": (("ff",), ("i_c20_na", "node_leak_na", "node_leak_pct", "mux_leak_na", "mux_leak_pct",
+                          "total_leak_na", "total_leak_pct")),
     "dac": (("tt", "ss", "ff", "ff_lowv"), ("i_code0_na", "i_code31_na", "span_ratio", "span_ratio_fast",
                                             "monotonic", "dnl_max_lsb", "inl_max_lsb", "dev_max_pct",
                                             "i_typ_over_iref", "i_typ_over_iref_fast", "iref_v", "vctrlp_v",
@@ -26,11 +27,13 @@ BENCHES = {
     "bias_step": (("tt", "ss", "ff"), ("settle_us", "tau_us", "range_settle_us", "range_tau_us", "range_down_settle_us",
                                  "range_down_tau_us", "ref_overshoot_pct")),
     "mux_path": (("tt", "ss", "ff"), ("lag_rise_ns", "lag_fall_ns")),
+    "output_skew": (("tt", "ss", "ff"), ("fast_rise_ns", "fast_fall_ns", "fast_skew_pct", "slow_rise_ns",
+                                         "slow_fall_ns", "slow_skew_pct")),
     "schmitt": (("tt", "ss", "ff"), ("hysteresis_mv", "centre_mv", "rise_ns", "fall_ns", "edge_fj",
                                      "power_nw")),
 }
 # longest runs first, so the pool does not end on one long run
-ORDER = ("bias_step", "cell", "mux_path", "schmitt", "leakage", "dac", "bias")
+ORDER = ("bias_step", "cell", "output_skew", "mux_path", "schmitt", "leakage", "dac", "bias")
 KIND = "schematic"
 TIMEOUT_S = 3600
 
@@ -133,9 +136,24 @@ def write_table(path, results):
     return rows
 
 
+def kept_results(path, replaced):
+    # the rows of benches that were not run again, as the table holds them
+    kept = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["bench"] in replaced:
+                continue
+            if row["kind"] != KIND:
+                raise ReviewError(f"{path.name}: row {row} is not {KIND}")
+            kept.setdefault((row["bench"], row["corner"]), {})[row["figure"]] = read_number(row["value"])
+    return kept
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="review.py")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--bench", action="append", choices=list(BENCHES),
+                        help="run this bench alone and keep the other benches' rows of the table")
     args = parser.parse_args(argv)
     if shutil.which("ngspice") is None:
         print("error: ngspice is not on PATH", file=sys.stderr)
@@ -143,7 +161,8 @@ def main(argv=None):
 
     start = time.monotonic()
     build = ROOT / "build" / "review"
-    runs = [(bench, corner) for bench in ORDER for corner in BENCHES[bench][0]]
+    chosen = args.bench or ORDER
+    runs = [(bench, corner) for bench in ORDER if bench in chosen for corner in BENCHES[bench][0]]
     results, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         futures = {pool.submit(run, bench, corner, BENCHES[bench][1], build): (bench, corner)
@@ -159,6 +178,8 @@ def main(argv=None):
                       file=sys.stderr)
 
     table = ROOT / "runs" / "review.csv"
+    if args.bench:
+        results = {**kept_results(table, set(args.bench)), **results}
     rows = write_table(table, results)
     for bench, corner, name, value in rows:
         print(f"{bench:10s} {corner:3s} {name:18s} {value:.7g}")

@@ -43,3 +43,8 @@ def test_function_deck_is_generated():
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     assert (ROOT / "benches" / "function.sp").read_text() == generator.deck_text()
+
+
+def test_output_skew_cells_are_chain_cells():
+    for prefix, index in (("xc4_fast", 4), ("xc5_fast", 5), ("xc6_fast", 6), ("xc19_slow", 19), ("xc20_slow", 20)):
+        assert bench_cells("output_skew.sp", prefix) == [chain_cell(index)]

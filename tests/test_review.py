@@ -148,3 +148,34 @@ def test_deck_has_kit_header_and_no_title(tmp_path):
 def test_every_bench_has_a_deck():
     for bench in review.BENCHES:
         assert (ROOT / "benches" / f"{bench}.sp").is_file()
+
+
+# rows kept when benches run alone
+
+def test_kept_rows_drop_the_benches_run_again():
+    kept = review.kept_results(CASES / "review_table.csv", {"mux_path"})
+    assert kept == {("leakage", "ff"): {"node_leak_pct": 2.126871}, ("schmitt", "tt"): {"centre_mv": 5.88995}}
+
+
+def test_kept_rows_keep_every_corner():
+    kept = review.kept_results(CASES / "review_table.csv", {"schmitt"})
+    assert kept["mux_path", "ss"] == {"lag_rise_ns": 3.240326}
+    assert kept["mux_path", "tt"] == {"lag_rise_ns": 1.044381}
+    assert ("schmitt", "tt") not in kept
+
+
+def test_kept_rows_garbled_value_fails():
+    with pytest.raises(ReviewError):
+        review.kept_results(CASES / "review_table_garbled.csv", set())
+
+
+def test_kept_rows_other_kind_fails(tmp_path):
+    path = tmp_path / "review.csv"
+    path.write_text("bench,corner,figure,value,kind\nleakage,ff,node_leak_pct,2.1,extracted\n")
+    with pytest.raises(ReviewError):
+        review.kept_results(path, set())
+
+
+def test_kept_rows_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        review.kept_results(tmp_path / "review.csv", set())
