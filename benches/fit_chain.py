@@ -14,6 +14,7 @@ CHAIN = ROOT / "cells" / "chain.spice"
 COPIES = {ROOT / "benches" / "cell.sp": {"xs20_": 20, "xf20_": 20, "xs5_": 5, "xf5_": 5, "xg5_": 5},
           ROOT / "benches" / "leakage.sp": {"xcell": 20}}
 COPY = re.compile(r"^((x[a-z]+(?:\d+_)?)\d* .*? gyre_cell) .*$", re.M)
+NAMED_COPY = re.compile(r"^(xc(\d+)_(?:fast|slow) .*? gyre_cell) .*$", re.M)
 CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp=([\d.]+)u np=(\d+)((?: wi=\S+ wpi=\S+)?)$", re.M)
 # finger widths of the c20 starvers, which every cell repeats
 FINGER_N = 0.5
@@ -64,6 +65,12 @@ def sync_copies():
     if count != 1:
         raise SystemExit(f"{leakage.name}: no c20 starver copy to size")
     leakage.write_text(text)
+    # the output_skew bench names its copies by chain cell and range
+    skew = ROOT / "benches" / "output_skew.sp"
+    text, count = NAMED_COPY.subn(lambda match: f"{match.group(1)} {parameters[int(match.group(2))]}", skew.read_text())
+    if count == 0:
+        raise SystemExit(f"{skew.name}: no chain cell copies")
+    skew.write_text(text)
     for path, prefixes in COPIES.items():
         def line(match):
             if match.group(2) not in prefixes:

@@ -68,3 +68,8 @@ def test_power_bench_blocks_are_the_top_level_split_by_supply():
             else:
                 assert bench_node == ("0" if node == "vss" else node), (name, node, bench_node)
     assert len(supplies) == 4
+
+
+def test_output_skew_cells_are_chain_cells():
+    for prefix, index in (("xc4_fast", 4), ("xc5_fast", 5), ("xc6_fast", 6), ("xc19_slow", 19), ("xc20_slow", 20)):
+        assert bench_cells("output_skew.sp", prefix) == [chain_cell(index)]
