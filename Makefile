@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS ?= tt ss ff
 
 .PHONY: sim trim test review crossings fit bias-loop mismatch-fast check signoff layout extract pex model-check model-fit \
-	record datasheet cold-start range-step
+	record datasheet cold-start range-step tracking
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -18,6 +18,10 @@ test:
 
 review:
 	$(PYTHON) benches/review.py
+
+# c1, c5, c6, c10 and c15 against c20 at the corners and crossings, real and ideal starvers, schematic
+tracking:
+	$(PYTHON) benches/tracking.py
 
 crossings: extract
 	$(PYTHON) benches/crossings.py
