@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS ?= tt ss ff
 
 .PHONY: sim trim test review crossings fit bias-loop mismatch-fast check signoff layout extract pex model-check model-fit \
-	record datasheet cold-start range-step tracking
+	record datasheet cold-start range-step tracking tracking-variants
 
 sim:
 	$(PYTHON) -m ladder.line sim --corner $(CORNER) --range $(RANGE) --trim $(TRIM)
@@ -22,6 +22,10 @@ review:
 # c1, c5, c6, c10 and c15 against c20 at the corners and crossings, real and ideal starvers, schematic
 tracking:
 	$(PYTHON) benches/tracking.py
+
+# cell variants on copies of the cells, each refitted at tt, then tt, ss and ff (DESIGNS=name ..., default all)
+tracking-variants:
+	$(PYTHON) benches/tracking_variants.py $(DESIGNS)
 
 crossings: extract
 	$(PYTHON) benches/crossings.py

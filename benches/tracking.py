@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from ladder.line import CORNERS, CROSSINGS, CELLS as BLOCKS, SimulationError, failure_of, kit_header, spiceinit, \
     typical_code
 from ladder.schedule import edges_pwl
-from ladder.tracking import CELLS, EDGES, REFERENCE, SPLIT_LIMIT, SPREAD_LIMIT, cell_delays, figures_of, \
+from ladder.tracking import CELLS, EDGES, REFERENCE, SPLIT_LIMIT, SPREAD_LIMIT, cell_delays, cycle_charge, figures_of, \
     nominal_cell_ns, settle_error, spreads_of, worst
 from ladder.waveform import MeasurementError, read_table
 
@@ -37,8 +37,8 @@ COMPLIANCE_V = 0.05
 JOBS = 3
 
 SUBCKT = re.compile(r"^\.subckt gyre_cell ([^\n]*)\n(.*?)^\.ends gyre_cell$", re.M | re.S)
-INSTANCE = re.compile(r"^x(c\d+|load) \S+ \S+ VCTRLP VCTRLN VDD VSS gyre_cell((?: \w+=\S+)*)\s*$", re.M)
-STARVER = re.compile(r"^x([pn])s(\d) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=(\S+) l=(\S+) ng=(\S+)\s*$", re.M)
+INSTANCE = re.compile(r"^x(c\d+|load) \S+ \S+ VCTRLP VCTRLN VDD VSS gyre_cell((?: \w+=\S+)*)[ \t]*$", re.M)
+STARVER = re.compile(r"^x([pn])s(\d) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=(\S+) l=(\S+) ng=(\S+)[ \t]*$", re.M)
 
 
 class TrackingError(Exception):
@@ -98,6 +98,18 @@ VARIANTS = {
 }
 
 
+def sense_subckt(chain):
+    # the cell's own nmos starver alone, with its drain at half supply, gives the cell current
+    found = [match for match in STARVER.finditer(chain["body"]) if match.group(1) == "n"]
+    if not found:
+        raise TrackingError("no nmos starver in gyre_cell")
+    kind, index, drain, gate, source, bulk, model, width, length, count = found[0].groups()
+    defaults = " ".join(f"{key}={value}" for key, value in chain["defaults"].items())
+    return "\n".join([f".subckt starver_copy d g s b {defaults}",
+                      f"xcopy d g s b {model} w={width} l={length} ng={count}",
+                      ".ends starver_copy"])
+
+
 def cells_file(chain, variant):
     mux = "\n".join([
         ".subckt mux_input node vdd vss",
@@ -108,11 +120,15 @@ def cells_file(chain, variant):
         "xpb pmid vdd far vdd sg13_lv_pmos w=0.15u l=0.13u",
         ".ends mux_input",
     ])
-    return subckt_text("gyre_cell", chain, VARIANTS[variant](chain)) + "\n" + mux + "\n"
+    extra = "".join(subckt_text(name, chain, body) + "\n" for name, body in chain.get("extra", {}).items())
+    return (subckt_text("gyre_cell", chain, VARIANTS[variant](chain)) + "\n" + extra + mux + "\n"
+            + sense_subckt(chain) + "\n")
 
 
 def parameters(instance):
-    return " ".join(f"{key}={value}" for key, value in instance.items())
+    # keys with a leading underscore belong to the bench, such as a cell's subcircuit name
+    words = [f"{key}={value}" for key, value in instance.items() if not key.startswith("_")]
+    return " ".join([instance.get("_subckt", "gyre_cell"), *words])
 
 
 # decks
@@ -125,12 +141,14 @@ def header(corner, cells_path, bias_path):
 
 
 def deck(name, corner, range_name, cell, chain, cells_path, bias_path):
+    # cells_path and bias_path are the copies that this run's variant wrote
     lines, vdd = header(corner, cells_path, bias_path)
     nominal = nominal_cell_ns(cell, range_name)
     fall = LAUNCH_NS + HOLD * nominal
     stop = fall + HOLD * nominal
     code = typical_code(range_name)
     measured = parameters(chain["instances"][cell])
+    sense = " ".join(word for word in measured.split()[1:])
     load = parameters(chain["instances"][NEXT[cell]])
     bits = [(f"trim{bit}", (code >> bit) & 1) for bit in (4, 3, 2, 1, 0)] + [("trimh", 1),
                                                                           ("range", RANGES[range_name])]
@@ -148,26 +166,30 @@ def deck(name, corner, range_name, cell, chain, cells_path, bias_path):
         "",
         f"vin in 0 pwl({edges_pwl([(LAUNCH_NS, 1), (fall, 0)])})",
         "xbuf y0 in vbench 0 sg13g2_buf_1",
-        *[f"x{k} y{k - 1} y{k} vctrlp vctrln vdd 0 gyre_cell {measured}" for k in (1, 2, 3)],
-        f"x4 y3 y4 vctrlp vctrln vdd 0 gyre_cell {load}",
+        # the measured cell on a supply of its own, whose charge per cycle is its switching charge
+        "vmid vmid 0 {vdd}",
+        *[f"x{k} y{k - 1} y{k} vctrlp vctrln {'vmid' if k == 2 else 'vdd'} 0 {measured}" for k in (1, 2, 3)],
+        f"x4 y3 y4 vctrlp vctrln vdd 0 {load}",
         *[f"xmux{k} y{k} vdd 0 mux_input" for k in (1, 2, 3)],
+        "vsense sense 0 {vdd/2}",
+        f"xsense sense vctrln 0 0 starver_copy {sense}",
         "",
         ".control",
-        "save v(y1) v(y2) v(vctrlp) v(vctrln)",
+        "save v(y1) v(y2) v(vctrlp) v(vctrln) i(vsense) i(vmid)",
         f"stop when time > {fall:.3f}n when v(y2) < {0.05 * vdd:.4f}",
         f"tran {nominal / STEPS:.4f}n {stop:.3f}n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata tracking.txt v(y1) v(y2) v(vctrlp) v(vctrln)",
+        "wrdata tracking.txt v(y1) v(y2) v(vctrlp) v(vctrln) i(vsense) i(vmid)",
         ".endc",
         ".end",
     ]) + "\n", vdd
 
 
-def simulate(job, chain, files):
+def simulate(job, chain, files, build=BUILD):
     corner, range_name, variant, cell = job
     name = f"{corner}_{range_name}_{variant}_{cell}"
-    folder = BUILD / "runs" / name
+    folder = build / "runs" / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -184,20 +206,26 @@ def measure(waveform, log, returncode, vdd):
     reason = failure_of(log) or (f"exit status {returncode}" if returncode else None)
     if reason:
         raise SimulationError(f"ngspice failed ({reason}), see {waveform.parent}/tracking.log")
-    table = read_table(waveform, ["v(y1)", "v(y2)", "v(vctrlp)", "v(vctrln)"])
+    table = read_table(waveform, ["v(y1)", "v(y2)", "v(vctrlp)", "v(vctrln)", "i(vsense)", "i(vmid)"])
     for node in ("v(vctrlp)", "v(vctrln)"):
         drift = settle_error(table, node, LAUNCH_NS * 1e-9)
         if drift > SETTLE_V:
             raise MeasurementError(f"{node} moved {1e3 * drift:.3f} mV before the launch, bias not settled")
-    return cell_delays(table, vdd, "v(y1)", "v(y2)")
+    delays = cell_delays(table, vdd, "v(y1)", "v(y2)")
+    # cell current at the operating point, drawn from the sense source
+    delays["current_na"] = -1e9 * float(table["i(vsense)"][0])
+    if not delays["current_na"] > 0:
+        raise MeasurementError(f"cell current {delays['current_na']:g} nA is not positive")
+    delays["charge_fc"] = 1e15 * cycle_charge(table["time"], table["i(vmid)"])
+    return delays
 
 
 # runs
 
-def run_all(jobs, chain, files, workers):
+def run_all(jobs, chain, files, workers, build=BUILD):
     delays, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(simulate, job, chain, files): job for job in jobs}
+        futures = {pool.submit(simulate, job, chain, files, build): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:
@@ -318,6 +346,8 @@ def main(argv=None):
         return 1
 
     start = time.monotonic()
+    note = (f"benches/tracking.py at commit {commit()}, schematic cells/chain.spice and cells/bias_dac.spice, "
+            f"typical code with trimh, corners {' '.join(args.corners)}")
     try:
         chain = read_chain(CHAIN.read_text())
         files = {}
@@ -341,8 +371,6 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    note = (f"benches/tracking.py at commit {commit()}, schematic cells/chain.spice and cells/bias_dac.spice, "
-            f"typical code with trimh, corners {' '.join(args.corners)}")
     write_table(args.table, rows, note)
     full = len(args.corners) == len(corners_all)
     for line in summary(spreads, splits, failures, full):

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 from .delays import RANGE_SCALE
 from .waveform import MeasurementError, crossings
 
@@ -98,6 +100,15 @@ def settle_error(table, node, launch_s):
     if len(before) < 2:
         raise MeasurementError(f"{node}: fewer than 2 points before the launch at {1e9 * launch_s:.1f} ns")
     return max(before) - min(before)
+
+
+def cycle_charge(time, current):
+    # charge drawn from a supply over the run, less its idle current at the operating point
+    time = np.asarray(time, dtype=float)
+    drawn = -(np.asarray(current, dtype=float) - current[0])
+    if time.shape != drawn.shape or len(time) < 2:
+        raise MeasurementError("time and supply current differ in shape or hold under 2 points")
+    return float(np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(time)))
 
 
 def figures_of(delays, range_name):

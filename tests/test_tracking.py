@@ -23,7 +23,7 @@ spec = importlib.util.spec_from_file_location("tracking_bench", ROOT / "benches"
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-COLUMNS = ["v(y1)", "v(y2)", "v(vctrlp)", "v(vctrln)"]
+COLUMNS = ["v(y1)", "v(y2)", "v(vctrlp)", "v(vctrln)", "i(vsense)", "i(vmid)"]
 
 
 # nominal cell delays
@@ -147,7 +147,8 @@ def test_cell_delays_known_edges():
 
 
 def test_measure_known_run():
-    assert bench.measure(CASES / "tracking_edges.txt", "", 0, 1.2) == pytest.approx({"rise": 50.0, "fall": 30.0})
+    figures = bench.measure(CASES / "tracking_edges.txt", "", 0, 1.2)
+    assert figures == pytest.approx({"rise": 50.0, "fall": 30.0, "current_na": 251.2, "charge_fc": 30.0})
 
 
 def test_measure_truncated_run():
