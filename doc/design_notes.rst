@@ -539,3 +539,129 @@ the shorter search's step wait of 300 clocks (29 us) is below the 32 us that a t
 and the slow code came out 0 against 2 (runs/range_step.csv as committed in 6e57b70). The short waits are now 1800 and 400 clocks, above the bias_step figures,
 and the run at ss with them stopped 1.54 ms in with 'timestep too small', as the cold start at ss did, so the file
 holds that stop for ss. Both stops are at ss in the co-simulation, while every sign-off bench at ss runs through.
+
+Cells against c20 over the corners
+----------------------------------
+
+`make tracking` (benches/tracking.py) measures c1, c5, c6, c10 and c15 against c20 as three equal cells with the
+middle one measured, sizes read from cells/chain.spice, every output loaded with a mux input and the last with the
+next chain cell, biased by bias_dac at the typical code with TRIMH in both ranges, at tt, ss, ff and the nine
+crossings. Its figure is each cell's delay over c20's against their nominal ratio, rising and falling apart. A
+second set replaces every starver with a copy of one finger's current at half supply, scaled by its finger count,
+and so has no drain charge. On the schematic cells as built (runs/tracking.csv, made at d680bfd) the spread of the
+ratio about its own middle over the twelve corners is, rising and falling:
+
+=====  =====================  =====================  =====================  =====================
+cell   slow, real starvers    slow, ideal copies     fast, real starvers    fast, ideal copies
+=====  =====================  =====================  =====================  =====================
+c1     17.50 / 18.40 %        4.10 / 3.60 %          12.73 / 13.98 %        7.31 / 6.32 %
+c5     21.10 / 21.86 %        4.78 / 4.14 %          14.59 / 16.03 %        9.03 / 7.82 %
+c6     18.20 / 19.07 %        5.53 / 4.17 %          13.10 / 13.36 %        11.73 / 10.58 %
+c10    8.60 / 8.91 %          3.95 / 3.01 %          6.80 / 7.14 %          7.85 / 6.90 %
+c15    3.05 / 3.40 %          1.38 / 1.00 %          2.65 / 2.81 %          3.14 / 2.60 %
+=====  =====================  =====================  =====================  =====================
+
+The budget is 3 % of spread on each edge and 0.5 % between a cell's rising and falling ratios. The worst split is
++7.3 % in the slow range and +10.8 % in the fast range, both c5 at ss with bcs passives, and the ideal copies
+still split +4.4 and +4.9 %. In the slow range the ideal copies bring the spread from 21.9 to 5.5 %, so drain
+charge (T1) is most of it. In the fast range 11.7 % is left with ideal copies, which is the inner devices'
+current density (T2). The split at ss is the cells' own, apart from the output path.
+
+Cell variants
+-------------
+
+`make tracking-variants` (benches/tracking_variants.py) rewrites copies of cells/chain.spice and
+cells/bias_dac.spice for each variant, refits the measured cells' starvers at tt in the slow range to a ratio of
+one with a secant search on whole fingers, and runs the tracking bench at tt, ss and ff (runs/tracking_variants.csv,
+per corner in runs/tracking_variants_detail.csv, schematic). Line power is the 246 nW of the power bench plus
+the change of each cell's supply charge per cycle at 100 kHz, and tap 16's mismatch is the sign-off run's 1.97 and
+2.76 % scaled by the area of the c20 starvers, so both are estimates.
+
+=======================================  ==================  ==================  =======  ===========  ========  ===========
+variant                                  fingers c1/c5/c6/   spread slow / fast  split    c5 node C,   line nW   mismatch
+                                         c10/c15/c20                                      current                rise / fall
+=======================================  ==================  ==================  =======  ===========  ========  ===========
+as built, 0.5 x 1 um fingers             38/47/29/15/7/3     21.39 / 15.00 %     +10.17   28.5 fF,     246       1.97 /
+                                                                                          473 nA                 2.76 %
+0.15 x 3.33 um fingers, c20 of 4         62/72/38/21/9/4     17.46 / 23.47 %     +12.27   30.1, 361    250       1.71 / 2.39
+0.15 x 2.5 um fingers, c20 of 5          76/87/47/26/12/5    18.17 / 17.48 %     +11.66   29.7, 362    249       1.76 / 2.47
+0.15 x 1.67 um fingers, c20 of 8         114/128/70/41/19/8  22.94 / 16.07 %     +10.49   30.1, 343    251       1.70 / 2.39
+0.15 x 3.33 um, inner 0.3 um from c10    43/50/27/23/10/4    10.55 / 12.93 %     +12.41   29.9, 251    289       1.71 / 2.39
+the same, diode fingers x0.63            42/48/26/22/10/4    9.84 / 11.93 %      +13.53   29.0, 382    284       1.71 / 2.39
+the same, c1 to c5 inner devices x2      74/87/26/22/10/4    12.64 / 17.00 %     +11.98   53.0, 687    318       1.71 / 2.39
+the same as x0.63, graded drain cmim     42/49/26/22/9/4     5.84 / 10.62 %      +14.65   29.0, 389    293       1.71 / 2.39
+=======================================  ==================  ==================  =======  ===========  ========  ===========
+
+Narrow fingers alone cut the drift at ff but leave the early cells short at ss in the fast range, so the worst
+spread does not fall. The 0.3 um inner length from c10 on helps most, but it makes the late nodes about 1.6 times
+heavier and slows c20 from 625 to 1022 ns at the same code, outside the trim span, so the diodes then carry 0.63 of
+the fingers per c20 finger. Its threshold is 128 to 132 mV lower than the 0.13 um device's (NMOS) and 2 to 60 mV
+(PMOS) over tt, ss and ff, and c20's node leakage at ff 1.32 V 70 C rises from 2.13 to 2.67 % of I_c20 with the
+diode ratio, 3.63 % without it. Larger inner devices in the early cells cost more switching power than the limit
+allows, and the graded drain capacitors (4 fF x (1 - W / W_c1) of cap_cmim) gain a little more spread at 7 nW of
+power margin. Over the twelve corners the variant with the x0.63 diodes spreads 10.74 % (slow) and 17.81 % (fast),
+worst at ss 1.08 V 70 C and at sf and fs at 1.08 V. No variant comes within the 3 % budget, and every one splits
+rise from fall by more than 10 % at ss, so the cells stay as built until a variant is run on the whole line.
+runs/tracking_f333_n4_l030_d.diff holds the x0.63 variant's netlist changes (benches/tracking_variants.py --diff).
+
+Power by block
+--------------
+
+The power bench feeds bias_dac, chain, tap_mux and out_schmitt from four supply sources, connected as in
+cells/gyre_ladder.spice, and power_slow is their sum. At tt in the slow range at 100 kHz (signoff sim power at
+b31ebe1, chain extracted) bias_dac draws 53.4 nW, the chain 139.9 nW, tap_mux 3.3 nW and out_schmitt 49.7 nW,
+246.4 nW in all. out_schmitt draws more here than the 32 nW of its own bench, because its output stage drives the
+load buffer and 10 fF at every edge.
+
+Stack Schmitt
+-------------
+
+A second Schmitt from device ratios (commit a112638) sets its trip points where two stacks of eight
+minimum-length devices (PMOS 0.35 um, NMOS 0.15 um) carry equal current, and a switch driven from the first
+inverter's output shorts five of the eight devices of the stack that holds y. Its starvers of 200 and 240 line
+fingers stay in triode at the trip. It met the budget at tt, ss and ff: 96.1, 82.1 and 139.4 mV of hysteresis and
+-8.5, +2.4 and -4.9 mV of centre, OUT edges of 0.8 to 1.5 ns (schmitt bench, runs/review.csv at a112638). Its bench
+power at tt was 50 nW against 32 nW, because its first inverter is starved and ramps slowly into the second. With
+5 fF of cap_cmim on y and on the first inverter's output, 1 of 48 slow-range tap runs on the extracted chain still
+stopped ngspice (ff, tap 15, code 30, at 3.167 us on the rising OUT edge; runs/tap_runs.csv at a112638): y
+crawls over four to six steps of 4.5 to 10 ns to the first inverter's threshold, and Newton diverges on the step
+on which that inverter's output leaves its rail. Earlier forms of the same cell stopped more often:
+
+==========================================================  ====================================
+change                                                      stops
+==========================================================  ====================================
+5 fF on y                                                   ss tap 16 at 3.740 us, first 3 runs
+5 fF on y and on the first inverter's output                ss tap 15 at 3.110 us
+and a 0.5 um long first inverter                            4 of the first 24 runs
+first inverter starved with 80 fingers                      4 of the first 14 runs
+20 fF on y (one stopped run replayed, tt tap 11)            still stopped
+first inverter starved with 16 fingers (a112638)            1 of 48
+==========================================================  ====================================
+
+The line runs some 250 tap runs in a sign-off run, so the fight Schmitt stays in the line until the stack
+Schmitt runs them all without a stop.
+
+Output path skew
+----------------
+
+benches/output_skew.sp drives the mux path and out_schmitt from real copies of c4 and c5 in the fast range (tap
+1) and of c19 and c20 in the slow range (tap 16), each biased by its own bias_dac, and prints the rising delay
+minus the falling delay from the tap node to OUT as a share of the tap's nominal. The budget is 0.5 %. With the
+fight Schmitt of the line (runs/review.csv at a193278) fast tap 1 is +7.56, +0.71 and +7.15 % and slow tap 16
++2.14, +4.13 and -5.42 % at tt, ss and ff, which is the trip points' move with the P/N ratio (T3). With the stack
+Schmitt (runs/review.csv at a112638) slow tap 16 is -0.33, -0.09 and 0.00 %, and fast tap 1 still -2.23, -5.09
+and -1.65 %, because level 1 lags the tap node by 2.5 to 4 ns around mid-rail at ss and the stack's PMOS side
+drives y more weakly past the trip than the NMOS side. A stronger PMOS stack helps the fast tap and moves the
+centre, which spoils the slow tap (1 % per 16 mV of centre), so no sizing of the stack met both.
+
+Mux lag and node leakage
+------------------------
+
+The mux_path bench with the real out_schmitt as load gives 1.04 and 1.09 ns of lag (rise, fall) at tt, 3.24 and
+2.82 ns at ss and 0.37 and 0.41 ns at ff (runs/review.csv at a193278), a spread of 2.87 ns over the corners
+against 0.3 ns. Its lag at ss sits in the transmission gates' dead zone near mid-rail, where both devices are
+subthreshold, so width barely moves it: level 1 as stacked 0.3 um devices of both types and level 2 at 0.6 and
+1.2 um gave 1.11 / 1.12, 3.00 / 2.72 and 0.42 / 0.44 ns (a schematic copy, not kept), a spread of 2.58 ns. The
+leakage bench now adds the mux input's share on a c20 node at ff 1.32 V 70 C, with tap 13 selected so that the
+off tap-16 stack sees the whole supply: 0.20 nA, 0.62 % of I_c20, on top of the cell's own 0.69 nA (2.13 %), so
+2.73 % in all against 1.5 %. A starved Schmitt input ahead of level 2 in each group is the step left for the lag.

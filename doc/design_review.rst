@@ -6,7 +6,9 @@ changes, and against the budgets. A second reading of the plan and the specifica
 to C3. The first cut was then read as a design review, which gave F1 to F10, and the plan revised after
 it was read once more, which gave V1 to V4. The built bias DAC, which departs from the revised plan, was
 read on its own and worked through in simulation, which gave W1 and W2. The start-up search and the
-model, as built, gave S1 and S2. Each finding below has its failing case, its severity, the
+model, as built, gave S1 and S2. A review of the whole line against its corners, with runs on copies, gave T1 to T8,
+and the plan revised after it was read once more, which gave P1 to P5. T6 to T8 (the fit to the middle of the
+corners, CI time and the thin margins) come with the line's refit and are not in the table yet. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
 its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
@@ -245,6 +247,76 @@ Findings
      - model_slow, model_fast at the fitted code and at trim_sar's code
      - 4.09 % at ff in the slow range; every model row within 4.5 %
      - fixed
+   * - T1
+     - ff 1.32 V 70 C, slow range: c1 to c10 run 8 to 22 % long against c20 after a tap-16 trim
+     - breaks trim rows
+     - less drain capacitance per unit current in the starvers (narrow, longer fingers), graded drain capacitors where drain charge is left
+     - tracking bench with real and ideal starvers (make tracking), cell variants (make tracking-variants)
+     - c5 against c20 spreads 21.9 % over the twelve corners in the slow range with real starvers and 4.8 % with ideal copies (runs/tracking.csv); 0.15 x 3.33 um fingers alone 17.5 % (slow) and 23.5 % (fast), with graded cmim and 0.3 um inner devices 5.8 and 10.6 % over tt, ss and ff (runs/tracking_variants.csv)
+     - open, cells as built (cell_tracking)
+   * - T2
+     - ss 1.08 V 0 C: the inner devices of c5 carry 7.8 times the current density of c20's
+     - breaks trim rows
+     - inner devices 0.3 um long from c10 on, larger inner devices in the early cells within the power row
+     - tracking bench with ideal starvers, cell variants
+     - with ideal copies the fast range still spreads 11.7 % (c6) and splits rise from fall by 4.9 % (runs/tracking.csv); 0.3 um from c10 with x0.63 diodes 9.8 / 11.9 %; c1 to c5 inner devices x2 17.0 % at an estimated 318 nW (runs/tracking_variants.csv)
+     - open, cells as built (cell_tracking)
+   * - T3
+     - ss: rise and fall part by 10 to 13 % at every tap
+     - breaks trim rows
+     - Schmitt trip points from device ratios, a budget on the output path's rise-minus-fall skew at the tap's own slope
+     - schmitt bench, output_skew bench
+     - fight Schmitt of the line: slow tap 16 skew +2.14, +4.13 and -5.42 %, fast tap 1 +7.56, +0.71 and +7.15 % at tt, ss and ff against 0.5 % (runs/review.csv); the stack Schmitt (a112638) gave -0.33, -0.09 and 0.00 % at slow tap 16 and -2.23, -5.09 and -1.65 % at fast tap 1
+     - open (schmitt_budget, output_skew)
+   * - T4
+     - the ratio-set Schmitts stopped ngspice at the OUT edge
+     - breaks every line bench
+     - a deliberate few-fF capacitor on the regenerating node, then 48 tap runs at tt, ss and ff with no stop; never a weaker circuit
+     - tap runs (benches/tap_runs.py, runs/tap_runs.csv)
+     - the stack Schmitt with 5 fF on y and on its first inverter's output stopped 1 of 48 tap runs (ff tap 15, runs/tap_runs.csv at a112638); the fight Schmitt kept in the line ran all 48 (runs/tap_runs.csv)
+     - open (schmitt_budget)
+   * - T5
+     - ss 1.08 V 0 C, fast tap 1: the mux lag of 3.24 ns rising and 2.82 ns falling does not scale with the bias
+     - breaks trim_fast at ss
+     - level-1 switches sized at ss within the leakage budget, or a starved Schmitt input ahead of level 2
+     - mux_path bench with the real out_schmitt, leakage bench
+     - spread 2.87 ns over tt, ss and ff as built, 2.58 ns with both levels widened (a copy, not kept), against 0.3 ns; node leakage 2.13 % of I_c20 from the cell and 0.62 % from the mux input at ff 1.32 V 70 C, against 1.5 % (runs/review.csv)
+     - open (mux_lag_budget, leakage_budget)
+   * - P1
+     - tt, slow range: the power table summed to 220 nW against a measured 246 nW, and the tracking candidates add up to 70 nW
+     - breaks power_slow
+     - the power bench split by block, the table rebased on the measured figure
+     - power bench, one supply source per block
+     - bias_dac 53.4, chain 139.9, tap_mux 3.3 and out_schmitt 49.7 nW, 246.4 nW in all at tt (signoff sim power at b31ebe1)
+     - fixed
+   * - P2
+     - every corner, both edges: a tracking limit of 2 % about the tt value left no room for rise against fall
+     - breaks trim rows
+     - each ratio spreads at most 3 % about its own middle, rise and fall part by at most 0.5 %, c6 and c15 added
+     - tracking bench in both ranges
+     - worst spread 21.9 % and worst split +10.8 % as built (runs/tracking.csv)
+     - open (cell_tracking)
+   * - P3
+     - ff, taps 2 to 6: a second line for c1 to c5 alone leaves c6 to c10 with 0.4 to 0.8 of c5's drain-charge share
+     - breaks trim rows at ff
+     - a second bias line, if built, covers c1 to c10 with the main finger
+     - tracking bench, bias_step and range_step benches
+     - no second line built: the single-line variants are not yet run on the whole line
+     - open
+   * - P4
+     - ss 1.08 V 0 C, fast taps 1 to 3: a 0.3 ns lag needs level 1 five to ten times wider, against the leakage limit
+     - breaks trim_fast
+     - the rule set on the lag's spread over the corners, a starved Schmitt input ahead of level 2 if sizing fails
+     - mux_path bench with the real load, leakage bench
+     - sizing left 2.58 ns of spread; the starved input ahead of level 2 is not built
+     - open (mux_lag_budget)
+   * - P5
+     - ss, fast range, c1 to c5: a 1 % inner-device target needs c20 nodes of 67 fF or more; a 0.3 um inner length raises leakage
+     - breaks power_slow or the leakage limit
+     - inner length by position, the drift left a budget line, c20 leakage checked before a length is kept
+     - cell variants, leakage at ff 1.32 V 70 C
+     - 0.3 um inner devices sit 128 to 132 mV (NMOS) and 2 to 60 mV (PMOS) lower in threshold over tt, ss and ff, and raise c20's node leakage from 2.13 to 2.67 % of I_c20 with the x0.63 diodes; c1 to c5 inner devices x2 cost an estimated 318 nW (runs/tracking_variants.csv)
+     - open (cell_tracking, leakage_budget)
 
 Notes
 -----
