@@ -64,6 +64,7 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 | step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.1 to 27.1 % | 17.9 to 20.4 % |
 | mismatch of tap 16, sigma over mean, 30 samples | 3 % | 1.97 % rise, 2.76 % fall | | |
 | line power, 100 kHz | 300 nW | 246 nW | | |
+| bias_loop_margin, reference loop's phase margin, worse range | 45 degrees | 59.1 degrees | | |
 | trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 10.1 % (code 2) | 21.7 % (code 30) |
 | trim_fast, after trim (pending) | 5 % | 6.1 % (code 8) | 17.7 % (code 2) | 12.6 % (code 24) |
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
@@ -74,6 +75,10 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 | sar_bench, failures around the models of tt, ss and ff | 0 | 0 | | |
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.67 ns, 0.13 ns | | |
+
+The bias_loop_margin figure at tt is from `signoff sim signoff/gyre_ladder.toml bias_loop` at b31ebe1, since the row
+is newer than the recorded run. The power bench feeds each block from its own supply: at tt bias_dac draws 53.4 nW,
+the chain 139.9 nW, tap_mux 3.3 nW and out_schmitt 49.7 nW (`signoff sim` at b31ebe1).
 
 The model rows take the worse of two comparisons at each corner, at the code at which the model is fitted (12)
 and at the code that trim_sar settles on around the model. The sar bench runs trim_sar's self-checking testbench
@@ -94,7 +99,12 @@ Set-up and the main job, the whole line at tt in the slow range with the stand-i
 
 `make sim CORNER=tt|ss|ff RANGE=slow|fast TRIM=auto|0..31` prints each tap's rising and falling delay against
 nominal with the code used. A fixed code runs with TRIMH set, as after a search. `make trim CORNER=ff` prints the
-code that the search picks. `make review` runs the design benches into runs/review.csv, `make crossings` runs the
+code that the search picks. `make review` runs the design benches into runs/review.csv (`python3 benches/review.py --bench NAME` runs one
+and keeps the others' rows), `make tracking` measures c1, c5, c6, c10 and c15 against c20 at the corners and
+crossings in both ranges, with real starvers and with ideal copies of them, into runs/tracking.csv, `make
+tracking-variants` runs the cell variants of benches/tracking_variants.py on copies of the cells into
+runs/tracking_variants.csv, `python3 benches/tap_runs.py` runs the 48 slow-range tap runs at tt, ss and ff on the
+extracted chain into runs/tap_runs.csv, `make crossings` runs the
 search and taps 1 and 16 in both ranges at the crossings on the extracted chain into runs/crossings.csv, and `make fit` refits the
 chain widths at tt on the extracted chain. `make model-check CORNER=tt RANGE=slow` compiles the model and compares it with the extracted transistors at one
 corner. `make model-fit` records the model's fit at tt, ss and ff in both ranges
