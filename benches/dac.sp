@@ -29,22 +29,22 @@ xdac iref_pin trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias
 * and loads VCTRLP with nothing but its gates
 esense hold 0 vctrlp 0 1
 vsense sense hold 0
-xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense8 sense8 vctrlp sense7 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense9 sense9 vctrlp sense8 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense10 sense10 vctrlp sense9 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense11 sense11 vctrlp sense10 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense12 sense12 vctrlp sense11 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense13 sense13 vctrlp sense12 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense14 sense14 vctrlp sense13 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense15 sense15 vctrlp sense14 vsup sg13_lv_pmos w=16u l=1u ng=32
-xsense16 sense vctrlp sense15 vsup sg13_lv_pmos w=16u l=1u ng=32
+xsense1 sense1 vctrlp vsup vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense2 sense2 vctrlp sense1 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense3 sense3 vctrlp sense2 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense4 sense4 vctrlp sense3 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense5 sense5 vctrlp sense4 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense6 sense6 vctrlp sense5 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense7 sense7 vctrlp sense6 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense8 sense8 vctrlp sense7 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense9 sense9 vctrlp sense8 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense10 sense10 vctrlp sense9 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense11 sense11 vctrlp sense10 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense12 sense12 vctrlp sense11 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense13 sense13 vctrlp sense12 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense14 sense14 vctrlp sense13 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense15 sense15 vctrlp sense14 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
+xsense16 sense vctrlp sense15 vsup sg13_lv_pmos w=3.90u l=3.33u ng=26
 
 .control
 * unit counts: n0 legs, reference in the slow range, and the code at which I_dac equals IREF

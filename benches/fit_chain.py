@@ -1,4 +1,5 @@
 import argparse
+import math
 import pathlib
 import re
 import subprocess
@@ -15,10 +16,13 @@ COPIES = {ROOT / "benches" / "cell.sp": {"xs20_": 20, "xf20_": 20, "xs5_": 5, "x
           ROOT / "benches" / "leakage.sp": {"xcell": 20}}
 COPY = re.compile(r"^((x[a-z]+(?:\d+_)?)\d* .*? gyre_cell) .*$", re.M)
 NAMED_COPY = re.compile(r"^(xc(\d+)_(?:fast|slow) .*? gyre_cell) .*$", re.M)
-CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp=([\d.]+)u np=(\d+)((?: wi=\S+ wpi=\S+)?)$", re.M)
-# finger widths of the c20 starvers, which every cell repeats
-FINGER_N = 0.5
-FINGER_P = 0.5
+CELL = re.compile(r"^(xc(\d+) .*? gyre_cell) wn=([\d.]+)u nn=(\d+) wp=([\d.]+)u np=(\d+)((?: wi=\S+ wpi=\S+)?(?: li=\S+)?)$", re.M)
+LOAD = re.compile(r"^xload .*? gyre_cell((?: \w+=\S+)*)[ \t]*$", re.M)
+LOAD_COPY = re.compile(r"^(xload_cell_(?:fast|slow) .*? gyre_cell)(?: \w+=\S+)*[ \t]*$", re.M)
+STARVER_LENGTH = re.compile(r"^xns1 .*? sg13_lv_nmos .*?\bl=(\S+)", re.M)
+# starver finger of every cell and bias diode, the least width the kit draws
+FINGER_N = 0.15
+FINGER_P = 0.15
 # a tap's own delay, its cell and the mux and schmitt path after it, follows the cell's width at
 # about the -0.7 power, because the starvers' junctions load the nodes, so steps stop a little short;
 # with two fingers per c20 current the early cells' junctions share charge with the node, their delay
@@ -34,9 +38,10 @@ def read_cells(text):
 
 
 def fingers(width, finger):
-    # each finger on the 10 nm grid, so the drawn width equals the netlist's
-    count = max(1, round(width / finger))
-    return count, count * round(width / count, 2)
+    # whole fingers of at least the nominal width, each on the 10 nm grid, so the drawn width
+    # equals the netlist's and no finger falls under the kit's minimum
+    count = max(1, math.floor(width / finger + 1e-6))
+    return count, count * max(finger, round(width / count, 2))
 
 
 def write_cells(text, cells):
@@ -53,14 +58,19 @@ def cell_parameters(match):
 
 
 # the leakage bench's copy of a c20 nmos starver, which measures I_c20
-SENSE = re.compile(r"^(xsense sense vctrln 0 0 sg13_lv_nmos) w=\S+ l=1u ng=\d+$", re.M)
+SENSE = re.compile(r"^(xsense sense vctrln 0 0 sg13_lv_nmos) w=\S+ l=\S+ ng=\d+$", re.M)
 
 
 def sync_copies():
-    matches = {int(m.group(2)): m for m in CELL.finditer(CHAIN.read_text())}
+    chain = CHAIN.read_text()
+    matches = {int(m.group(2)): m for m in CELL.finditer(chain)}
     parameters = {index: cell_parameters(match) for index, match in matches.items()}
+    length = STARVER_LENGTH.search(chain)
+    load = LOAD.search(chain)
+    if length is None or load is None:
+        raise SystemExit(f"{CHAIN.name}: no nmos starver length or no load cell")
     leakage = ROOT / "benches" / "leakage.sp"
-    sense = f"\\1 w={float(matches[20].group(3)):.2f}u l=1u ng={matches[20].group(4)}"
+    sense = f"\\1 w={float(matches[20].group(3)):.2f}u l={length.group(1)} ng={matches[20].group(4)}"
     text, count = SENSE.subn(sense, leakage.read_text())
     if count != 1:
         raise SystemExit(f"{leakage.name}: no c20 starver copy to size")
@@ -70,6 +80,9 @@ def sync_copies():
     text, count = NAMED_COPY.subn(lambda match: f"{match.group(1)} {parameters[int(match.group(2))]}", skew.read_text())
     if count == 0:
         raise SystemExit(f"{skew.name}: no chain cell copies")
+    text, count = LOAD_COPY.subn(lambda match: match.group(1) + load.group(1), text)
+    if count == 0:
+        raise SystemExit(f"{skew.name}: no load cell copy")
     skew.write_text(text)
     for path, prefixes in COPIES.items():
         def line(match):

@@ -147,59 +147,59 @@ xonh dh TRIMH VCTRLP VSS sg13_lv_nmos w=0.15u l=0.13u
 xoffh dh TRIMH offh VDD sg13_lv_pmos w=0.15u l=0.13u
 xoffbh offh TRIMH dump VDD sg13_lv_pmos w=0.15u l=0.13u
 
-* pmos diode: w/l 1 in sixteen stacked 16u x 1u rows of 0.5u fingers, the chain starvers' finger and
-* length, 256 um2 so that its offset stays under a millivolt
-xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp4 dp4 VCTRLP dp3 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp5 dp5 VCTRLP dp4 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp6 dp6 VCTRLP dp5 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp7 dp7 VCTRLP dp6 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp8 dp8 VCTRLP dp7 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp9 dp9 VCTRLP dp8 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp10 dp10 VCTRLP dp9 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp11 dp11 VCTRLP dp10 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp12 dp12 VCTRLP dp11 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp13 dp13 VCTRLP dp12 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp14 dp14 VCTRLP dp13 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp15 dp15 VCTRLP dp14 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdp16 VCTRLP VCTRLP dp15 VDD sg13_lv_pmos w=16u l=1u ng=32
+* pmos diode: sixteen stacked rows of 26 fingers of the starvers' 0.15u x 3.33u, 208 um2. 6.5 diode
+* fingers per c20 finger (10.7 with the old 0.5u x 1u finger) keep c20 near 642 ns
+xdp1 dp1 VCTRLP VDD VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp2 dp2 VCTRLP dp1 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp3 dp3 VCTRLP dp2 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp4 dp4 VCTRLP dp3 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp5 dp5 VCTRLP dp4 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp6 dp6 VCTRLP dp5 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp7 dp7 VCTRLP dp6 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp8 dp8 VCTRLP dp7 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp9 dp9 VCTRLP dp8 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp10 dp10 VCTRLP dp9 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp11 dp11 VCTRLP dp10 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp12 dp12 VCTRLP dp11 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp13 dp13 VCTRLP dp12 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp14 dp14 VCTRLP dp13 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp15 dp15 VCTRLP dp14 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdp16 VCTRLP VCTRLP dp15 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
 * dump, a replica of the diode
-xdd1 dd1 dump VDD VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd4 dd4 dump dd3 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd5 dd5 dump dd4 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd6 dd6 dump dd5 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd7 dd7 dump dd6 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd8 dd8 dump dd7 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd9 dd9 dump dd8 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd10 dd10 dump dd9 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd11 dd11 dump dd10 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd12 dd12 dump dd11 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd13 dd13 dump dd12 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd14 dd14 dump dd13 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd15 dd15 dump dd14 VDD sg13_lv_pmos w=16u l=1u ng=32
-xdd16 dump dump dd15 VDD sg13_lv_pmos w=16u l=1u ng=32
+xdd1 dd1 dump VDD VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd2 dd2 dump dd1 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd3 dd3 dump dd2 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd4 dd4 dump dd3 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd5 dd5 dump dd4 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd6 dd6 dump dd5 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd7 dd7 dump dd6 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd8 dd8 dump dd7 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd9 dd9 dump dd8 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd10 dd10 dump dd9 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd11 dd11 dump dd10 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd12 dd12 dump dd11 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd13 dd13 dump dd12 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd14 dd14 dump dd13 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd15 dd15 dump dd14 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
+xdd16 dump dump dd15 VDD sg13_lv_pmos w=3.90u l=3.33u ng=26
 
 * half copy of I_dac for the nmos diode, cascoded so that its drain stays near VCTRLP at every supply
-xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc4 pc4 VCTRLP pc3 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc5 pc5 VCTRLP pc4 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc6 pc6 VCTRLP pc5 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc7 pc7 VCTRLP pc6 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc8 pc8 VCTRLP pc7 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc9 pc9 VCTRLP pc8 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc10 pc10 VCTRLP pc9 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc11 pc11 VCTRLP pc10 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc12 pc12 VCTRLP pc11 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc13 pc13 VCTRLP pc12 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc14 pc14 VCTRLP pc13 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc15 pc15 VCTRLP pc14 VDD sg13_lv_pmos w=8u l=1u ng=16
-xpc16 pcd VCTRLP pc15 VDD sg13_lv_pmos w=8u l=1u ng=16
+xpc1 pc1 VCTRLP VDD VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc2 pc2 VCTRLP pc1 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc3 pc3 VCTRLP pc2 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc4 pc4 VCTRLP pc3 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc5 pc5 VCTRLP pc4 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc6 pc6 VCTRLP pc5 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc7 pc7 VCTRLP pc6 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc8 pc8 VCTRLP pc7 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc9 pc9 VCTRLP pc8 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc10 pc10 VCTRLP pc9 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc11 pc11 VCTRLP pc10 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc12 pc12 VCTRLP pc11 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc13 pc13 VCTRLP pc12 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc14 pc14 VCTRLP pc13 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc15 pc15 VCTRLP pc14 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
+xpc16 pcd VCTRLP pc15 VDD sg13_lv_pmos w=1.95u l=3.33u ng=13
 xpcc VCTRLN vcasp pcd VDD sg13_lv_pmos w=0.5u l=1u
 * cascode gate, two pmos diodes over two units, so about two gate voltages below vdd
 xvb1 vb1 vb1 VDD VDD sg13_lv_pmos w=0.3u l=1u
@@ -213,24 +213,24 @@ xvbc2 vbu2 ref vbu1 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xvbc3 vbu3 ref vbu2 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 xvbc4 vcasp ref vbu3 VSS sg13_lv_nmos w=0.3u l=10u ng=2
 
-* nmos diode: w/l 0.81 in sixteen stacked 12.96u x 1u rows of 0.54u fingers, 207 um2. at half of I_dac it sets
-* two 0.5u x 1u starver fingers with their drain at vdd/2 to about I_dac at tt 1.2 v
-xdn1 dn1 VCTRLN VSS VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn2 dn2 VCTRLN dn1 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn3 dn3 VCTRLN dn2 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn4 dn4 VCTRLN dn3 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn5 dn5 VCTRLN dn4 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn6 dn6 VCTRLN dn5 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn7 dn7 VCTRLN dn6 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn8 dn8 VCTRLN dn7 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn9 dn9 VCTRLN dn8 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn10 dn10 VCTRLN dn9 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn11 dn11 VCTRLN dn10 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn12 dn12 VCTRLN dn11 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn13 dn13 VCTRLN dn12 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn14 dn14 VCTRLN dn13 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn15 dn15 VCTRLN dn14 VSS sg13_lv_nmos w=12.96u l=1u ng=24
-xdn16 VCTRLN VCTRLN dn15 VSS sg13_lv_nmos w=12.96u l=1u ng=24
+* nmos diode: sixteen stacked rows of 22 starver fingers at half of I_dac, 176 um2. 5.5 diode fingers
+* per c20 finger (8.6 with the old 0.54u x 1u finger) keep c20 near 642 ns
+xdn1 dn1 VCTRLN VSS VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn2 dn2 VCTRLN dn1 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn3 dn3 VCTRLN dn2 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn4 dn4 VCTRLN dn3 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn5 dn5 VCTRLN dn4 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn6 dn6 VCTRLN dn5 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn7 dn7 VCTRLN dn6 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn8 dn8 VCTRLN dn7 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn9 dn9 VCTRLN dn8 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn10 dn10 VCTRLN dn9 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn11 dn11 VCTRLN dn10 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn12 dn12 VCTRLN dn11 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn13 dn13 VCTRLN dn12 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn14 dn14 VCTRLN dn13 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn15 dn15 VCTRLN dn14 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
+xdn16 VCTRLN VCTRLN dn15 VSS sg13_lv_nmos w=3.30u l=3.33u ng=22
 
 * bias line decoupling, about 3 pf each
 * edge kicks through the starvers' overlap rectify in the nanoamp diodes, so without these the bias drifts with activity

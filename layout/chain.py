@@ -19,7 +19,7 @@ LAYERS = {
 LABEL_PURPOSE = 25
 
 # placement, um
-# starvers fold into rows of at most eight fingers, so that a cell is hardly wider than its inner
+# starvers fold into rows of at most sixteen fingers, so that a cell is hardly wider than its inner
 # devices and each output wire stays a few microns long
 FINGERS_PER_ROW = 16
 COLUMN_PITCH = 1.3
@@ -27,7 +27,8 @@ CELL_MARGIN = 0.9
 LINE_HALF = 0.15
 RAIL_HALF = 0.6
 STRIP_GAP = 0.36
-GATE_REACH = 0.4
+# a 0.15u finger brings its drain pad close to the gate line (M1.b)
+GATE_REACH = 0.42
 WIRE = 0.2
 VIA = 0.19
 PAD_HALF = 0.225
@@ -435,7 +436,10 @@ def main():
             drawing.via("Via2", centre, track_y)
             via_stack(drawing, centre, track_y, [("Metal3", "Via3"), ("Metal4", "Via4")])
         if number == len(cells) - 1:
-            drawing.box("Metal2", y_node - 0.15, track_y - WIRE / 2, plates[1] + 0.4, track_y + WIRE / 2)
+            # with 0.3u inner devices the load cell's output lands next to its plate, so the wire
+            # runs at least 0.75 um to keep its metal2 area (M2.d)
+            right = max(plates[1] + 0.4, y_node + 0.6)
+            drawing.box("Metal2", y_node - 0.15, track_y - WIRE / 2, right, track_y + WIRE / 2)
         if re.fullmatch(r"N\d+", cell["y"]):
             drawing.label("Metal2", cell["y"], y_node, track_y)
 

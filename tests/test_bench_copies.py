@@ -3,7 +3,7 @@ import pathlib
 import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PARAMETERS = re.compile(r"gyre_cell (wn=\S+ nn=\d+ wp=\S+ np=\d+(?: wi=\S+ wpi=\S+)?)$", re.M)
+PARAMETERS = re.compile(r"gyre_cell (wn=\S+ nn=\d+ wp=\S+ np=\d+(?: wi=\S+ wpi=\S+)?(?: li=\S+)?)$", re.M)
 
 
 def chain_cell(index):
@@ -73,3 +73,17 @@ def test_power_bench_blocks_are_the_top_level_split_by_supply():
 def test_output_skew_cells_are_chain_cells():
     for prefix, index in (("xc4_fast", 4), ("xc5_fast", 5), ("xc6_fast", 6), ("xc19_slow", 19), ("xc20_slow", 20)):
         assert bench_cells("output_skew.sp", prefix) == [chain_cell(index)]
+
+
+def test_output_skew_load_cell_is_chain_load_cell():
+    chain = re.search(r"^xload .*? gyre_cell(.*)$", (ROOT / "cells" / "chain.spice").read_text(), re.M)
+    bench = re.findall(r"^xload_cell_slow .*? gyre_cell(.*)$", (ROOT / "benches" / "output_skew.sp").read_text(), re.M)
+    assert chain and bench == [chain.group(1)]
+
+
+def test_leakage_sense_is_chain_c20_nmos_starver():
+    text = (ROOT / "cells" / "chain.spice").read_text()
+    length = re.search(r"^xns1 .*? sg13_lv_nmos .*?\bl=(\S+)", text, re.M).group(1)
+    cell = re.search(r"wn=(\S+) nn=(\d+)", chain_cell(20))
+    sense = re.findall(r"^xsense sense vctrln 0 0 sg13_lv_nmos (.*)$", (ROOT / "benches" / "leakage.sp").read_text(), re.M)
+    assert sense == [f"w={cell.group(1)} l={length} ng={cell.group(2)}"]

@@ -30,7 +30,7 @@ def ramp_wave(vdd=1.2, slope=2e6, start=1e-6, hold=2e-6):
 # chain widths
 
 def test_ratios_of_the_chain():
-    ratios = model_line.cell_ratios((ROOT / "cells" / "chain.spice").read_text())
+    ratios = model_line.cell_ratios((CASES / "chain_first_cut.spice").read_text())
     assert len(ratios) == 20
     assert ratios[19] == pytest.approx(1.0)
     assert ratios[18] == pytest.approx(1.2, rel=1e-3)

@@ -211,7 +211,7 @@ def test_failed_run_is_a_failed_row():
 def test_chain_sizes_come_from_the_netlist():
     chain = bench.read_chain((ROOT / "cells" / "chain.spice").read_text())
     for cell in bench.MEASURED:
-        assert set(chain["instances"][cell]) == {"wn", "nn", "wp", "np", "wi", "wpi"}
+        assert set(chain["instances"][cell]) == {"wn", "nn", "wp", "np", "wi", "wpi", "li"}
     assert bench.ideal_body(chain["body"]).count("i(vr") == 4
 
 

@@ -13,9 +13,11 @@ tracking = variants.tracking
 CASES = Path(__file__).parent / "cases"
 
 
+# the study's known answers are for the first cut's cells, 0.5u x 1u fingers
 @pytest.fixture(scope="module")
 def netlists():
-    return tracking.read_chain(tracking.CHAIN.read_text()), tracking.BIAS.read_text()
+    return (tracking.read_chain((CASES / "chain_first_cut.spice").read_text()),
+            (CASES / "bias_dac_first_cut.spice").read_text())
 
 
 def test_as_built_changes_nothing(netlists):
