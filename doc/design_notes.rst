@@ -601,7 +601,7 @@ diode ratio, 3.63 % without it. Larger inner devices in the early cells cost mor
 allows, and the graded drain capacitors (4 fF x (1 - W / W_c1) of cap_cmim) gain a little more spread at 7 nW of
 power margin. Over the twelve corners the variant with the x0.63 diodes spreads 10.74 % (slow) and 17.81 % (fast),
 worst at ss 1.08 V 70 C and at sf and fs at 1.08 V. No variant comes within the 3 % budget, and every one splits
-rise from fall by more than 10 % at ss, so the cells stay as built until a variant is run on the whole line.
+rise from fall by more than 10 % at ss, so the cells stay as built.
 runs/tracking_f333_n4_l030_d.diff holds the x0.63 variant's netlist changes (benches/tracking_variants.py --diff).
 
 Power by block
@@ -665,3 +665,20 @@ subthreshold, so width barely moves it: level 1 as stacked 0.3 um devices of bot
 leakage bench now adds the mux input's share on a c20 node at ff 1.32 V 70 C, with tap 13 selected so that the
 off tap-16 stack sees the whole supply: 0.20 nA, 0.62 % of I_c20, on top of the cell's own 0.69 nA (2.13 %), so
 2.73 % in all against 1.5 %. A starved Schmitt input ahead of level 2 in each group is the step left for the lag.
+
+Cell variant on the whole line
+------------------------------
+
+The variant with 0.15 x 3.33 um starver and diode fingers, 0.3 um inner devices from c10 on and the diodes at
+0.63 of the fingers per c20 finger was built into the chain, bias_dac, the layout and the fit (commit ddcfd60,
+kept in the history and not in the line). The drawn chain passed DRC and LVS once GATE_REACH in layout/chain.py
+rose to 0.42 um, because a 0.15 um finger brings the drain pad within 0.175 um of the gate line (M1.b), and once
+the load cell's output wire was lengthened (M2.d). The first fitting round on the extracted chain at tt, code 12,
+found tap 1 at -13.0 % rising and -26.4 % falling and tap 16 at +7.4 and +1.6 %. Rise and fall parted by 18 % at
+tap 1 and 5.6 % at tap 16, which a fit of the starver widths cannot take out. Most of it is the output path. From
+N20 to OUT the rising edge took 296 ns more than the falling one, since the fight Schmitt's trip points follow the
+P/N current ratio and the new bias moved its centre from +5.9 to +174.7 mV and its hysteresis from 157 to 218 mV
+(schmitt bench, tt, schematic). Fewer NMOS diode fingers (18 to 20 against 22) left the centre at +152 to +164 mV,
+and the Schmitt's starvers on the new finger at c20's ratio left it at +159 mV. The second fitting round then
+stopped ngspice on tap 16 at 3.99 us, at the Schmitt's rising trip (T4). So the cells cannot change before the
+Schmitt's trip points stop following the P/N ratio, and no whole-line figure of the variant exists yet.
