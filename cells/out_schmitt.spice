@@ -27,30 +27,36 @@ xn2 n2 MUXOUT n1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xn1 n1 MUXOUT sn VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * hysteresis
-* a short across five of the eight devices of the stack that holds y strengthens it by about 8/3, which moves
-* the next trip outwards; a follows the input, so the pmos short is on while the input is low
-xsp sp a p5 VDD sg13_lv_pmos w=0.3u l=0.13u
-xsn n5 a sn VSS sg13_lv_nmos w=0.15u l=0.13u
+* a short across five of the eight pmos, or four of the eight nmos, strengthens the stack that holds y and moves
+* the next trip outwards. c follows the input, so the pmos short is on while the input is low
+xsp sp c p5 VDD sg13_lv_pmos w=0.3u l=0.13u
+xsn n4 c sn VSS sg13_lv_nmos w=0.15u l=0.13u $ four of eight, since the switch acts after the trip and widens it
 
 * regeneration
-* on a slow tap y crawls through the first inverter's threshold, and the loop through a and the shorts then
-* switches within one 10 ns step, on which ngspice's newton iteration diverged; the capacitors and the starved
-* first inverter turn the switch into ramps that the step control resolves
+* the shorts are driven from c, behind a and b. Driven from a, y and a swung together within one 8 ns step at ff
+* tap 15 and newton diverged. Now y passes the first inverter's threshold on the input alone, and the loop closes
+* once b has switched, on c's starved ramp
 xcy y VSS cap_cmim w=1.8u l=1.8u $ about 5 ff
 xca a VSS cap_cmim w=1.8u l=1.8u $ about 5 ff
+xcc c VSS cap_cmim w=1.8u l=1.8u $ about 5 ff
 
 * restoring inverters
-* the first is starved, so that a ramps over several 10 ns steps at a current that follows the bias; unstarved
-* and 0.5u long it let 4 of the first 24 tap runs stop on the step where a left its rail, and starved at 80
-* fingers 4 of the first 14; the slow ramp of a costs crowbar in the second inverter
-xpsa spa VCTRLP VDD VDD sg13_lv_pmos w=8u l=1u ng=16 $ 16 fingers, about 0.1 ua at tt in the slow range
-xnsa sna VCTRLN VSS VSS sg13_lv_nmos w=8u l=1u ng=16
+* the first is starved, so that a ramps over several steps at a current that follows the bias. Its slow ramp costs
+* crowbar in the second inverter, which falls by a third from 16 to 24 fingers
+xpsa spa VCTRLP VDD VDD sg13_lv_pmos w=12u l=1u ng=24 $ 24 fingers
+xnsa sna VCTRLN VSS VSS sg13_lv_nmos w=12u l=1u ng=24
 xpa a y spa VDD sg13_lv_pmos w=0.3u l=0.13u
 xna a y sna VSS sg13_lv_nmos w=0.15u l=0.13u
 xpb b a VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xnb b a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpc OUT b VDD VDD sg13_lv_pmos w=2u l=0.13u
 xnc OUT b VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* feedback copy of a
+xpsc spc VCTRLP VDD VDD sg13_lv_pmos w=4u l=1u ng=8 $ 8 fingers
+xnsc snc VCTRLN VSS VSS sg13_lv_nmos w=4u l=1u ng=8
+xpcc c b spc VDD sg13_lv_pmos w=0.3u l=0.13u
+xncc c b snc VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * wire estimates
 cwsp sp VSS 1f $ strap along the starver row
@@ -67,12 +73,15 @@ cwp7 p7 VSS 0.1f
 cwn1 n1 VSS 0.1f
 cwn2 n2 VSS 0.1f
 cwn3 n3 VSS 0.1f
-cwn4 n4 VSS 0.1f
-cwn5 n5 VSS 0.2f
+cwn4 n4 VSS 0.2f
+cwn5 n5 VSS 0.1f
 cwn6 n6 VSS 0.1f
 cwn7 n7 VSS 0.1f
 cwy y VSS 0.5f
-cwa a VSS 0.8f $ runs to both shorts
+cwspc spc VSS 0.5f
+cwsnc snc VSS 0.5f
+cwa a VSS 0.5f
 cwb b VSS 0.5f
+cwc c VSS 0.8f $ runs to both shorts
 cwout OUT VSS 2f
 .ends out_schmitt

@@ -14,8 +14,8 @@ tap_runs = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tap_runs)
 
 
-def nominal_results(corner, scale=1.0):
-    return {(corner, tap): {"rise": nominal_ns(tap, "slow") * scale, "fall": nominal_ns(tap, "slow") * scale}
+def nominal_results(corner, scale=1.0, range_name="slow"):
+    return {(corner, tap): {"rise": nominal_ns(tap, range_name) * scale, "fall": nominal_ns(tap, range_name) * scale}
             for tap in range(1, 17)}
 
 
@@ -31,6 +31,23 @@ def test_rows_keep_each_edge_in_its_column():
     assert last["rise_pct"] == "+2.000"
     assert last["fall_pct"] == "-1.000"
     assert last["status"] == "done" and last["kind"] == "extracted"
+
+
+def test_fast_range_rows_carry_its_code_and_nominal():
+    results = nominal_results("ff", range_name="fast")
+    results["ff", 1] = {"rise": nominal_ns(1, "fast") * 1.04, "fall": nominal_ns(1, "fast") * 0.97}
+    rows = tap_runs.rows_of(results, {}, ["ff"], "fast")
+    first = dict(zip(tap_runs.COLUMNS, rows[0]))
+    assert first["range"] == "fast" and first["code"] == 24
+    assert float(first["nominal_ns"]) == pytest.approx(nominal_ns(1, "fast"), abs=0.05)
+    assert first["rise_pct"] == "+4.000" and first["fall_pct"] == "-3.000"
+
+
+def test_worst_uses_the_range_of_its_runs():
+    results = nominal_results("tt", range_name="fast")
+    results["tt", 9]["rise"] *= 1.05
+    assert tap_runs.worst_of(results, "tt", "fast") == (9, "rise", pytest.approx(5.0))
+    assert abs(tap_runs.worst_of(results, "tt", "slow")[2]) > 50
 
 
 def test_failed_run_has_no_figures():
