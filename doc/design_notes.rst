@@ -638,8 +638,32 @@ first inverter starved with 80 fingers                      4 of the first 14 ru
 first inverter starved with 16 fingers (a112638)            1 of 48
 ==========================================================  ====================================
 
-The line runs some 250 tap runs in a sign-off run, so the fight Schmitt stays in the line until the stack
-Schmitt runs them all without a stop.
+The third form (commits d6820b7 and bca194f) drives the hysteresis shorts from c, a starved copy of the first
+inverter's output taken after the second inverter, with 5 fF of cap_cmim on c as well. Replayed alone, the ff tap
+15 run had stopped on an 8 ns step on which y, the first inverter's output and the NMOS short all moved together
+with their loop closed (y at 0.71 V, the output at 0.18 V, 3.167 us), while the same stretch forced to 0.1 ns
+steps is smooth, so the coupled step and not a fast edge made Newton diverge. With c in the loop, y passes the
+first inverter's threshold on the input alone and the loop closes once the second inverter has switched. The
+shorts then act after the trip and widen the hysteresis, so the NMOS short spans four of the eight devices, and
+the first inverter's starvers have 24 fingers, which cuts the second inverter's crowbar. Hysteresis and centre,
+with the power at tt, along the way (schmitt bench, schematic):
+
+==============================================  =====================  ===================  ==========  ==========
+form                                            hysteresis tt/ss/ff    centre tt/ss/ff      OUT at ff   tt power
+==============================================  =====================  ===================  ==========  ==========
+shorts from the first inverter (a112638)        96.1 / 82.1 / 139.4    -8.5 / +2.4 / -4.9   1.53 ns     50.0 nW
+shorts from c                                   102.5 / 83.5 / 147.5   -8.0 / +2.4 / -3.8   1.95 ns     48.6 nW
+and the NMOS short over four                    90.9 / 78.7 / 132.8    -2.2 / +4.8 / +3.5   1.86 ns     47.9 nW
+and 24 starver fingers in the first inverter    88.7 / 76.5 / 128.6    -2.3 / +5.0 / +3.5   1.43 ns     29.3 nW
+==============================================  =====================  ===================  ==========  ==========
+
+The last form meets the budget at every corner and ran all 96 tap runs of runs/tap_runs.csv at bca194f (16 taps
+at tt, ss and ff at the search codes, both ranges, extracted chain) without a stop, and 48 more slow-range runs
+at the mid code 16 without TRIMH. The same 48 in the fast range stopped once: at ss, tap 8, the operating point
+failed in gmin and source stepping and the transient start gave NaN on every node, while the second form runs
+that deck through, so the 24-finger first inverter is the likely trigger. Those mid-code runs were study runs
+outside the project and are not kept. The line benches start every corner at the mid code, so the fight Schmitt
+stays in the line until the stack Schmitt's operating point is mended and its stress runs are repeated.
 
 Output path skew
 ----------------
