@@ -266,14 +266,14 @@ Findings
      - breaks trim rows
      - Schmitt trip points from device ratios, a budget on the output path's rise-minus-fall skew at the tap's own slope
      - schmitt bench, output_skew bench
-     - fight Schmitt of the line: slow tap 16 skew +2.14, +4.13 and -5.42 %, fast tap 1 +7.56, +0.71 and +7.15 % at tt, ss and ff against 0.5 % (runs/review.csv); the stack Schmitt (a112638) gave -0.33, -0.09 and 0.00 % at slow tap 16 and -2.23, -5.09 and -1.65 % at fast tap 1
+     - fight Schmitt of the line: slow tap 16 skew +2.14, +4.13 and -5.42 %, fast tap 1 +7.56, +0.71 and +7.15 % at tt, ss and ff against 0.5 % (runs/review.csv); the stack Schmitt (bca194f) gives -0.07, -0.01 and +0.37 % at slow tap 16 and -2.70, -5.11 and -1.62 % at fast tap 1 (runs/review.csv at bca194f)
      - open (schmitt_budget, output_skew)
    * - T4
      - the ratio-set Schmitts stopped ngspice at the OUT edge
      - breaks every line bench
      - a deliberate few-fF capacitor on the regenerating node, then 48 tap runs at tt, ss and ff with no stop; never a weaker circuit
      - tap runs (benches/tap_runs.py, runs/tap_runs.csv)
-     - the stack Schmitt with 5 fF on y and on its first inverter's output stopped 1 of 48 tap runs (ff tap 15, runs/tap_runs.csv at a112638); the fight Schmitt kept in the line ran all 48 (runs/tap_runs.csv)
+     - the stack Schmitt with 5 fF on y and on its first inverter's output stopped 1 of 48 tap runs (ff tap 15, runs/tap_runs.csv at a112638); with its shorts driven from behind the second inverter (bca194f) it ran 96 tap runs in both ranges without a stop and failed one operating point at ss, fast range, mid code, tap 8 (doc/design_notes.rst, Stack Schmitt); the fight Schmitt kept in the line ran all 48 (runs/tap_runs.csv)
      - open (schmitt_budget)
    * - T5
      - ss 1.08 V 0 C, fast tap 1: the mux lag of 3.24 ns rising and 2.82 ns falling does not scale with the bias
