@@ -88,21 +88,21 @@ vin_g5 in_g5 0 pwl(0 0
 xbuf_g5 g50 in_g5 vdd 0 sg13g2_buf_1
 
 * cells, sizes copied from the chain by benches/fit_chain.py --sync
-xs20_1 s200 s201 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xs20_2 s201 s202 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xs20_3 s202 s203 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xf20_1 f200 f201 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xf20_2 f201 f202 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xf20_3 f202 f203 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
-xs5_1 s50 s51 vp_s5 vn_s5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xs5_2 s51 s52 vp_s5 vn_s5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xs5_3 s52 s53 vp_s5 vn_s5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xf5_1 f50 f51 vp_f5 vn_f5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xf5_2 f51 f52 vp_f5 vn_f5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xf5_3 f52 f53 vp_f5 vn_f5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xg5_1 g50 g51 vp_g5 vn_g5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xg5_2 g51 g52 vp_g5 vn_g5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xg5_3 g52 g53 vp_g5 vn_g5 vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
+xs20_1 s200 s201 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xs20_2 s201 s202 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xs20_3 s202 s203 vp_s20 vn_s20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xf20_1 f200 f201 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xf20_2 f201 f202 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xf20_3 f202 f203 vp_f20 vn_f20 vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
+xs5_1 s50 s51 vp_s5 vn_s5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xs5_2 s51 s52 vp_s5 vn_s5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xs5_3 s52 s53 vp_s5 vn_s5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xf5_1 f50 f51 vp_f5 vn_f5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xf5_2 f51 f52 vp_f5 vn_f5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xf5_3 f52 f53 vp_f5 vn_f5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xg5_1 g50 g51 vp_g5 vn_g5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xg5_2 g51 g52 vp_g5 vn_g5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xg5_3 g52 g53 vp_g5 vn_g5 vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
 
 .control
 let c20_slow_ns = 0

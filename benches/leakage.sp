@@ -26,7 +26,7 @@ xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac
 vin a 0 0
 vcell_vdd vdd cell_vdd 0
 vcell_vss cell_vss 0 0
-xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=1.50u nn=3 wp=1.50u np=3
+xcell a y vctrlp vctrln cell_vdd cell_vss gyre_cell wn=1.47u nn=3 wp=1.47u np=3
 
 * the mux input on the c20 node, tap 13 selected, so that group 4's line is driven to the rail opposite the
 * node through N17 and the off tap-16 stack sees the whole supply
@@ -60,7 +60,7 @@ cmuxout muxout 0 10f
 
 * copy of the c20 nmos starver, drain at half supply as at the middle of a falling edge
 vsense sense 0 {vdd/2}
-xsense sense vctrln 0 0 sg13_lv_nmos w=1.50u l=1u ng=3
+xsense sense vctrln 0 0 sg13_lv_nmos w=1.47u l=1u ng=3
 
 .control
 let i_c20 = 0

@@ -21,9 +21,9 @@ cwvp_fast vctrlp_fast 0 30f
 cwvn_fast vctrln_fast 0 30f
 vin_fast in_src_fast 0 pwl(0 0 20n 0 20.25n {vdd*0.125} 20.5n {vdd*0.25} 20.75n {vdd*0.375} 21n {vdd*0.5} 21.25n {vdd*0.625} 21.5n {vdd*0.75} 21.75n {vdd*0.875} 22n {vdd} 220n {vdd} 220.25n {vdd*0.875} 220.5n {vdd*0.75} 220.75n {vdd*0.625} 221n {vdd*0.5} 221.25n {vdd*0.375} 221.5n {vdd*0.25} 221.75n {vdd*0.125} 222n 0)
 xbin_fast in_fast in_src_fast vbench 0 sg13g2_buf_1
-xc4_fast in_fast n4_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=19.00u nn=38 wp=19.00u np=38 wi=1u wpi=2u
-xc5_fast n4_fast n5_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=23.50u nn=47 wp=24.50u np=49 wi=1u wpi=2u
-xc6_fast n5_fast n6_load_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=14.79u nn=29 wp=14.79u np=29
+xc4_fast in_fast n4_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=16.50u nn=33 wp=16.50u np=33 wi=1u wpi=2u
+xc5_fast n4_fast n5_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=20.50u nn=41 wp=21.50u np=43 wi=1u wpi=2u
+xc6_fast n5_fast n6_load_fast vctrlp_fast vctrln_fast vdd 0 gyre_cell wn=13.50u nn=27 wp=13.50u np=27
 
 * other chain nodes at alternating rails, tap 1 selected
 vm1_fast m1_fast 0 0
@@ -71,8 +71,8 @@ cwvp_slow vctrlp_slow 0 30f
 cwvn_slow vctrln_slow 0 30f
 vin_slow in_src_slow 0 pwl(0 0 20n 0 20.25n {vdd*0.125} 20.5n {vdd*0.25} 20.75n {vdd*0.375} 21n {vdd*0.5} 21.25n {vdd*0.625} 21.5n {vdd*0.75} 21.75n {vdd*0.875} 22n {vdd} 3000n {vdd} 3000.25n {vdd*0.875} 3000.5n {vdd*0.75} 3000.75n {vdd*0.625} 3001n {vdd*0.5} 3001.25n {vdd*0.375} 3001.5n {vdd*0.25} 3001.75n {vdd*0.125} 3002n 0)
 xbin_slow in_slow in_src_slow vbench 0 sg13g2_buf_1
-xc19_slow in_slow n19_slow vctrlp_slow vctrln_slow vdd 0 gyre_cell wn=1.80u nn=4 wp=1.80u np=4
-xc20_slow n19_slow n20_slow vctrlp_slow vctrln_slow vdd 0 gyre_cell wn=1.50u nn=3 wp=1.50u np=3
+xc19_slow in_slow n19_slow vctrlp_slow vctrln_slow vdd 0 gyre_cell wn=1.76u nn=4 wp=1.76u np=4
+xc20_slow n19_slow n20_slow vctrlp_slow vctrln_slow vdd 0 gyre_cell wn=1.47u nn=3 wp=1.47u np=3
 xload_cell_slow n20_slow n21_load_slow vctrlp_slow vctrln_slow vdd 0 gyre_cell
 
 * other chain nodes at alternating rails, tap 16 selected
