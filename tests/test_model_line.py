@@ -33,9 +33,16 @@ def test_ratios_of_the_chain():
     ratios = model_line.cell_ratios((ROOT / "cells" / "chain.spice").read_text())
     assert len(ratios) == 20
     assert ratios[19] == pytest.approx(1.0)
-    assert ratios[18] == pytest.approx(1.2, rel=1e-3)
+    assert 1.15 < ratios[18] < 1.25
     assert ratios[0] == ratios[3]
     assert 10 < ratios[0] < 15
+
+
+def test_ratios_of_a_known_chain():
+    ratios = model_line.cell_ratios((CASES / "variant_chain.spice").read_text())
+    assert ratios[19] == pytest.approx(1.0)
+    assert ratios[18] == pytest.approx(1.2, rel=1e-3)
+    assert ratios[0] == pytest.approx(ratios[19] * 12.3, rel=0.15)
 
 
 def test_ratio_combines_n_and_p_harmonically():

@@ -13,9 +13,11 @@ tracking = variants.tracking
 CASES = Path(__file__).parent / "cases"
 
 
+# the known answers below were worked out on this copy of the chain, so a refit of cells/chain.spice
+# does not move them
 @pytest.fixture(scope="module")
 def netlists():
-    return tracking.read_chain(tracking.CHAIN.read_text()), tracking.BIAS.read_text()
+    return tracking.read_chain((CASES / "variant_chain.spice").read_text()), tracking.BIAS.read_text()
 
 
 def test_as_built_changes_nothing(netlists):
