@@ -665,6 +665,16 @@ that deck through, so the 24-finger first inverter is the likely trigger. Those 
 outside the project and are not kept. The line benches start every corner at the mid code, so the fight Schmitt
 stays in the line until the stack Schmitt's operating point is mended and its stress runs are repeated.
 
+With the third form in the line the chain was refitted at tt on the extracted chain (runs/fit.txt at 3afd037,
+kept in the history). The first round found tap 1 at -20.8 % and tap 16 at -4.8 % on the rising edge, since the
+new Schmitt is about 13 ns quicker. At the default step power of 1.2 the early taps swung by about 20 % from round
+to round, because their delay follows the starver width at about the -1.6 power, and after two rounds at
+--scale-power 0.7 every tap lay within -2.26 and +0.52 % (tap 2 rising), with tap 1's edges 1 % apart against
+6.8 % around the fight Schmitt. c1 to c4 went from 38 to 33 fingers. On that line function_tt was 3.52 % (tap 2
+rising) and the line power 237.0 nW, of which out_schmitt drew 40.3 nW (signoff sim function and power at tt,
+runs/refit/ at a494abd), and none of the 80 fitting runs or either bench stopped. The line benches at ss and ff
+were not run on it.
+
 Output path skew
 ----------------
 
