@@ -41,7 +41,7 @@ EDGES = ("rise", "fall")
 # schematics, so its rows are extracted
 VIEWS = {
     "line_slow": "extracted", "line_fast": "extracted", "function": "extracted", "power": "extracted",
-    "mismatch": "extracted", "model_slow": "model", "model_fast": "model", "sar": "logic", "sar_flow": "logic",
+    "mismatch": "extracted", "bias_loop": "extracted", "model_slow": "model", "model_fast": "model", "sar": "logic", "sar_flow": "logic",
 }
 
 PINS = {

@@ -41,10 +41,10 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 7b42e61, with the chain extracted from its
-layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 1864 s and 187 minutes
-of CPU on 8 cores, with three co-simulation runs sharing the machine for its first part, and its figures are recorded in runs/signoff/ (`make record`) and tabled with their views in
-doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
+The last whole sign-off run was `.ci/run` on a clean clone of commit 9c9b481, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 4775 s and 371 minutes
+of CPU on 8 cores, while up to six more ngspice runs of design work shared the machine, and its figures are
+recorded in runs/signoff/ (`make record`) and tabled with their views in doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
 all four planted faults of signoff/gyre_ladder.toml were caught.
 
@@ -64,7 +64,7 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 | step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.1 to 27.1 % | 17.9 to 20.4 % |
 | mismatch of tap 16, sigma over mean, 30 samples | 3 % | 1.97 % rise, 2.76 % fall | | |
 | line power, 100 kHz | 300 nW | 246 nW | | |
-| bias_loop_margin, reference loop's phase margin, worse range | 45 degrees | 59.1 degrees | | |
+| bias_loop_margin, reference loop's phase margin, worse range | 45 degrees | 59.1 degrees | 59.8 degrees | 61.3 degrees |
 | trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 10.1 % (code 2) | 21.7 % (code 30) |
 | trim_fast, after trim (pending) | 5 % | 6.1 % (code 8) | 17.7 % (code 2) | 12.6 % (code 24) |
 | untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
@@ -76,9 +76,9 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.67 ns, 0.13 ns | | |
 
-The bias_loop_margin figure at tt is from `signoff sim signoff/gyre_ladder.toml bias_loop` at b31ebe1, since the row
-is newer than the recorded run. The power bench feeds each block from its own supply: at tt bias_dac draws 53.4 nW,
-the chain 139.9 nW, tap_mux 3.3 nW and out_schmitt 49.7 nW (`signoff sim` at b31ebe1).
+The power bench feeds each block from its own supply: at tt bias_dac draws 53.4 nW, the chain 139.9 nW, tap_mux
+3.3 nW and out_schmitt 49.7 nW (`signoff sim signoff/gyre_ladder.toml power` at b31ebe1, the same total as the
+recorded run).
 
 The model rows take the worse of two comparisons at each corner, at the code at which the model is fitted (12)
 and at the code that trim_sar settles on around the model. The sar bench runs trim_sar's self-checking testbench
