@@ -172,7 +172,7 @@ def test_measure_unsettled_bias():
 
 
 def test_measure_stopped_run():
-    log = (CASES / "tracking_timestep.log").read_text()
+    log = (CASES / "tracking_timestep.txt").read_text()
     with pytest.raises(SimulationError, match="timestep too small"):
         bench.measure(CASES / "tracking_edges.txt", log, 0, 1.2)
     with pytest.raises(SimulationError, match="exit status 1"):
