@@ -7,8 +7,7 @@ to C3. The first cut was then read as a design review, which gave F1 to F10, and
 it was read once more, which gave V1 to V4. The built bias DAC, which departs from the revised plan, was
 read on its own and worked through in simulation, which gave W1 and W2. The start-up search and the
 model, as built, gave S1 and S2. A review of the whole line against its corners, with runs on copies, gave T1 to T8,
-and the plan revised after it was read once more, which gave P1 to P5. T6 to T8 (the fit to the middle of the
-corners, CI time and the thin margins) come with the line's refit and are not in the table yet. Each finding below has its failing case, its severity, the
+and the plan revised after it was read once more, which gave P1 to P5. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
 its layout. A figure that names no other run comes from the last whole sign-off run. The design benches are `make review` (runs/review.csv, run on the sizes now in cells/),
@@ -282,6 +281,27 @@ Findings
      - mux_path bench with the real out_schmitt, leakage bench
      - spread 2.87 ns over tt, ss and ff as built, 2.58 ns with both levels widened (a copy, not kept), against 0.3 ns; node leakage 2.13 % of I_c20 from the cell and 0.62 % from the mux input at ff 1.32 V 70 C, against 1.5 % (runs/review.csv)
      - open (mux_lag_budget, leakage_budget)
+   * - T6
+     - the fit makes every tap nominal at tt, so the corner drift lands all on one side
+     - breaks trim rows
+     - fit to the middle of each tap's drift over tt, ss and ff, recorded with its drift table
+     - make fit with the line at ss and ff
+     - not built: the fit still aims every tap at nominal at tt (runs/fit.txt), and after trim the slow range is 4.5, 10.1 and 21.7 % at tt, ss and ff
+     - open (trim_slow, trim_fast)
+   * - T7
+     - CI took 190 CPU minutes, about 100 of CI's 120 minutes on a 2-core machine
+     - CI over its time on a small machine
+     - keep the whole .ci/run under 150 CPU minutes, no row, corner or sample dropped
+     - the CPU line printed by .ci/run
+     - 202 CPU minutes on an idle machine (c12d82e); 371 minutes and 4775 s at 9c9b481 with up to six more ngspice runs of design work on the machine
+     - open (ci_time)
+   * - T8
+     - five met rows have under 1 % of margin
+     - a redesign for T1 to T6 can break them
+     - keep them met through the redesign, widen them where it costs nothing
+     - sign-off run
+     - function_tt 4.05 of 5 %, model_slow 4.46 of 5 %, mismatch_fall 2.76 of 3 %, step_fast_max 27.1 of 28 %, sar_fast 1 of 1 code (sign-off run of 9c9b481); the line refitted around the stack Schmitt gave function_tt 3.52 % (runs/refit/ at a494abd)
+     - open
    * - P1
      - tt, slow range: the power table summed to 220 nW against a measured 246 nW, and the tracking candidates add up to 70 nW
      - breaks power_slow
