@@ -220,7 +220,7 @@ The sign-off line benches find their code with a search of the same rule in ladd
 Characteristics
 ---------------
 
-The figures come from the sign-off run of 9c9b481 (runs/signoff, recorded by make record), whose verdict was OPEN after 4522 s of checks, in a .ci/run of 4775 s and 371 minutes of CPU. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
+The figures come from the sign-off run of b4f73d8 (runs/signoff, recorded by make record), whose verdict was OPEN after 3105 s of checks, in a .ci/run of 3328 s and 358 minutes of CPU. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ Specification
      - 10.15
      - 21.71
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - unmet (pending)
    * - Fast range: every tap within 5% of nominal after trim, both edges, every corner (``trim_fast``)
      - at most 5 %
@@ -278,7 +278,7 @@ Specification
      - 17.66
      - 12.62
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - unmet (pending)
    * - Slow range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_slow_min``)
      - at least 12 %
@@ -286,7 +286,7 @@ Specification
      - 18.74
      - 17.24
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Slow range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_slow_max``)
      - at most 28 %
@@ -294,7 +294,7 @@ Specification
      - 23.69
      - 20
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Fast range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_fast_min``)
      - at least 12 %
@@ -302,7 +302,7 @@ Specification
      - 18.14
      - 17.89
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Fast range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_fast_max``)
      - at most 28 %
@@ -310,7 +310,7 @@ Specification
      - 27.10
      - 20.39
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Tap 16 rising delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_rise``)
      - at most 0.03
@@ -318,7 +318,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Tap 16 falling delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_fall``)
      - at most 0.03
@@ -326,7 +326,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Slow-range line power, 100 kHz input, without bench current and trim logic (``power_slow``)
      - at most 300 nW
@@ -334,7 +334,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Slow range: the trim search settles within one code of the best code (``sar_slow``)
      - at most 1 code
@@ -342,7 +342,7 @@ Specification
      - 0
      - 0
      - model
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Fast range: the trim search settles within one code of the best code (``sar_fast``)
      - at most 1 code
@@ -350,7 +350,7 @@ Specification
      - 1
      - 1
      - model
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Slow range: the model's tap-16 delay within 5% of the extracted transistors (``model_slow``)
      - at most 5 %
@@ -358,7 +358,7 @@ Specification
      - 4.46
      - 4.09
      - model
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Fast range: the model's tap-16 delay within 5% of the extracted transistors (``model_fast``)
      - at most 5 %
@@ -366,7 +366,7 @@ Specification
      - 4.08
      - 0.983
      - model
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT (``function_tt``)
      - at most 5 %
@@ -374,7 +374,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Whole circuit at every corner: each of the 16 taps passes both edges to OUT, one clean edge each (``function``)
      - at least 32 edges
@@ -382,7 +382,7 @@ Specification
      - 32
      - 32
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - bias_dac's reference loop (IREF through the unit gates' follower): phase margin, worse of both ranges (``bias_loop_margin``)
      - at least 45 deg
@@ -390,7 +390,7 @@ Specification
      - 59.84
      - 61.28
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Self-checking bench of the trim search around the line model (``sar_bench``)
      - at most 0 failures
@@ -398,7 +398,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Reset test in Icarus: no output unknown after reset (``sar_reset``)
      - at most 0 outputs
@@ -406,7 +406,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - The trim logic through the kit's OpenROAD flow: routed with no violation (``sar_route``)
      - at most 0 violations
@@ -414,7 +414,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Worst setup slack of the trim logic at the slow and fast corners with a 5% derate (``sar_setup``)
      - at least 0 ns
@@ -422,7 +422,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
    * - Worst hold slack of the trim logic at the slow and fast corners with a 5% derate (``sar_hold``)
      - at least 0 ns
@@ -430,7 +430,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - met
 
 The stretch rows are printed but gate nothing.
@@ -453,7 +453,7 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - stretch, missed
    * - Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_slow``)
      - at most 7 %
@@ -461,7 +461,7 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - stretch, missed
    * - Stretch: every fast-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_fast``)
      - at most 7 %
@@ -469,7 +469,7 @@ The stretch rows are printed but gate nothing.
      -  
      -  
      - extracted
-     - sign-off run of 9c9b481
+     - sign-off run of b4f73d8
      - stretch, missed
 
 The unmet rows stand on the pending list (signoff/pending) as follows.
@@ -486,12 +486,12 @@ Tap error after trim
 .. figure:: plots/trim_slow.png
    :width: 800
 
-   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of 9c9b481 (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of b4f73d8 (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 .. figure:: plots/trim_fast.png
    :width: 800
 
-   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of 9c9b481 (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of b4f73d8 (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 Trim codes
 ~~~~~~~~~~
@@ -541,12 +541,12 @@ The line benches find the code with trim_sar's rule on the transistors and measu
 .. figure:: plots/trim_codes.png
    :width: 800
 
-   Trim code per corner in each range from the sign-off run of 9c9b481: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
+   Trim code per corner in each range from the sign-off run of b4f73d8: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical code at which the model is fitted (delays below) and at the code that trim_sar settles on around the model (sign-off run of 9c9b481, model_slow and model_fast benches). The row takes the worse of the two.
+The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical code at which the model is fitted (delays below) and at the code that trim_sar settles on around the model (sign-off run of b4f73d8, model_slow and model_fast benches). The row takes the worse of the two.
 
 .. list-table::
    :header-rows: 1

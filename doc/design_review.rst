@@ -293,7 +293,7 @@ Findings
      - CI over its time on a small machine
      - keep the whole .ci/run under 150 CPU minutes, no row, corner or sample dropped
      - the CPU line printed by .ci/run
-     - 202 CPU minutes on an idle machine (c12d82e); 371 minutes and 4775 s at 9c9b481 with up to six more ngspice runs of design work on the machine
+     - 202 CPU minutes on an idle machine (c12d82e); 371 minutes and 4775 s at 9c9b481 with up to six more ngspice runs of design work on the machine, 358 minutes and 3328 s at b4f73d8 with none
      - open (ci_time)
    * - T8
      - five met rows have under 1 % of margin

@@ -41,9 +41,9 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit 9c9b481, with the chain extracted from its
-layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 4775 s and 371 minutes
-of CPU on 8 cores, while up to six more ngspice runs of design work shared the machine, and its figures are
+The last whole sign-off run was `.ci/run` on a clean clone of commit b4f73d8, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 3328 s and 358 minutes
+of CPU on 8 cores with no other simulation on the machine, and its figures are
 recorded in runs/signoff/ (`make record`) and tabled with their views in doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
 all four planted faults of signoff/gyre_ladder.toml were caught.
