@@ -1,5 +1,4 @@
 * mux_path
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e12
 .csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}

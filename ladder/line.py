@@ -41,7 +41,7 @@ FALL_LIMIT = 2.0
 STEPS = 200
 MAX_STEP_NS = 10.0
 CELLS = ("bias_dac", "chain", "tap_mux", "out_schmitt")
-OPTIONS = "method=gear reltol=1e-4 itl4=100 rshunt=1e12"
+OPTIONS = "method=gear reltol=1e-4 itl4=100"
 
 
 class SimulationError(Exception):
