@@ -50,6 +50,9 @@ def deck(name, header, range_name):
              f".include {ROOT}/cells/gyre_ladder.spice",
              f".param code={CODE} trimh=0 rng={RANGES[range_name]}",
              f".include {ROOT}/benches/fixture.inc",
+             # a starting guess at the bench current node, without which the operating point of the schematic
+             # line fails at ss in the fast range and the ac sweep has none
+             ".nodeset v(iref)=0.45",
              "vin in_src 0 0",
              *[f"vsel{bit} sel{bit}_src 0 {{vdd}}" for bit in (3, 2, 1, 0)],
              ".control",

@@ -1,8 +1,4 @@
 * dac: I_dac at every trim code in both ranges against the unit count ratio
-* 66 operating points, each from scratch: at ss 1.08 V 0 C the fast code 16 point needs more gmin steps than
-* ngspice's default, and its transient fallback then settles 60 % off (a supply ramp settles on the same point
-* as the op)
-.option gminsteps=50
 .csparam vdd_level={vdd}
 
 vdd vdd 0 {vdd}

@@ -13,15 +13,28 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from ladder.delays import TAPS  # noqa: E402
-from ladder.line import CORNERS, RANGES, Line, SimulationError, kit_header, typical_code  # noqa: E402
+from ladder.line import CORNERS, OPTIONS, RANGES, Line, SimulationError, kit_header, typical_code  # noqa: E402
 from ladder.waveform import MeasurementError  # noqa: E402
 from model_fit import RECORD, load_record  # noqa: E402
 from model_line import EXTRACTED, compile_model, run_model  # noqa: E402
 
-# the option that every transistor bench once carried, 1e12 Ohm from every node to ground
-SHUNT = ".option rshunt=1e12"
+FLAT = ROOT / "build" / "extracted" / "chain.spice"
+# each against the sign-off options on the merged netlist; rshunt=1e12 puts 1e12 Ohm from every node to ground
+VARIANTS = {
+    "shunted": (f"{OPTIONS} rshunt=1e12", EXTRACTED),
+    "flat": (OPTIONS, FLAT),
+    "trap": (OPTIONS.replace("method=gear", "method=trap"), EXTRACTED),
+    "reltol5": (OPTIONS.replace("reltol=1e-4", "reltol=1e-5"), EXTRACTED),
+}
 EDGES = ("rise", "fall")
 TABLE = ROOT / "runs" / "shunt.csv"
+
+
+def with_options(header, options):
+    lines = [index for index, text in enumerate(header) if text.startswith(".option ")]
+    if len(lines) != 1:
+        raise SimulationError(f"the header has {len(lines)} .option lines, expected 1")
+    return header[:lines[0]] + [f".option {options}"] + header[lines[0] + 1:]
 
 
 def shift_pct(reference, value):
@@ -45,15 +58,16 @@ def worst_edge(shifts):
     return max(EDGES, key=lambda edge: abs(shifts[edge]))
 
 
-def figures_of(plain, shunted, model):
-    shunt = shift_pct(plain, shunted)
+def figures_of(plain, variants, model):
+    rows = [(f"tap16_{edge}_ns", plain[edge], "extracted") for edge in EDGES]
+    for name, delays in variants.items():
+        shifts = shift_pct(plain, delays)
+        for edge in EDGES:
+            rows += [(f"{name}_tap16_{edge}_ns", delays[edge], "extracted"),
+                     (f"{name}_shift_{edge}_pct", shifts[edge], "extracted")]
     against = shift_pct(plain, model)
-    rows = []
     for edge in EDGES:
-        rows += [(f"tap16_{edge}_ns", plain[edge], "extracted"),
-                 (f"shunt_tap16_{edge}_ns", shunted[edge], "extracted"),
-                 (f"shunt_shift_{edge}_pct", shunt[edge], "extracted"),
-                 (f"model_tap16_{edge}_ns", model[edge], "model"),
+        rows += [(f"model_tap16_{edge}_ns", model[edge], "model"),
                  (f"model_err_{edge}_pct", against[edge], "model")]
     rows.append(("model_err_pct", abs(against[worst_edge(against)]), "model"))
     return rows
@@ -83,21 +97,24 @@ def main(argv=None):
     begin = time.time()
     folder = ROOT / "build" / "shunt" / args.corner
     try:
-        if not EXTRACTED.is_file():
-            raise SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; make extract writes it")
+        for path in (EXTRACTED, FLAT):
+            if not path.is_file():
+                raise SimulationError(f"{path.relative_to(ROOT)} is missing; make extract writes it")
         fits = load_record(RECORD)
         if folder.exists():
             shutil.rmtree(folder)
-        header, vdd = kit_header(args.corner, EXTRACTED)
+        _, vdd = kit_header(args.corner, EXTRACTED)
         osdi = compile_model(folder / "osdi")
         codes = {range_name: typical_code(range_name) for range_name in RANGES}
 
-        # tap 16 at the typical code with trimh, with and without the shunt, and the recorded fit's model
+        # tap 16 at the typical code with trimh in every variant, and the recorded fit's model
+        runs = {"plain": (OPTIONS, EXTRACTED), **VARIANTS}
         with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
             futures = {}
             for range_name, code in codes.items():
-                for name, lines in (("plain", header), ("shunted", header + [SHUNT])):
-                    line = Line(lines, vdd, folder / range_name / name, range_name, 1)
+                for name, (options, chain) in runs.items():
+                    header = with_options(kit_header(args.corner, chain)[0], options)
+                    line = Line(header, vdd, folder / range_name / name, range_name, 1)
                     futures[range_name, name] = pool.submit(line.tap_delays, TAPS, code, 1)
                 futures[range_name, "model"] = pool.submit(
                     run_model, folder / range_name / "model", osdi, fits[args.corner, range_name], vdd, code, 1,
@@ -106,13 +123,15 @@ def main(argv=None):
 
         rows = []
         for range_name in RANGES:
-            for name, value, kind in figures_of(delays[range_name, "plain"], delays[range_name, "shunted"],
-                                                delays[range_name, "model"]):
+            variants = {name: delays[range_name, name] for name in VARIANTS}
+            for name, value, kind in figures_of(delays[range_name, "plain"], variants, delays[range_name, "model"]):
                 rows.append((args.corner, range_name, name, value, kind))
                 print(f"{range_name:4s} {name:22s} {value:10.3f}  {kind}")
         note = (f"benches/shunt.py at commit {commit()}, corner {args.corner}, extracted chain with fingers merged, "
-                f"tap 16, codes {codes['slow']} (slow) and {codes['fast']} (fast) with trimh, shunted runs with "
-                f"rshunt=1e12, model with the fit of runs/model_fit.txt")
+                f"tap 16, codes {codes['slow']} (slow) and {codes['fast']} (fast) with trimh, options {OPTIONS}; "
+                + "; ".join(f"{name}: {options}, {chain.relative_to(ROOT)}" for name, (options, chain)
+                            in VARIANTS.items())
+                + "; model with the fit of runs/model_fit.txt")
         write_table(TABLE, note, rows)
     except (SimulationError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -489,10 +489,15 @@ def netlist_diff(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tracking_variants.py")
-    parser.add_argument("designs", nargs="*", choices=list(DESIGNS), default=list(DESIGNS))
+    # checked below, since argparse of Python 3.11 refuses an empty list against choices
+    parser.add_argument("designs", nargs="*", help=f"default all: {', '.join(DESIGNS)}")
     parser.add_argument("--crossings", action="store_true", help="the designs at every corner and crossing")
     parser.add_argument("--diff", action="store_true", help="print the netlist changes of fitted designs")
     args = parser.parse_args(argv)
+    unknown = [name for name in args.designs if name not in DESIGNS]
+    if unknown:
+        parser.error(f"unknown design {', '.join(unknown)}, expected one of {', '.join(DESIGNS)}")
+    args.designs = args.designs or list(DESIGNS)
     if args.diff:
         try:
             for name in args.designs:

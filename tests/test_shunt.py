@@ -45,12 +45,32 @@ def test_worst_edge_needs_both_edges():
 
 
 def test_figures_name_the_model_error_against_the_unshunted_run():
+    variants = {"shunted": {"rise": 3262.4, "fall": 2969.7}, "flat": {"rise": 3137.8, "fall": 2984.1}}
     rows = {name: (value, kind) for name, value, kind in shunt.figures_of(
-        {"rise": 3137.8, "fall": 2981.1}, {"rise": 3262.4, "fall": 2969.7}, {"rise": 3309.1, "fall": 3102.3})}
+        {"rise": 3137.8, "fall": 2981.1}, variants, {"rise": 3309.1, "fall": 3102.3})}
     assert rows["model_err_rise_pct"][0] == pytest.approx(5.459, abs=1e-3)
     assert rows["model_err_fall_pct"][0] == pytest.approx(4.066, abs=1e-3)
     assert rows["model_err_pct"] == (pytest.approx(5.459, abs=1e-3), "model")
-    assert rows["shunt_shift_rise_pct"] == (pytest.approx(3.971, abs=1e-3), "extracted")
+    assert rows["shunted_shift_rise_pct"] == (pytest.approx(3.971, abs=1e-3), "extracted")
+    assert rows["flat_shift_fall_pct"][0] == pytest.approx(0.1006, abs=1e-3)
+    assert rows["flat_tap16_rise_ns"] == (3137.8, "extracted")
+
+
+def test_each_variant_changes_one_setting():
+    assert shunt.VARIANTS["shunted"][0] == f"{shunt.OPTIONS} rshunt=1e12"
+    for name in ("trap", "reltol5"):
+        options = shunt.VARIANTS[name][0]
+        assert options != shunt.OPTIONS and len(set(options.split()) ^ set(shunt.OPTIONS.split())) == 2
+    assert "rshunt" not in shunt.OPTIONS
+
+
+def test_options_line_is_replaced_once():
+    header = [".lib models", ".option method=gear", ".include chain"]
+    assert shunt.with_options(header, "method=trap") == [".lib models", ".option method=trap", ".include chain"]
+    with pytest.raises(shunt.SimulationError):
+        shunt.with_options([".lib models"], "method=trap")
+    with pytest.raises(shunt.SimulationError):
+        shunt.with_options([".option a=1", ".option b=2"], "method=trap")
 
 
 def test_table_keeps_its_note_and_kinds(tmp_path):

@@ -106,3 +106,9 @@ def test_sweep_table():
 def test_sweep_table_refuses(name):
     with pytest.raises(variants.MeasurementError):
         variants.read_sweep(CASES / name, ["i(vdn013)", "i(vdn030)"])
+
+
+def test_unknown_design_is_refused():
+    with pytest.raises(SystemExit) as stop:
+        variants.main(["no_such_design"])
+    assert stop.value.code == 2
