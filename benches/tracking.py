@@ -161,6 +161,9 @@ def deck(name, corner, range_name, cell, chain, cells_path, bias_path):
         "iref vbench iref 20n",
         "riref iref 0 1g",
         "ciref iref 0 1p",
+        # a starting guess at the bench current node, without which the operating point at ss in the fast
+        # range fails for cells with fewer diode fingers
+        ".nodeset v(iref)=0.45",
         *[f"v{bit} {bit} 0 {'{vdd}' if level else 0}" for bit, level in bits],
         "xdac iref trim4 trim3 trim2 trim1 trim0 trimh range vctrlp vctrln vdd 0 bias_dac",
         "",

@@ -304,8 +304,10 @@ def read_sweep(path, names):
     return {name: [row[lines[0].index(name)] for row in rows] for name in ["v-sweep", *names]}
 
 
-def node_leakage(chain, folder):
+def leakage_deck(chain, folder):
+    # the bench's mux input is the real tap_mux, which the tracking header leaves out
     header, _ = tracking.header("ff", folder.parent / "cells.spice", folder.parent / "bias_dac.spice")
+    header.append(f".include {ROOT}/cells/tap_mux.spice")
     text = (ROOT / "benches" / "leakage.sp").read_text().splitlines()[1:]
     cell = tracking.parameters(chain["instances"][REFERENCE])
     words = cell.split()[1:]
@@ -318,9 +320,14 @@ def node_leakage(chain, folder):
         elif line.startswith("xsense "):
             line = f"xsense sense vctrln 0 0 starver_copy {' '.join(words)}"
         body.append(line)
+    return "\n".join(["* leakage of the c20 node, ff", *header, *body]) + "\n"
+
+
+def node_leakage(chain, folder):
+    text = leakage_deck(chain, folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    (folder / "leakage.sp").write_text("\n".join(["* leakage of the c20 node, ff", *header, *body]) + "\n")
+    (folder / "leakage.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "leakage.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "leakage.log").write_text(output)

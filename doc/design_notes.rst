@@ -289,11 +289,9 @@ the buffer's output node. On the same sixteen tap runs at tt (extracted chain, c
 integration stopped 1 of 16 with the fight Schmitt, gear stopped none with it and 3 of 16 with the
 seven-high stack Schmitt, and backward Euler stopped none but took 3.5 times the CPU. Gear with a 1e12
 Ohm shunt on every node stopped none of 32 runs with the shallow-stack Schmitt, but the fit then stopped
-2 of 32 more runs with it, and none of 32 with the fight Schmitt. Each node then has 1 pS to ground, 1.2 pA at 1.2 V, under 0.01 % of
-a c20 starver's current, which gives the nodes held only by off devices (the dummy stacks' midpoints and
-their far ends) a defined voltage in Newton's iteration. The benches and both sign-off configurations use
-gear, reltol 1e-4, itl4=100 and the shunt. No run is repeated with other settings, so a stop is still a
-failure.
+2 of 32 more runs with it, and none of 32 with the fight Schmitt. The shunt was later taken out again, because
+it moved the delays (Shunt on every node). The benches and both sign-off configurations use gear, reltol
+1e-4 and itl4=100. No run is repeated with other settings, so a stop is still a failure.
 
 First layout's wiring
 ---------------------
@@ -366,8 +364,8 @@ so its currents and trip points stay where they were. The price is in the early 
 drain junctions, now about as large as the node's own capacitance, share charge with the node, and the
 first fitting round after the change found tap 1 20 % short.
 
-Merged fingers and the shunt on every node
-------------------------------------------
+Merged fingers
+--------------
 
 Magic writes one transistor per finger, 1106 in the chain before the starvers were doubled and 1756
 after. layout/merge_fingers.py joins fingers with the same terminals, sizes and junctions into one
@@ -376,14 +374,10 @@ fingers against one of m=22: the same drain current and drain capacitance in ngs
 ng=22 with the summed junctions had 24 % less drain capacitance). A merged transistor takes one mismatch
 draw with the spread of its m fingers together, as one device of that width would, and every starver,
 diode and inner device keeps a draw of its own. The line then
-simulated 1.65 times faster, but tap 16 came out 1.3 % longer on the merged netlist. The cause is the
-simulator option rshunt=1e12, which puts 1e12 Ohm from every node to ground, the internal nodes of
-each transistor included: 1100 internal gate nodes at VCTRLP draw about 0.4 nA from the PMOS diode. At
-the operating point VCTRLP sat 0.53 mV higher on the merged netlist; with no shunt the two netlists agree
-within 3 uV and the VDD current within 2 pA, and gmin=1e-15 changed neither. The merged netlist is
-therefore the nearer of the two to the circuit, and the sign-off benches of the whole line simulate it;
-the shunt's load still grows with the device count, so the schematic and the extracted chain differ by
-it as well.
+simulated 1.65 times faster, and the sign-off benches of the whole line simulate the merged netlist. Tap 16
+first came out 1.3 % longer on it than on the flat netlist, which was the shunt that the benches then carried
+on every node, the devices' internal nodes included (Shunt on every node). Without the shunt the two netlists
+agree within 0.06 % on tap 16 at ss in both ranges (benches/shunt.py, runs/shunt.csv).
 
 After the starvers were doubled the chain was fitted again on the extracted chain (runs/fit.txt). The
 fit's usual step overshot, from -20 % at tap 1 to +23 % and back, because the early cells' delay now
@@ -444,7 +438,9 @@ range at code 16 (make review). ngspice's transient fallback then settled at 133
 bench read the DAC as non-monotonic with 34 LSB of DNL. A transient from a supply and bench-current ramp at
 the same code settled on 82.5 nA after about 300 us, so the circuit has the one operating point and the
 fallback had not settled. The bench's 66 operating points each start from scratch, and with 50 gmin steps
-instead of ngspice's default every one of them converges: monotonic, 0.33 % worst deviation at ss.
+instead of ngspice's default every one of them converged: monotonic, 0.33 % worst deviation at ss. That held
+only with the shunt on every node of the time. Without it ngspice's default converges on every point (0.35 %
+worst deviation at ss, runs/review.csv) and the 50 steps failed 56 of them, so the bench uses the default.
 
 Wider chain layout
 ------------------
@@ -458,9 +454,9 @@ Search on one edge
 ------------------
 
 trim_sar first searched each range on the rising edge of tap 16 alone. Around the line model at ss in the slow
-range that search settled on code 5 while the code that centres both edges is 3, because the transistors' rising
-and falling delays at tap 16 part by about 10 % there (3262 ns and 2970 ns at code 12), so the sar_slow limit of one
-code was missed by one. Each range is now searched twice, once on each edge, and stores the mean of the two codes.
+range that search settled on code 5 while the code that centres both edges was 3, because the transistors' rising
+and falling delays at tap 16 parted by about 10 % there (3262 ns and 2970 ns at code 12, with the shunt of the time,
+against 3138 ns and 2981 ns without it in runs/shunt.csv), so the sar_slow limit of one code was missed by one. Each range is now searched twice, once on each edge, and stores the mean of the two codes.
 Around the model the search then settles on the best code at ss (3) and ff (27) in the slow range and within one
 code everywhere (model benches, make model-check). The search takes 3.8 ms instead of 1.9 ms. The line benches'
 stand-in search in ladder/line.py follows the same rule, with one transistor run a trial code giving both edges.
@@ -525,8 +521,8 @@ trim_sar around the transistor line
 benches/sar_cold_start.py runs trim_sar in d_cosim around the whole transistor line with the extracted chain.
 From VDD and IREF ramped from zero over 40 us, with trim_sar's own waits, both stored codes equal those of the
 line benches' search on the settled line at tt (12 and 8) and ff (30 and 24), done 3.89 ms after the start
-(make cold-start, runs/sar_cold_start.csv). Each run takes about 80 minutes of CPU. At ss ngspice stopped 3.61 ms
-into the run with 'timestep too small' on iref, in the fast range's falling pass, and a run with the first wait
+(make cold-start, runs/sar_cold_start.csv). Each run takes about 110 minutes of CPU. At ss ngspice stopped 2.93 ms
+into the run with 'timestep too small', and a run with the first wait
 cut to 1600 clocks (154 us) had stopped the same way at 1.05 ms; the ss case has no figure. With the first wait cut
 to 154 us at tt the slow range stored code 18 against 12, because the first trial came before the bias had
 started (tap 16 took 88.7 us at 204 us and was settled by about 330 us), so the long first wait is needed.
@@ -537,7 +533,7 @@ and no truncated pulse reached it at tt, ss and ff in either direction. The firs
 within 5 % of nominal on both edges at tt and ff. At ss from fast to slow its rising edge was 6.3 % long, because
 the shorter search's step wait of 300 clocks (29 us) is below the 32 us that a trim step takes to settle at ss,
 and the slow code came out 0 against 2 (runs/range_step.csv as committed in 6e57b70). The short waits are now 1800 and 400 clocks, above the bias_step figures,
-and the run at ss with them stopped 1.54 ms in with 'timestep too small', as the cold start at ss did, so the file
+and the run at ss with them stopped 1.01 ms in with 'timestep too small', as the cold start at ss did, so the file
 holds that stop for ss. Both stops are at ss in the co-simulation, while every sign-off bench at ss runs through.
 
 Cells against c20 over the corners
@@ -548,24 +544,26 @@ middle one measured, sizes read from cells/chain.spice, every output loaded with
 next chain cell, biased by bias_dac at the typical code with TRIMH in both ranges, at tt, ss, ff and the nine
 crossings. Its figure is each cell's delay over c20's against their nominal ratio, rising and falling apart. A
 second set replaces every starver with a copy of one finger's current at half supply, scaled by its finger count,
-and so has no drain charge. On the schematic cells as built (runs/tracking.csv, made at d680bfd) the spread of the
-ratio about its own middle over the twelve corners is, rising and falling:
+and so has no drain charge. On the schematic cells as built (runs/tracking.csv) the spread of the ratio about its
+own middle over the twelve corners is, rising and falling:
 
-=====  =====================  =====================  =====================  =====================
-cell   slow, real starvers    slow, ideal copies     fast, real starvers    fast, ideal copies
-=====  =====================  =====================  =====================  =====================
-c1     17.50 / 18.40 %        4.10 / 3.60 %          12.73 / 13.98 %        7.31 / 6.32 %
-c5     21.10 / 21.86 %        4.78 / 4.14 %          14.59 / 16.03 %        9.03 / 7.82 %
-c6     18.20 / 19.07 %        5.53 / 4.17 %          13.10 / 13.36 %        11.73 / 10.58 %
-c10    8.60 / 8.91 %          3.95 / 3.01 %          6.80 / 7.14 %          7.85 / 6.90 %
-c15    3.05 / 3.40 %          1.38 / 1.00 %          2.65 / 2.81 %          3.14 / 2.60 %
-=====  =====================  =====================  =====================  =====================
+=====  =====================  =====================
+cell   slow range             fast range
+=====  =====================  =====================
+c1     17.50 / 18.40 %        12.73 / 13.98 %
+c5     21.11 / 21.86 %        14.60 / 16.03 %
+c6     18.22 / 19.07 %        12.82 / 13.36 %
+c10    8.61 / 8.91 %          6.80 / 7.14 %
+c15    3.13 / 3.40 %          2.65 / 2.81 %
+=====  =====================  =====================
 
 The budget is 3 % of spread on each edge and 0.5 % between a cell's rising and falling ratios. The worst split is
-+7.3 % in the slow range and +10.8 % in the fast range, both c5 at ss with bcs passives, and the ideal copies
-still split +4.4 and +4.9 %. In the slow range the ideal copies bring the spread from 21.9 to 5.5 %, so drain
-charge (T1) is most of it. In the fast range 11.7 % is left with ideal copies, which is the inner devices'
-current density (T2). The split at ss is the cells' own, apart from the output path.
++3.4 % in the slow range and +6.2 % in the fast range, both c5 at ss with bcs passives, and the ideal copies
+split +3.5 and +4.6 % there. The ideal copies of c20 at tt failed their operating point in both ranges (Shunt on
+every node), so the ideal copies have no spread in this run. In the run made with the shunt (runs/tracking.csv at
+d680bfd) they brought the slow range from 21.9 to 5.5 %, so drain charge (T1) is most of it, and left 11.7 % in
+the fast range, the inner devices' current density (T2). The split at ss is the cells' own, apart from the output
+path.
 
 Cell variants
 -------------
@@ -581,27 +579,28 @@ the change of each cell's supply charge per cycle at 100 kHz, and tap 16's misma
 variant                                  fingers c1/c5/c6/   spread slow / fast  split    c5 node C,   line nW   mismatch
                                          c10/c15/c20                                      current                rise / fall
 =======================================  ==================  ==================  =======  ===========  ========  ===========
-as built, 0.5 x 1 um fingers             38/47/29/15/7/3     21.39 / 15.00 %     +10.17   28.5 fF,     246       1.97 /
+as built, 0.5 x 1 um fingers             38/47/29/15/7/3     21.40 / 15.00 %     +5.87    28.5 fF,     246       1.97 /
                                                                                           473 nA                 2.76 %
-0.15 x 3.33 um fingers, c20 of 4         62/72/38/21/9/4     17.46 / 23.47 %     +12.27   30.1, 361    250       1.71 / 2.39
-0.15 x 2.5 um fingers, c20 of 5          76/87/47/26/12/5    18.17 / 17.48 %     +11.66   29.7, 362    249       1.76 / 2.47
-0.15 x 1.67 um fingers, c20 of 8         114/128/70/41/19/8  22.94 / 16.07 %     +10.49   30.1, 343    251       1.70 / 2.39
-0.15 x 3.33 um, inner 0.3 um from c10    43/50/27/23/10/4    10.55 / 12.93 %     +12.41   29.9, 251    289       1.71 / 2.39
-the same, diode fingers x0.63            42/48/26/22/10/4    9.84 / 11.93 %      +13.53   29.0, 382    284       1.71 / 2.39
-the same, c1 to c5 inner devices x2      74/87/26/22/10/4    12.64 / 17.00 %     +11.98   53.0, 687    318       1.71 / 2.39
-the same as x0.63, graded drain cmim     42/49/26/22/9/4     5.84 / 10.62 %      +14.65   29.0, 389    293       1.71 / 2.39
+0.15 x 3.33 um fingers, c20 of 4         62/72/38/21/9/4     17.45 / 23.48 %     +7.91    30.1, 361    250       1.71 / 2.39
+0.15 x 2.5 um fingers, c20 of 5          76/87/47/26/12/5    18.17 / 17.48 %     +6.98    29.7, 362    249       1.76 / 2.47
+0.15 x 1.67 um fingers, c20 of 8         114/128/70/41/19/8  22.94 / 16.07 %     +6.24    30.1, 342    251       1.70 / 2.39
+0.15 x 3.33 um, inner 0.3 um from c10    43/50/27/23/10/4    10.56 / 12.92 %     +7.09    29.9, 251    289       1.71 / 2.39
+the same, diode fingers x0.63            42/48/26/22/10/4    9.85 / 11.93 %      +8.24    29.0, 381    284       1.71 / 2.39
+the same, c1 to c5 inner devices x2      74/87/26/22/10/4    12.65 / 17.00 %     +8.81    53.0, 686    318       1.71 / 2.39
+the same as x0.63, graded drain cmim     42/49/26/22/9/4     3.80 / 7.74 %       +9.52    29.0, 389    293       1.71 / 2.39
 =======================================  ==================  ==================  =======  ===========  ========  ===========
 
 Narrow fingers alone cut the drift at ff but leave the early cells short at ss in the fast range, so the worst
 spread does not fall. The 0.3 um inner length from c10 on helps most, but it makes the late nodes about 1.6 times
 heavier and slows c20 from 625 to 1022 ns at the same code, outside the trim span, so the diodes then carry 0.63 of
 the fingers per c20 finger. Its threshold is 128 to 132 mV lower than the 0.13 um device's (NMOS) and 2 to 60 mV
-(PMOS) over tt, ss and ff, and c20's node leakage at ff 1.32 V 70 C rises from 2.13 to 2.67 % of I_c20 with the
-diode ratio, 3.63 % without it. Larger inner devices in the early cells cost more switching power than the limit
-allows, and the graded drain capacitors (4 fF x (1 - W / W_c1) of cap_cmim) gain a little more spread at 7 nW of
-power margin. Over the twelve corners the variant with the x0.63 diodes spreads 10.74 % (slow) and 17.81 % (fast),
-worst at ss 1.08 V 70 C and at sf and fs at 1.08 V. No variant comes within the 3 % budget, and every one splits
-rise from fall by more than 10 % at ss, so the cells stay as built.
+(PMOS) over tt, ss and ff, and c20's node leakage at ff 1.32 V 70 C rises from 2.13 to 2.68 % of I_c20 with the
+diode ratio, 3.64 % without it. Larger inner devices in the early cells cost more switching power than the limit
+allows, and the graded drain capacitors (4 fF x (1 - W / W_c1) of cap_cmim) take the spread over tt, ss and ff
+to 3.80 % (slow) and 7.74 % (fast) for 9 nW more, 7 nW under the power limit. Over the twelve corners the variant with the x0.63 diodes
+spreads 10.75 % (slow) and 17.82 % (fast), and with the graded capacitors 5.10 and 11.97 %. No variant comes within
+the 3 % budget, and every one splits rise from fall by 5.9 to 9.5 % at ss, against 0.5 %, so the cells stay as
+built.
 runs/tracking_f333_n4_l030_d.diff holds the x0.63 variant's netlist changes (benches/tracking_variants.py --diff).
 
 Power by block
@@ -716,3 +715,35 @@ P/N current ratio and the new bias moved its centre from +5.9 to +174.7 mV and i
 and the Schmitt's starvers on the new finger at c20's ratio left it at +159 mV. The second fitting round then
 stopped ngspice on tap 16 at 3.99 us, at the Schmitt's rising trip (T4). So the cells cannot change before the
 Schmitt's trip points stop following the P/N ratio, and no whole-line figure of the variant exists yet.
+
+Shunt on every node
+-------------------
+
+Every transistor bench and both sign-off configurations once set ngspice's rshunt=1e12, which puts 1e12 Ohm from
+every node to ground, the devices' internal nodes included. It was judged by its current against a c20 starver,
+1.2 pA against about 30 nA, which is the wrong measure for the nodes held only by off devices: the dummy stacks'
+midpoints, the mux inputs' midpoints and the DAC's idle legs, whose own leakage at 0 C is far smaller. At the
+operating point the shunt pulled those nodes towards ground, and on the first edge after it they gave up or took
+that charge. On the extracted chain at ss, code 12 with TRIMH, it lengthened tap 16's rising edge by 3.97 % in the slow range and
+4.78 % in the fast range and moved the falling edge by under 0.4 % (benches/shunt.py, runs/shunt.csv). The
+model was fitted from the same shunted runs and carried the same error, so model_slow and model_fast passed,
+but against the unshunted transistors that fit was 5.62 % (slow) and 5.39 % (fast) long on the rising edge
+(runs/shunt.csv at 4e26f8a).
+
+Without the shunt tap 16 at ss moves by at most 0.24 % between gear and trapezoidal integration, between
+reltol 1e-4 and 1e-5, and between the merged and the flat netlist (runs/shunt.csv), and the 96 tap runs of
+benches/tap_runs.py at the search codes of tt, ss and ff in both ranges ended without a stop (runs/tap_runs.csv).
+Three benches lost an operating point. The dac bench now uses ngspice's default gmin stepping (DAC bench
+operating point at ss). The reference loop's sweep on the schematic line (make bias-loop) failed its operating
+point at ss and ss_bcs in the fast range, and a starting guess of 0.45 V on IREF cures it at every corner and
+crossing (runs/bias_loop.csv). The sign-off bias_loop bench takes the same guess. In the tracking bench the
+ideal copies' behavioural sources keep the transient operating point of c20 at tt from converging in both
+ranges, where more gmin or source steps and a longer iteration limit did not help, and a node guess from the dc
+operating point of the same deck, which converges, stopped more ideal runs at ss. Those two runs stay failed
+rows of runs/tracking.csv, so the ideal copies have no spread over the twelve corners in this run.
+
+The shunt had also moved the cells' rise-fall skew at ss. The cell bench's c20 skew there went from -6.40 to
+-1.34 % and c5's fast-range skew from -16.7 to -8.0 % (runs/review.csv), and the tracking bench's worst split
+from +10.8 to +6.2 % (fast range, c5 at ss with bcs, runs/tracking.csv). The model was refitted at tt, ss and
+ff in both ranges from the unshunted transistors (make model-fit, runs/model_fit.txt), and at ss it is within
+3.83 % (slow) and 2.58 % (fast) of them (runs/shunt.csv).

@@ -6,7 +6,7 @@ changes, and against the budgets. A second reading of the plan and the specifica
 to C3. The first cut was then read as a design review, which gave F1 to F10, and the plan revised after
 it was read once more, which gave V1 to V4. The built bias DAC, which departs from the revised plan, was
 read on its own and worked through in simulation, which gave W1 and W2. The start-up search and the
-model, as built, gave S1 and S2. A review of the whole line against its corners, with runs on copies, gave T1 to T8,
+model, as built, gave S1 and S2. A review of the whole line against its corners, with runs on copies, gave T1 to T9,
 and the plan revised after it was read once more, which gave P1 to P5. Each finding below has its failing case, its severity, the
 fix or the reason for none, the run that covers it, its latest figure and its status. Figures are
 schematic simulations in ngspice 45, except that the sign-off runs simulate the chain as extracted from
@@ -47,7 +47,7 @@ Findings
      - breaks trim rows or power_slow
      - stacked minimum-length inner devices and mux inputs, node C from cap_cmim
      - leakage bench
-     - 0.69 nA onto a c20 node, 2.13 % of I_c20 (32.5 nA) at ff 1.32 V 70 C, against 1.5 %
+     - 0.69 nA onto a c20 node, 2.13 % of I_c20 (32.4 nA) at ff 1.32 V 70 C, against 1.5 %
      - open
    * - R4
      - ss and ff: early taps drift against tap 16
@@ -110,14 +110,14 @@ Findings
      - wrong code at ss
      - a longer first wait per range, sized from cold-start and RANGE-step runs, written into the trim_sar rule
      - sar_cold_start
-     - trim_sar's first wait is 6000 clocks (578 us) in each of its four passes; from VDD and IREF ramped from zero both stored codes equal the search on the settled line at tt and ff (runs/sar_cold_start.csv, make cold-start); at ss ngspice stopped 3.61 ms into the search, and a run with the first wait cut to 154 us stored 18 against 12 at tt, so the long wait is needed
+     - trim_sar's first wait is 6000 clocks (578 us) in each of its four passes; from VDD and IREF ramped from zero both stored codes equal the search on the settled line at tt and ff (runs/sar_cold_start.csv, make cold-start); at ss ngspice stopped 2.93 ms into the search, and a run with the first wait cut to 154 us stored 18 against 12 at tt, so the long wait is needed
      - open for ss (sar_cold_start in signoff/pending)
    * - C3
      - the trim span is not checked with capacitors crossed against supply and transistors
      - tap 16 short at ss with bcs capacitors
      - crossings ss 1.08 V 0 C bcs and ff 1.32 V 70 C wcs added, and the span recentred from them
      - make crossings
-     - on the redesign the search needs code 2 at ss with bcs and code 31 at ff 1.32 V 70 C with wcs in the slow range, where tap 1 is still 25 % long (make crossings, extracted chain)
+     - on the redesign the search needs code 0 at ss with bcs in both ranges, where slow tap 16 still falls 5.4 % short, and code 31 at ff 1.32 V 70 C with wcs in the slow range, where tap 1 is still 26 % long (make crossings, extracted chain)
      - open
    * - F1
      - ss and ff after trim: slow tap 1 +7.4 % rising and +34.2 % falling at ff, tap 16 falling against rising 0.92 at ss and 1.07 at ff
@@ -152,7 +152,7 @@ Findings
      - understates the lag that trim cannot remove
      - the real out_schmitt input as the bench load, shorter Schmitt input devices, level 2 sized at ss 1.08 V 0 C
      - mux_path bench
-     - the real out_schmitt now loads MUXOUT; 3.23 ns rising and 2.82 ns falling at ss, 1.02 and 1.09 ns at tt (mux_path bench), set by level 1 at mid-rail
+     - the real out_schmitt now loads MUXOUT; 3.23 ns rising and 2.82 ns falling at ss, 1.04 and 1.09 ns at tt (mux_path bench), set by level 1 at mid-rail
      - open
    * - F6
      - the function deck stopped at 16.49 us at tt (a SEL0 edge) and mismatch sample 29 at 5.10 us with "timestep too small" on iref
@@ -215,7 +215,7 @@ Findings
      - uses most of the 1 % rise and fall budget
      - a cascoded copy, with the P/N ratio within 2 % from 1.08 to 1.32 V
      - bias bench of the P/N ratio over supply at tt, ss and ff
-     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 4.0, 4.4 and 6.3 % over 1.08 to 1.32 V at tt, ss and ff, and sits 0.996, 1.001 and 0.969 of its ideal (bias bench, starvers and diodes doubled), against 2 %
+     - the copy into the NMOS diode is cascoded; the P/N ratio of a c20 starver pair with its drain at half the supply moves 4.1, 4.3 and 6.3 % over 1.08 to 1.32 V at tt, ss and ff, and sits 0.995, 1.000 and 0.969 of its ideal (bias bench, starvers and diodes doubled), against 2 %
      - open
 
    * - W1
@@ -230,7 +230,7 @@ Findings
      - a sign-off coverage gap, no failure found
      - a loop-gain bench with the loop broken at the follower gate, a phase margin row, and a start-up run with VDD and IREF ramped from zero
      - loop-gain bench with the loop cut at the follower gate, run by sign-off at tt, ss and ff in both ranges (bias_loop bench, row bias_loop_margin) and at the crossings by make bias-loop; cold-start runs
-     - phase margin 59.1 degrees at tt, the worse range (signoff sim bias_loop at b31ebe1); 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.9 to 6.9 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
+     - phase margin 59.1 degrees at tt, the worse range (signoff sim bias_loop at b31ebe1); 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.8 to 6.8 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
      - fixed; start-up at ss is listed with sar_cold_start
    * - S1
      - ss, slow range: a search on tap 16's rising edge alone settles on code 5 around the model, where the code that centres both edges is 3, because the rising and falling delays part by about 10 %
@@ -251,35 +251,35 @@ Findings
      - breaks trim rows
      - less drain capacitance per unit current in the starvers (narrow, longer fingers), graded drain capacitors where drain charge is left
      - tracking bench with real and ideal starvers (make tracking), cell variants (make tracking-variants)
-     - c5 against c20 spreads 21.9 % over the twelve corners in the slow range with real starvers and 4.8 % with ideal copies (runs/tracking.csv); 0.15 x 3.33 um fingers alone 17.5 % (slow) and 23.5 % (fast), with graded cmim and 0.3 um inner devices 5.8 and 10.6 % over tt, ss and ff (runs/tracking_variants.csv)
+     - c5 against c20 spreads 21.9 % over the twelve corners in the slow range with real starvers (runs/tracking.csv), and spread 4.8 % with ideal copies in the run of d680bfd; 0.15 x 3.33 um fingers alone 17.5 % (slow) and 23.5 % (fast), with graded cmim and 0.3 um inner devices 3.8 and 7.7 % over tt, ss and ff (runs/tracking_variants.csv)
      - open, cells as built (cell_tracking)
    * - T2
      - ss 1.08 V 0 C: the inner devices of c5 carry 7.8 times the current density of c20's
      - breaks trim rows
      - inner devices 0.3 um long from c10 on, larger inner devices in the early cells within the power row
      - tracking bench with ideal starvers, cell variants
-     - with ideal copies the fast range still spreads 11.7 % (c6) and splits rise from fall by 4.9 % (runs/tracking.csv); 0.3 um from c10 with x0.63 diodes 9.8 / 11.9 %; c1 to c5 inner devices x2 17.0 % at an estimated 318 nW (runs/tracking_variants.csv)
+     - with ideal copies the fast range still spread 11.7 % (c6, run of d680bfd), and they split rise from fall by 4.6 % (runs/tracking.csv); 0.3 um from c10 with x0.63 diodes 9.9 / 11.9 %; c1 to c5 inner devices x2 17.0 % at an estimated 318 nW (runs/tracking_variants.csv)
      - open, cells as built (cell_tracking)
    * - T3
      - ss: rise and fall part by 10 to 13 % at every tap
      - breaks trim rows
      - Schmitt trip points from device ratios, a budget on the output path's rise-minus-fall skew at the tap's own slope
      - schmitt bench, output_skew bench
-     - fight Schmitt of the line: slow tap 16 skew +2.14, +4.13 and -5.42 %, fast tap 1 +7.56, +0.71 and +7.15 % at tt, ss and ff against 0.5 % (runs/review.csv); the stack Schmitt (bca194f) gives -0.07, -0.01 and +0.37 % at slow tap 16 and -2.70, -5.11 and -1.62 % at fast tap 1 (runs/review.csv at bca194f)
+     - fight Schmitt of the line: slow tap 16 skew +2.13, +4.12 and -5.46 %, fast tap 1 +7.55, +0.74 and +7.15 % at tt, ss and ff against 0.5 % (runs/review.csv); the stack Schmitt (bca194f) gives -0.07, -0.01 and +0.37 % at slow tap 16 and -2.70, -5.11 and -1.62 % at fast tap 1 (runs/review.csv at bca194f)
      - open (schmitt_budget, output_skew)
    * - T4
      - the ratio-set Schmitts stopped ngspice at the OUT edge
      - breaks every line bench
      - a deliberate few-fF capacitor on the regenerating node, then 48 tap runs at tt, ss and ff with no stop; never a weaker circuit
      - tap runs (benches/tap_runs.py, runs/tap_runs.csv)
-     - the stack Schmitt with 5 fF on y and on its first inverter's output stopped 1 of 48 tap runs (ff tap 15, runs/tap_runs.csv at a112638); with its shorts driven from behind the second inverter (bca194f) it ran 96 tap runs in both ranges without a stop and failed one operating point at ss, fast range, mid code, tap 8 (doc/design_notes.rst, Stack Schmitt); the fight Schmitt kept in the line ran all 48 (runs/tap_runs.csv)
+     - the stack Schmitt with 5 fF on y and on its first inverter's output stopped 1 of 48 tap runs (ff tap 15, runs/tap_runs.csv at a112638); with its shorts driven from behind the second inverter (bca194f) it ran 96 tap runs in both ranges without a stop and failed one operating point at ss, fast range, mid code, tap 8 (doc/design_notes.rst, Stack Schmitt); the fight Schmitt kept in the line ran all 96 tap runs in both ranges (runs/tap_runs.csv)
      - open (schmitt_budget)
    * - T5
      - ss 1.08 V 0 C, fast tap 1: the mux lag of 3.24 ns rising and 2.82 ns falling does not scale with the bias
      - breaks trim_fast at ss
      - level-1 switches sized at ss within the leakage budget, or a starved Schmitt input ahead of level 2
      - mux_path bench with the real out_schmitt, leakage bench
-     - spread 2.87 ns over tt, ss and ff as built, 2.58 ns with both levels widened (a copy, not kept), against 0.3 ns; node leakage 2.13 % of I_c20 from the cell and 0.62 % from the mux input at ff 1.32 V 70 C, against 1.5 % (runs/review.csv)
+     - spread 2.86 ns over tt, ss and ff as built, 2.58 ns with both levels widened (a copy, not kept), against 0.3 ns; node leakage 2.13 % of I_c20 from the cell and 0.62 % from the mux input at ff 1.32 V 70 C, against 1.5 % (runs/review.csv)
      - open (mux_lag_budget, leakage_budget)
    * - T6
      - the fit makes every tap nominal at tt, so the corner drift lands all on one side
@@ -302,6 +302,13 @@ Findings
      - sign-off run
      - function_tt 4.05 of 5 %, model_slow 4.46 of 5 %, mismatch_fall 2.76 of 3 %, step_fast_max 27.1 of 28 %, sar_fast 1 of 1 code (sign-off run of 9c9b481); the line refitted around the stack Schmitt gave function_tt 3.52 % (runs/refit/ at a494abd)
      - open
+   * - T9
+     - ss: rshunt=1e12 in every bench lengthened tap 16's rise by 4.0 to 4.8 % and hid a 5.6 % model error
+     - breaks model rows
+     - shunt removed, model refitted
+     - benches/shunt.py
+     - model within 3.83 % at ss (runs/shunt.csv)
+     - fixed
    * - P1
      - tt, slow range: the power table summed to 220 nW against a measured 246 nW, and the tracking candidates add up to 70 nW
      - breaks power_slow
@@ -314,7 +321,7 @@ Findings
      - breaks trim rows
      - each ratio spreads at most 3 % about its own middle, rise and fall part by at most 0.5 %, c6 and c15 added
      - tracking bench in both ranges
-     - worst spread 21.9 % and worst split +10.8 % as built (runs/tracking.csv)
+     - worst spread 21.9 % and worst split +6.2 % as built (runs/tracking.csv)
      - open (cell_tracking)
    * - P3
      - ff, taps 2 to 6: a second line for c1 to c5 alone leaves c6 to c10 with 0.4 to 0.8 of c5's drain-charge share
@@ -335,14 +342,14 @@ Findings
      - breaks power_slow or the leakage limit
      - inner length by position, the drift left a budget line, c20 leakage checked before a length is kept
      - cell variants, leakage at ff 1.32 V 70 C
-     - 0.3 um inner devices sit 128 to 132 mV (NMOS) and 2 to 60 mV (PMOS) lower in threshold over tt, ss and ff, and raise c20's node leakage from 2.13 to 2.67 % of I_c20 with the x0.63 diodes; c1 to c5 inner devices x2 cost an estimated 318 nW (runs/tracking_variants.csv)
+     - 0.3 um inner devices sit 128 to 132 mV (NMOS) and 2 to 60 mV (PMOS) lower in threshold over tt, ss and ff, and raise c20's node leakage from 2.13 to 2.68 % of I_c20 with the x0.63 diodes; c1 to c5 inner devices x2 cost an estimated 318 nW (runs/tracking_variants.csv)
      - open (cell_tracking, leakage_budget)
 
 Notes
 -----
 
 **R1.** The reference holds N0 + 12 units, so I_dac at the typical code is IREF. The dac bench puts it at
-1.004, 1.002 and 1.011 IREF at tt, ss and ff in the slow range and 4.01, 3.99 and 4.03 IREF in the fast
+0.999, 1.000 and 1.000 IREF at tt, ss and ff in the slow range and 4.01, 3.99 and 4.01 IREF in the fast
 range. The bias branches draw 47 to 56 nW.
 
 **R3.** With two stacked 0.5 um x 0.13 um inner devices on each side of each inverter and stacked 0.15 um
@@ -367,7 +374,7 @@ stage ahead of level 2, as the plan allows, is the remaining step.
 **C3.** The span of the first cut covered every corner and crossing with under 2.5 % to spare. On the
 redesigned line the mid code runs 22 to 49 % long at ff (line benches), so the slow range's span does not
 cover ff with room for mismatch. make crossings on the extracted chain needs code 31 at ff 1.32 V 70 C with
-wcs and code 2 at ss 1.08 V 0 C with bcs (runs/crossings.csv).
+wcs and code 0, the bottom of the span, at ss 1.08 V 0 C with bcs (runs/crossings.csv).
 
 **W1, W2.** The built DAC was read on its own against the specification and the plan, and its cases were
 worked in transient and AC runs of the whole line made for that reading. The loop holds at every corner

@@ -112,3 +112,12 @@ def test_unknown_design_is_refused():
     with pytest.raises(SystemExit) as stop:
         variants.main(["no_such_design"])
     assert stop.value.code == 2
+
+
+def test_leakage_deck_has_the_mux(tmp_path):
+    chain = variants.tracking.read_chain(variants.tracking.CHAIN.read_text())
+    text = variants.leakage_deck(chain, tmp_path / "leakage")
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include ")]
+    assert str(variants.ROOT / "cells" / "tap_mux.spice") in includes
+    assert str(tmp_path / "cells.spice") in includes and str(tmp_path / "bias_dac.spice") in includes
+    assert "\nxmux " in text

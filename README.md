@@ -87,7 +87,7 @@ range (`make mismatch-fast`) gives 1.83 % (rise) and 2.42 % (fall) (runs/mismatc
 runs/crossings.csv (`make crossings`, extracted chain), the reference loop's gain in runs/bias_loop.csv (`make
 bias-loop`) and trim_sar around the transistor line from a cold start and through a range step in
 runs/sar_cold_start.csv and runs/range_step.csv (`make cold-start`, `make range-step`). From a cold start trim_sar
-stores the settled line's codes at tt and ff, and at ss ngspice stopped 3.61 ms into the search. After a change of
+stores the settled line's codes at tt and ff, and at ss ngspice stopped 2.93 ms into the search. After a change of
 range_ext out_ext stays low for the 337 us hold and passes no truncated pulse at tt and ff, and at ss the
 range-step run stopped in ngspice.
 
