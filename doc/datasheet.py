@@ -51,7 +51,7 @@ PINS = {
     "TRIM": ("input", "trim code, binary, a larger code gives a shorter delay"),
     "TRIMH": ("input", "half-unit trim leg, high after a search"),
     "RANGE": ("input", "low for the slow range, high for the fast range"),
-    "IREF": ("current input", "bench current, 20 nA into the pin"),
+    "IREF": ("current input", "bench current, 20 nA in parallel with 1 GOhm to VSS and 1 pF"),
     "VDD": ("supply", "1.08 to 1.32 V"),
     "VSS": ("supply", "ground"),
 }
@@ -225,8 +225,18 @@ def within(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+# conditions of a row that its limits do not state
+CONDITIONS = {
+    "function_tt": "It holds at the typical code with IREF fed by 20 nA in parallel with 1 GOhm and 1 pF. With "
+                   "the full 20 nA into the pin the typical code leaves tap 1's falling edge outside 5 %, which "
+                   "the search takes out.",
+}
+
+
 def describe(row):
     text = re.sub(r"\s*\((schematic|extracted|model)\)$", "", row.get("about", row["name"]))
+    if row["name"] in CONDITIONS:
+        return f"{text} (``{row['name']}``). {CONDITIONS[row['name']]}"
     return f"{text} (``{row['name']}``)"
 
 
@@ -680,7 +690,7 @@ def document(inputs):
         "",
         *nominal_table(),
         "The characteristics apply with IN driven by an sg13g2_buf_1, OUT loaded by an sg13g2_buf_2 input and "
-        "10 fF, and 20 nA into IREF from a source of 1 GOhm and 1 pF.",
+        "10 fF, and IREF fed by 20 nA in parallel with 1 GOhm to VSS and 1 pF.",
         "",
         "Range",
         "~~~~~",

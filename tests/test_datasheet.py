@@ -231,3 +231,10 @@ def test_result_text_drops_the_machine_path():
     assert datasheet.result_text(text) == ("failed: ngspice failed in build/sar_cold_start/ss (timestep too small), "
                                            "see cold_start.log")
     assert datasheet.result_text("ok") == "ok"
+
+
+def test_function_tt_names_its_bench_source():
+    text = datasheet.describe({"name": "function_tt", "about": "every tap within 5% (extracted)"})
+    assert text.startswith("every tap within 5% (``function_tt``). It holds at the typical code")
+    assert "full 20 nA into the pin" in text
+    assert datasheet.describe({"name": "power_slow", "about": "line power (schematic)"}) == "line power (``power_slow``)"

@@ -76,6 +76,10 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.67 ns, 0.13 ns | | |
 
+Every bench feeds IREF with 20 nA in parallel with 1 GOhm to VSS and 1 pF, and function_tt holds at the typical
+code with that source. With the full 20 nA into the pin the typical code leaves tap 1's falling edge outside
+5 %, which the search takes out.
+
 The power bench feeds each block from its own supply: at tt bias_dac draws 53.4 nW, the chain 139.9 nW, tap_mux
 3.3 nW and out_schmitt 49.7 nW (`signoff sim signoff/gyre_ladder.toml power` at b31ebe1, the same total as the
 recorded run).
