@@ -4,6 +4,9 @@
 .param code={code_slow} trimh=1 rng=0
 .include benches/fixture.inc
 
+* a tenth of ngspice's default gmin across the junctions: with the default, sample 30 fails its operating point
+.option gmin=1e-13
+
 * 2 ns edges, each drawn in eight pieces to keep ngspice's step short across the input buffer
 vin in_src 0 pwl(0 0
 + 100n 0 100.25n {vdd*0.125} 100.5n {vdd*0.25} 100.75n {vdd*0.375} 101n {vdd*0.5}

@@ -733,8 +733,11 @@ but against the unshunted transistors that fit was 5.62 % (slow) and 5.39 % (fas
 Without the shunt tap 16 at ss moves by at most 0.24 % between gear and trapezoidal integration, between
 reltol 1e-4 and 1e-5, and between the merged and the flat netlist (runs/shunt.csv), and the 96 tap runs of
 benches/tap_runs.py at the search codes of tt, ss and ff in both ranges ended without a stop (runs/tap_runs.csv).
-Three benches lost an operating point. The dac bench now uses ngspice's default gmin stepping (DAC bench
-operating point at ss). The reference loop's sweep on the schematic line (make bias-loop) failed its operating
+Four benches lost an operating point. The dac bench now uses ngspice's default gmin stepping (DAC bench
+operating point at ss). In the sign-off mismatch bench sample 30 failed its operating point at tt with
+ngspice's default gmin of 1e-12 S across the junctions, and with a tenth of that every sample of both ranges
+converges (1.97 / 2.76 % slow, 1.83 / 2.42 % fast, runs/mismatch_fast.csv). A starting guess for the bias at
+tt, tried first, cured sample 30 and failed samples 20 and 22. The reference loop's sweep on the schematic line (make bias-loop) failed its operating
 point at ss and ss_bcs in the fast range, and a starting guess of 0.45 V on IREF cures it at every corner and
 crossing (runs/bias_loop.csv). The sign-off bias_loop bench takes the same guess. In the tracking bench the
 ideal copies' behavioural sources keep the transient operating point of c20 at tt from converging in both
