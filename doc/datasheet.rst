@@ -40,7 +40,7 @@ The pins of gyre_ladder (cells/gyre_ladder.spice) are listed below in SPICE orde
      - low for the slow range, high for the fast range
    * - IREF
      - current input
-     - bench current, 20 nA into the pin
+     - bench current, 20 nA in parallel with 1 GOhm to VSS and 1 pF
    * - VDD
      - supply
      - 1.08 to 1.32 V
@@ -196,7 +196,7 @@ SEL selects tap SEL + 1, and OUT follows IN after that tap's delay on both edges
      - 3851.8
      - 962.9
 
-The characteristics apply with IN driven by an sg13g2_buf_1, OUT loaded by an sg13g2_buf_2 input and 10 fF, and 20 nA into IREF from a source of 1 GOhm and 1 pF.
+The characteristics apply with IN driven by an sg13g2_buf_1, OUT loaded by an sg13g2_buf_2 input and 10 fF, and IREF fed by 20 nA in parallel with 1 GOhm to VSS and 1 pF.
 
 Range
 ~~~~~
@@ -220,7 +220,7 @@ The sign-off line benches find their code with a search of the same rule in ladd
 Characteristics
 ---------------
 
-The figures come from the sign-off run of b4f73d8 (runs/signoff, recorded by make record), whose verdict was OPEN after 3105 s of checks, in a .ci/run of 3328 s and 358 minutes of CPU. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
+The figures come from the sign-off run of 5cdc984 (runs/signoff, recorded by make record), whose verdict was OPEN after 2226 s of checks, in a .ci/run of 2411 s and 246 minutes of CPU. OPEN means that every failing row is on the pending list, and it is not a sign-off. The locked corners are:
 
 .. list-table::
    :header-rows: 1
@@ -266,51 +266,51 @@ Specification
      - Status
    * - Slow range: every tap within 5% of nominal after trim, both edges, every corner (``trim_slow``)
      - at most 5 %
-     - 4.50
-     - 10.15
-     - 21.71
+     - 3.88
+     - 7.03
+     - 22.51
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - unmet (pending)
    * - Fast range: every tap within 5% of nominal after trim, both edges, every corner (``trim_fast``)
      - at most 5 %
-     - 6.14
-     - 17.66
-     - 12.62
+     - 6.00
+     - 12.84
+     - 12.81
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - unmet (pending)
    * - Slow range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_slow_min``)
      - at least 12 %
-     - 19.46
-     - 18.74
+     - 19.45
+     - 18.68
      - 17.24
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Slow range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_slow_max``)
      - at most 28 %
      - 21.32
-     - 23.69
-     - 20
+     - 23.74
+     - 20.00
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Fast range, before trim: each tap exceeds the one before by at least 12%, both edges (``step_fast_min``)
      - at least 12 %
      - 19.05
-     - 18.14
+     - 18.38
      - 17.89
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Fast range, before trim: each tap exceeds the one before by at most 28%, both edges (``step_fast_max``)
      - at most 28 %
-     - 22.34
-     - 27.10
-     - 20.39
+     - 22.33
+     - 27.95
+     - 20.38
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Tap 16 rising delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_rise``)
      - at most 0.03
@@ -318,7 +318,7 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Tap 16 falling delay, slow range, typical code, no re-trim: mismatch sigma over mean (``mismatch_fall``)
      - at most 0.03
@@ -326,55 +326,55 @@ Specification
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Slow-range line power, 100 kHz input, without bench current and trim logic (``power_slow``)
      - at most 300 nW
-     - 246.37
+     - 245.50
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Slow range: the trim search settles within one code of the best code (``sar_slow``)
      - at most 1 code
      - 0
      - 0
-     - 0
+     - 1
      - model
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Fast range: the trim search settles within one code of the best code (``sar_fast``)
      - at most 1 code
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - model
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Slow range: the model's tap-16 delay within 5% of the extracted transistors (``model_slow``)
      - at most 5 %
-     - 0.546
-     - 4.46
-     - 4.09
+     - 0.391
+     - 3.83
+     - 3.67
      - model
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Fast range: the model's tap-16 delay within 5% of the extracted transistors (``model_fast``)
      - at most 5 %
-     - 1.99
-     - 4.08
-     - 0.983
+     - 1.76
+     - 3.02
+     - 0.967
      - model
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
-   * - Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT (``function_tt``)
+   * - Whole circuit, slow range, typical code: every tap within 5% of nominal on both edges at OUT (``function_tt``). It holds at the typical code with IREF fed by 20 nA in parallel with 1 GOhm and 1 pF. With the full 20 nA into the pin the typical code leaves tap 1's falling edge outside 5 %, which the search takes out.
      - at most 5 %
-     - 4.05
+     - 3.40
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Whole circuit at every corner: each of the 16 taps passes both edges to OUT, one clean edge each (``function``)
      - at least 32 edges
@@ -382,15 +382,15 @@ Specification
      - 32
      - 32
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - bias_dac's reference loop (IREF through the unit gates' follower): phase margin, worse of both ranges (``bias_loop_margin``)
      - at least 45 deg
-     - 59.09
-     - 59.84
-     - 61.28
+     - 59.07
+     - 59.82
+     - 61.27
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Self-checking bench of the trim search around the line model (``sar_bench``)
      - at most 0 failures
@@ -398,7 +398,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Reset test in Icarus: no output unknown after reset (``sar_reset``)
      - at most 0 outputs
@@ -406,7 +406,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - The trim logic through the kit's OpenROAD flow: routed with no violation (``sar_route``)
      - at most 0 violations
@@ -414,7 +414,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Worst setup slack of the trim logic at the slow and fast corners with a 5% derate (``sar_setup``)
      - at least 0 ns
@@ -422,7 +422,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
    * - Worst hold slack of the trim logic at the slow and fast corners with a 5% derate (``sar_hold``)
      - at least 0 ns
@@ -430,7 +430,7 @@ Specification
      -  
      -  
      - logic
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - met
 
 The stretch rows are printed but gate nothing.
@@ -449,36 +449,36 @@ The stretch rows are printed but gate nothing.
      - Status
    * - Stretch: slow-range line power at most 100 nW at typical (``power_slow_stretch``)
      - at most 100 nW
-     - 246.37
+     - 245.50
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - stretch, missed
    * - Stretch: every slow-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_slow``)
      - at most 7 %
-     - 10.90
+     - 10.37
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - stretch, missed
    * - Stretch: every fast-range tap within 7% of nominal before trim, typical, mid code (``untrimmed_fast``)
      - at most 7 %
-     - 19.30
+     - 19.20
      -  
      -  
      - extracted
-     - sign-off run of b4f73d8
+     - sign-off run of 5cdc984
      - stretch, missed
 
 The unmet rows stand on the pending list (signoff/pending) as follows.
 
 ``trim_slow``
-   after trim the slow range is at 4.5 % at tt (code 12), 10.1 % at ss (code 2) and 21.7 % at ff (code 30) on the extracted chain (sign-off run of 7b42e61, the search on both edges of tap 16); the best of three recorded attempts at ff was 14.4 %, before the starvers were doubled for mismatch; the cells c1 to c10 do not follow C VDD / I over the corners because their starvers' drain junctions, about as large as the node's own capacitance, share charge with the node, so the early taps run 14 to 20 % long against tap 16 at ff (F2, F7, cell_tracking); the attempts are recorded in doc/design_notes.rst
+   after trim the slow range is at 3.9 % at tt (code 12), 7.0 % at ss (code 1) and 22.5 % at ff (code 30) on the extracted chain (sign-off run of 5cdc984, the search on both edges of tap 16), the baseline of the benches without a simulator shunt; the best of three recorded attempts at ff was 14.4 %, before the starvers were doubled for mismatch; the cells c1 to c10 do not follow C VDD / I over the corners because their starvers' drain junctions, about as large as the node's own capacitance, share charge with the node, so at ff taps 1 to 8 run 12 to 21 % longer than tap 16 (F2, F7, cell_tracking); the attempts are recorded in doc/design_notes.rst
 
 ``trim_fast``
-   after trim the fast range misses by 6.1 % at tt (code 8), 17.7 % at ss (code 2) and 12.6 % at ff (code 24) on the extracted chain (sign-off run of 7b42e61, the search on both edges of tap 16), against 7.1, 8.8 and 7.1 % before the starvers were doubled, the best of three recorded attempts; the causes are those of trim_slow, with the mux lag of R9 on top at ss, where the code that centres tap 16's two edges leaves the early taps further out than the rising edge's code did (12.6 % at code 4)
+   after trim the fast range misses by 6.0 % at tt (code 8), 12.8 % at ss (code 1) and 12.8 % at ff (code 24) on the extracted chain (sign-off run of 5cdc984, the search on both edges of tap 16), the baseline of the benches without a simulator shunt, against 7.1, 8.8 and 7.1 % before the starvers were doubled, the best of three recorded attempts; the causes are those of trim_slow, with the mux lag of R9 on top at ss, where taps 2 to 6 run 8 to 10 % longer than tap 16
 
 Tap error after trim
 ~~~~~~~~~~~~~~~~~~~~
@@ -486,12 +486,12 @@ Tap error after trim
 .. figure:: plots/trim_slow.png
    :width: 800
 
-   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of b4f73d8 (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the slow range at tt, ss, ff, both edges, from the sign-off run of 5cdc984 (line_slow bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 .. figure:: plots/trim_fast.png
    :width: 800
 
-   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of b4f73d8 (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
+   Error of every tap against nominal after trim in the fast range at tt, ss, ff, both edges, from the sign-off run of 5cdc984 (line_fast bench, extracted). Plotted by doc/datasheet.py from runs/signoff/taps.csv.
 
 Trim codes
 ~~~~~~~~~~
@@ -514,13 +514,13 @@ The line benches find the code with trim_sar's rule on the transistors and measu
      - 12
    * - slow
      - ss
+     - 1
      - 2
-     - 3
-     - 3
+     - 2
    * - slow
      - ff
      - 30
-     - 27
+     - 28
      - 27
    * - fast
      - tt
@@ -529,24 +529,24 @@ The line benches find the code with trim_sar's rule on the transistors and measu
      - 8
    * - fast
      - ss
+     - 1
      - 2
-     - 4
-     - 3
+     - 2
    * - fast
      - ff
      - 24
      - 24
-     - 23
+     - 24
 
 .. figure:: plots/trim_codes.png
    :width: 800
 
-   Trim code per corner in each range from the sign-off run of b4f73d8: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
+   Trim code per corner in each range from the sign-off run of 5cdc984: line benches (extracted) as bars, the model benches' codes (model) beside them. Plotted by doc/datasheet.py from runs/signoff/taps.csv and runs/signoff/model.csv.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical code at which the model is fitted (delays below) and at the code that trim_sar settles on around the model (sign-off run of b4f73d8, model_slow and model_fast benches). The row takes the worse of the two.
+The model's tap 16 is compared with the extracted transistors at OUT with TRIMH set, at the typical code at which the model is fitted (delays below) and at the code that trim_sar settles on around the model (sign-off run of 5cdc984, model_slow and model_fast benches). The row takes the worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -561,52 +561,52 @@ The model's tap 16 is compared with the extracted transistors at OUT with TRIMH 
      - Worst error (%)
    * - slow
      - tt
-     - 3887.2
-     - 3908.4
-     - 3828.7
-     - 3816.5
+     - 3910.6
+     - 3925.9
+     - 3854.7
+     - 3847.6
      - at the fitted code
-     - 0.55
+     - 0.39
    * - slow
      - ss
-     - 3262.4
-     - 3309.1
-     - 2969.7
-     - 3102.3
-     - 4.29
-     - 4.46
+     - 3137.8
+     - 3257.9
+     - 2981.1
+     - 3047.8
+     - 3.35
+     - 3.83
    * - slow
      - ff
-     - 4969.7
-     - 4850.4
-     - 5119.1
-     - 5091.0
-     - 4.09
-     - 4.09
+     - 5003.6
+     - 4892.6
+     - 5163.5
+     - 5135.1
+     - 3.67
+     - 3.67
    * - fast
      - tt
-     - 901.5
-     - 919.4
-     - 892.4
-     - 893.0
-     - 1.20
-     - 1.99
+     - 902.3
+     - 918.3
+     - 893.5
+     - 892.9
+     - 1.33
+     - 1.76
    * - fast
      - ss
-     - 820.7
-     - 825.7
-     - 769.5
-     - 795.3
-     - 4.08
-     - 4.08
+     - 783.2
+     - 803.4
+     - 769.9
+     - 776.5
+     - 3.02
+     - 3.02
    * - fast
      - ff
-     - 1184.9
-     - 1180.2
-     - 1183.1
-     - 1171.4
-     - 0.54
-     - 0.98
+     - 1186.8
+     - 1178.8
+     - 1185.6
+     - 1174.1
+     - 0.48
+     - 0.97
 
 Recorded runs
 ~~~~~~~~~~~~~
@@ -624,12 +624,12 @@ These runs are too long for sign-off and are recorded by their make targets.
      - Run
    * - Tap 16 rising delay, fast range, typical code, sigma over mean of 30 samples
      - none (mismatch_rise holds the slow range to 0.03)
-     - 0.01833
+     - 0.01834
      - extracted
      - runs/mismatch_fast.csv (make mismatch-fast)
    * - Tap 16 falling delay, fast range, typical code, sigma over mean of 30 samples
      - none (mismatch_fall holds the slow range to 0.03)
-     - 0.0242
+     - 0.02423
      - extracted
      - runs/mismatch_fast.csv (make mismatch-fast)
    * - Worst tap error at tt, slow range, code 12 with TRIMH, after the chain fit's last round (round 3)
@@ -655,164 +655,164 @@ The crossings run the search and then taps 1 and 16 on the extracted chain once 
    * - ss_bcs
      - ss 1.08 V 0 C bcs
      - slow
-     - 2
-     - +0.99
-     - -13.08
-     - -0.82
-     - -10.33
-     - over 5 %
+     - 0
+     - -0.30
+     - -8.27
+     - +0.15
+     - -5.36
+     - over 5 %, near a rail
    * - ss_bcs
      - ss 1.08 V 0 C bcs
      - fast
-     - 2
-     - +3.64
-     - -11.75
-     - -0.67
-     - -7.97
-     - over 5 %
+     - 0
+     - +0.85
+     - -7.76
+     - -0.93
+     - -3.66
+     - over 5 %, near a rail
    * - ff_wcs
      - ff 1.32 V 70 C wcs
      - slow
      - 31
-     - +25.39
-     - +19.47
-     - +4.67
-     - +3.15
+     - +26.23
+     - +20.32
+     - +5.27
+     - +3.87
      - over 5 %, near a rail
    * - ff_wcs
      - ff 1.32 V 70 C wcs
      - fast
      - 27
-     - +12.14
-     - +6.45
-     - +0.45
-     - -0.26
+     - +12.32
+     - +6.63
+     - +0.61
+     - -0.10
      - over 5 %
    * - ff_lowv
      - ff 1.08 V 70 C bcs
      - slow
      - 13
-     - +13.42
-     - +9.69
-     - -0.00
-     - +1.90
+     - +14.16
+     - +10.48
+     - +0.52
+     - +2.62
      - over 5 %
    * - ff_lowv
      - ff 1.08 V 70 C bcs
      - fast
      - 9
-     - +4.14
-     - -0.96
-     - -0.59
-     - +0.75
+     - +4.31
+     - -0.80
+     - -0.43
+     - +0.91
      - within 5 %
    * - ss_hot
      - ss 1.08 V 70 C wcs
      - slow
      - 4
-     - -0.37
-     - -8.42
-     - +1.03
-     - -1.24
+     - +0.19
+     - -7.87
+     - +1.63
+     - -0.63
      - over 5 %
    * - ss_hot
      - ss 1.08 V 70 C wcs
      - fast
      - 2
-     - +0.68
-     - -5.47
-     - +0.82
-     - +1.09
+     - +0.80
+     - -5.36
+     - +0.90
+     - +1.18
      - over 5 %
    * - ff_cold
      - ff 1.32 V 0 C bcs
      - slow
      - 22
-     - +12.82
-     - +6.80
-     - -0.77
-     - +0.06
+     - +13.53
+     - +7.52
+     - -0.16
+     - +0.76
      - over 5 %
    * - ff_cold
      - ff 1.32 V 0 C bcs
      - fast
      - 17
-     - +7.35
-     - -0.36
-     - +0.41
-     - -0.03
+     - +7.52
+     - -0.20
+     - +0.55
+     - +0.14
      - over 5 %
    * - sf_lowv
      - sf 1.08 V 27 C typ
      - slow
-     - 7
-     - -2.18
-     - -5.55
-     - -0.55
-     - -2.96
-     - over 5 %
+     - 6
+     - +0.71
+     - -2.76
+     - +2.38
+     - -0.06
+     - within 5 %
    * - sf_lowv
      - sf 1.08 V 27 C typ
      - fast
      - 3
-     - +1.18
-     - -5.14
-     - +0.58
-     - -0.16
+     - +1.33
+     - -5.01
+     - +0.74
+     - -0.01
      - over 5 %
    * - sf_highv
      - sf 1.32 V 27 C typ
      - slow
-     - 21
-     - +3.95
-     - -0.24
-     - -0.41
-     - -2.36
-     - within 5 %
+     - 20
+     - +6.53
+     - +2.30
+     - +1.93
+     - +0.05
+     - over 5 %
    * - sf_highv
      - sf 1.32 V 27 C typ
      - fast
      - 16
-     - +1.14
-     - -4.98
-     - +0.94
-     - -1.33
+     - +1.29
+     - -4.83
+     - +1.10
+     - -1.19
      - within 5 %
    * - fs_lowv
      - fs 1.08 V 27 C typ
      - slow
      - 4
-     - +2.88
-     - -6.69
-     - +0.83
-     - -0.01
+     - +3.40
+     - -6.12
+     - +1.37
+     - +0.66
      - over 5 %
    * - fs_lowv
      - fs 1.08 V 27 C typ
      - fast
      - 2
-     - +4.16
-     - -8.11
-     - -0.41
-     - -0.16
+     - +4.22
+     - -7.99
+     - -0.35
+     - -0.03
      - over 5 %
    * - fs_highv
      - fs 1.32 V 27 C typ
      - slow
      - 18
-     - +5.72
-     - -2.97
-     - -0.53
-     - -0.53
+     - +6.30
+     - -2.34
+     - +0.01
+     - +0.13
      - over 5 %
    * - fs_highv
      - fs 1.32 V 27 C typ
      - fast
      - 14
-     - +5.02
-     - -6.04
-     - +0.94
-     - -0.22
+     - +5.10
+     - -5.90
+     - +1.00
+     - -0.07
      - over 5 %
 
 bias_dac's reference is a loop through the follower that lifts the reference drains. Its loop gain is taken with the loop cut at the follower's gate, the operating point passed through an inductor, at code 16 at the locked corners and the crossings (runs/bias_loop.csv, make bias-loop, schematic).
@@ -827,7 +827,7 @@ bias_dac's reference is a loop through the follower that lifts the reference dra
      - Fast, unity gain (kHz)
      - Fast, phase margin (deg)
    * - tt
-     - 5.70
+     - 5.69
      - 59.1
      - 5.32
      - 76.0
@@ -842,7 +842,7 @@ bias_dac's reference is a loop through the follower that lifts the reference dra
      - 4.93
      - 75.7
    * - ss_bcs
-     - 6.85
+     - 6.84
      - 56.3
      - 6.38
      - 74.6
@@ -857,13 +857,13 @@ bias_dac's reference is a loop through the follower that lifts the reference dra
      - 4.92
      - 75.7
    * - ss_hot
-     - 4.86
-     - 61.4
+     - 4.85
+     - 61.3
      - 4.44
      - 77.6
    * - ff_cold
-     - 6.52
-     - 56.9
+     - 6.51
+     - 56.8
      - 6.24
      - 74.4
    * - sf_lowv
@@ -878,7 +878,7 @@ bias_dac's reference is a loop through the follower that lifts the reference dra
      - 76.0
    * - fs_lowv
      - 5.63
-     - 59.4
+     - 59.3
      - 5.30
      - 76.0
    * - fs_highv
@@ -889,12 +889,10 @@ bias_dac's reference is a loop through the follower that lifts the reference dra
 
 trim_sar runs in d_cosim around the transistor line (extracted chain) from a cold start, with VDD and IREF ramped from zero, and its code is compared with the line benches' search on the settled line (runs/sar_cold_start.csv, make cold-start). The same set-up changes range_ext while IN runs after a shorter search and watches out_ext (runs/range_step.csv, make range-step). Each file's notes give the commit and the waits:
 
-- benches/sar_cold_start.py cold-start at commit af03a69, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
-- benches/sar_cold_start.py cold-start at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
-- benches/sar_cold_start.py cold-start at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
-- benches/sar_cold_start.py range-step at commit af03a69, corners tt, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
-- benches/sar_cold_start.py range-step at commit af03a69, corners ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1600, STEP_WAIT 300, SETTLE 3500
-- benches/sar_cold_start.py range-step at commit 7b42e61+changes, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1800, STEP_WAIT 400, SETTLE 3500
+- benches/sar_cold_start.py cold-start at commit 4e26f8a, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
+- benches/sar_cold_start.py cold-start at commit 4e26f8a+changes, corners tt ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 6000, STEP_WAIT 800, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit 4e26f8a, corners ss, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1800, STEP_WAIT 400, SETTLE 3500
+- benches/sar_cold_start.py range-step at commit 4e26f8a+changes, corners tt ff, extracted chain, maximum step 10 ns, times from the start of the run, FIRST_WAIT 1800, STEP_WAIT 400, SETTLE 3500
 
 .. list-table::
    :header-rows: 1
@@ -956,17 +954,17 @@ trim_sar runs in d_cosim around the transistor line (extracted chain) from a col
      - Result
    * - tt
      - slow to fast
-     - +2.308
-     - +1.221
+     - +2.461
+     - +1.346
      - no
      - 340.39
      - ok
    * - tt
      - fast to slow
-     - +0.952
-     - -0.623
+     - +1.559
+     - +0.064
      - no
-     - 343.29
+     - 343.31
      - ok
    * - ss
      - slow to fast
@@ -984,17 +982,17 @@ trim_sar runs in d_cosim around the transistor line (extracted chain) from a col
      - failed: ngspice failed in build/range_step/ss (timestep too small), see range_step.log
    * - ff
      - slow to fast
-     - +0.548
-     - -0.222
+     - +0.699
+     - -0.055
      - no
      - 340.37
      - ok
    * - ff
      - fast to slow
-     - +1.195
-     - -0.269
+     - +1.766
+     - +0.419
      - no
-     - 343.30
+     - 343.32
      - ok
 
 Design benches
@@ -1020,45 +1018,45 @@ The design benches check the blocks against the design targets from which the bu
      - schematic
    * - DAC DNL, LSB (dac)
      - at most 0.5
-     - 0.0147
-     - 0.015
-     - 0.0629
+     - 0.00752
+     - 0.00952
+     - 0.0681
      - schematic
    * - DAC current at code 31 over code 0, slow range (dac)
      - at least 1.75
      - 1.79
      - 1.79
-     - 1.79
+     - 1.8
      - schematic
    * - DAC current at the typical code over IREF, slow range (dac)
      - 1
-     - 1
+     - 0.999
      - 1
      - 1
      - schematic
    * - bias_dac power, nW (dac)
      - 50 (power budget)
-     - 53.2
-     - 47.1
-     - 56.2
+     - 53
+     - 47
+     - 55.9
      - schematic
    * - P/N current ratio of a c20 starver pair, change over 1.08 to 1.32 V, % (bias)
      - at most 2
-     - 3.98
-     - 4.43
-     - 6.26
+     - 4.12
+     - 4.29
+     - 6.3
      - schematic
    * - c5 delay over c20 delay, slow range (cell)
      - 0.065
      - 0.064
-     - 0.0594
+     - 0.0581
      - 0.0886
      - schematic
    * - c5 fast-range delay over a quarter of its slow-range delay (cell)
      - 1
-     - 0.846
-     - 1.09
-     - 0.836
+     - 0.845
+     - 1.08
+     - 0.834
      - schematic
    * - off current onto a c20 node, % of the c20 current (leakage)
      - at most 1.5
@@ -1069,7 +1067,7 @@ The design benches check the blocks against the design targets from which the bu
    * - mux path lag with out_schmitt as load, rising, ns (mux_path)
      - at most 0.3
      - 1.04
-     - 3.24
+     - 3.23
      - 0.369
      - schematic
    * - mux path lag with out_schmitt as load, falling, ns (mux_path)
@@ -1080,33 +1078,33 @@ The design benches check the blocks against the design targets from which the bu
      - schematic
    * - out_schmitt hysteresis, mV (schmitt)
      - 60 to 140
-     - 157
+     - 158
      - 265
      - 141
      - schematic
    * - out_schmitt centre against VDD/2, mV (schmitt)
      - within 30
-     - 5.89
-     - 88.7
+     - 4.69
+     - 88.5
      - -161
      - schematic
    * - OUT rise time, ns (schmitt)
      - under 2
-     - 0.238
-     - 0.289
-     - 0.303
+     - 0.241
+     - 0.279
+     - 0.304
      - schematic
    * - OUT fall time, ns (schmitt)
      - under 2
-     - 0.58
-     - 0.613
-     - 0.748
+     - 0.579
+     - 0.623
+     - 0.751
      - schematic
    * - bias settling to a quarter LSB after a trim step, us (bias_step)
      - within 77 (STEP_WAIT)
-     - 32.8
+     - 32.9
      - 32
-     - 34.8
+     - 34.9
      - schematic
    * - bias settling after a RANGE step from slow to fast, us (bias_step)
      - within 337 (SETTLE)

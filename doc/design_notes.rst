@@ -424,9 +424,10 @@ the mux and Schmitt alone for the two trip points. Three rounds of model runs th
 and c19 to the transistors'. Tap 16 at OUT is not used by the fit. With widths alone and no departure along
 the chain, ss slow missed by 7.9 %, and separate pull-up and pull-down currents from the N19 slopes made every
 corner worse (9.0 % at ss), so one current per node is fitted and the departure from width proportion found
-at c10 is spread over the chain by log current. On the extracted chain (sign-off run of e1e419a) the model's tap 16 is within 0.46, 4.59 and 2.42 % of the transistors at tt, ss and ff in the slow
-range and 1.88, 3.07 and 0.80 % in the fast range. The ss transistors carry a rise-fall skew of about 10 %
-at tap 16 that the model, with one current per node, does not have, and that is most of its error there.
+at c10 is spread over the chain by log current. On the extracted chain (sign-off run of 5cdc984) the model's
+tap 16 is within 0.39, 3.83 and 3.67 % of the transistors at tt, ss and ff in the slow range and 1.76, 3.02 and
+0.97 % in the fast range, each the worse of the fitted code and trim_sar's code. At ss in the slow range the
+model runs long on both edges (3258 ns against 3138 ns rising, 3048 ns against 2981 ns falling, at code 12).
 At a tap's own slope the Schmitt trips near 0.83 V and 0.45 V at tt, wider than its static hysteresis,
 because its starved input lags.
 
@@ -607,9 +608,9 @@ Power by block
 --------------
 
 The power bench feeds bias_dac, chain, tap_mux and out_schmitt from four supply sources, connected as in
-cells/gyre_ladder.spice, and power_slow is their sum. At tt in the slow range at 100 kHz (signoff sim power at
-b31ebe1, chain extracted) bias_dac draws 53.4 nW, the chain 139.9 nW, tap_mux 3.3 nW and out_schmitt 49.7 nW,
-246.4 nW in all. out_schmitt draws more here than the 32 nW of its own bench, because its output stage drives the
+cells/gyre_ladder.spice, and power_slow is their sum. At tt in the slow range at 100 kHz (sign-off run of
+5cdc984, chain extracted) bias_dac draws 53.1 nW, the chain 139.6 nW, tap_mux 3.2 nW and out_schmitt 49.7 nW,
+245.5 nW in all. out_schmitt draws more here than the 32 nW of its own bench, because its output stage drives the
 load buffer and 10 fF at every edge.
 
 Stack Schmitt

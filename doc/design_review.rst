@@ -75,7 +75,7 @@ Findings
      - breaks sar and model rows
      - TRIM, TRIMH and RANGE inputs on the model
      - model rows
-     - gyre_line has TRIM[4:0], TRIMH and RANGE inputs; model_slow 0.55, 4.46 and 4.09 % and model_fast 1.99, 4.08 and 0.98 % at tt, ss and ff, each the worse of the fitted code and trim_sar's code; trim_sar around the model settles 0, 0 and 0 codes from the model's best in the slow range and 1, 1 and 1 in the fast range (sar_slow, sar_fast)
+     - gyre_line has TRIM[4:0], TRIMH and RANGE inputs; model_slow 0.39, 3.83 and 3.67 % and model_fast 1.76, 3.02 and 0.97 % at tt, ss and ff, each the worse of the fitted code and trim_sar's code; trim_sar around the model settles 0, 0 and 1 codes from the model's best in the slow range and 1, 0 and 0 in the fast range (sar_slow, sar_fast)
      - fixed
    * - R8
      - a RANGE change mid-cycle puts test pulses on OUT
@@ -159,7 +159,7 @@ Findings
      - no function figure
      - every edge of a bench source drawn as eight PWL pieces, default gmin, no rerun with other settings
      - function deck at tt, ss and ff, mismatch bench
-     - function_tt 2.53 % with 32 clean edges, 32 clean edges at ss and ff, 30 of 30 mismatch samples (signoff run)
+     - function_tt 3.40 % with 32 clean edges, 32 clean edges at ss and ff, 30 of 30 mismatch samples (sign-off run of 5cdc984)
      - fixed
    * - F7
      - cell bench: c5 fast over c20 slow against the design ratio -40.9 % at tt, +1.5 % at ss, -4.1 % at ff
@@ -230,21 +230,21 @@ Findings
      - a sign-off coverage gap, no failure found
      - a loop-gain bench with the loop broken at the follower gate, a phase margin row, and a start-up run with VDD and IREF ramped from zero
      - loop-gain bench with the loop cut at the follower gate, run by sign-off at tt, ss and ff in both ranges (bias_loop bench, row bias_loop_margin) and at the crossings by make bias-loop; cold-start runs
-     - phase margin 59.1 degrees at tt, the worse range (signoff sim bias_loop at b31ebe1); 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.8 to 6.8 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
+     - phase margin 59.1 degrees at tt, the worse range (sign-off run of 5cdc984); 56 to 65 degrees in the slow range and 74 to 78 degrees in the fast range at tt, ss, ff and nine crossings, unity gain 3.8 to 6.8 kHz (runs/bias_loop.csv, make bias-loop); from VDD and IREF ramped from zero the search finds the settled line's codes at tt and ff (runs/sar_cold_start.csv); 10.6 % overshoot at tt and 9.8 % at ss for a 1 nA step of bench current (bias_step bench)
      - fixed; start-up at ss is listed with sar_cold_start
    * - S1
      - ss, slow range: a search on tap 16's rising edge alone settles on code 5 around the model, where the code that centres both edges is 3, because the rising and falling delays part by about 10 %
      - breaks sar_slow at ss
      - each range searched on each edge, the mean code stored (trim_sar and the line benches' stand-in search)
      - sar_slow, sar_fast, sar bench
-     - 0, 0 and 0 codes from the model's best in the slow range and 1, 1 and 1 in the fast range at tt, ss and ff; the search takes 3.8 ms
+     - 0, 0 and 1 codes from the model's best in the slow range and 1, 0 and 0 in the fast range at tt, ss and ff; the search takes 3.8 ms
      - fixed
    * - S2
      - ff, slow range: the model compared at the code that trim_sar settles on (27) misses the extracted transistors by 6.3 %, against 2.4 % at the fitted code, because the Schmitt's trip points move with the bias
      - breaks model_slow at ff once the row is taken at the code in use
      - the Schmitt's trip points fitted at codes 0 and 31 as well, and moved with the count in the model
      - model_slow, model_fast at the fitted code and at trim_sar's code
-     - 4.09 % at ff in the slow range; every model row within 4.5 %
+     - 3.67 % at ff in the slow range; every model row within 3.9 %
      - fixed
    * - T1
      - ff 1.32 V 70 C, slow range: c1 to c10 run 8 to 22 % long against c20 after a tap-16 trim
@@ -286,21 +286,21 @@ Findings
      - breaks trim rows
      - fit to the middle of each tap's drift over tt, ss and ff, recorded with its drift table
      - make fit with the line at ss and ff
-     - not built: the fit still aims every tap at nominal at tt (runs/fit.txt), and after trim the slow range is 4.5, 10.1 and 21.7 % at tt, ss and ff
+     - not built: the fit still aims every tap at nominal at tt (runs/fit.txt), and after trim the slow range is 3.9, 7.0 and 22.5 % at tt, ss and ff
      - open (trim_slow, trim_fast)
    * - T7
      - CI took 190 CPU minutes, about 100 of CI's 120 minutes on a 2-core machine
      - CI over its time on a small machine
      - keep the whole .ci/run under 150 CPU minutes, no row, corner or sample dropped
      - the CPU line printed by .ci/run
-     - 202 CPU minutes on an idle machine (c12d82e); 371 minutes and 4775 s at 9c9b481 with up to six more ngspice runs of design work on the machine, 358 minutes and 3328 s at b4f73d8 with none
+     - 202 CPU minutes on an idle machine (c12d82e); 371 minutes and 4775 s at 9c9b481 with up to six more ngspice runs of design work on the machine, 358 minutes and 3328 s at b4f73d8 with none, 246 minutes and 2411 s at 5cdc984 with none
      - open (ci_time)
    * - T8
      - five met rows have under 1 % of margin
      - a redesign for T1 to T6 can break them
      - keep them met through the redesign, widen them where it costs nothing
      - sign-off run
-     - function_tt 4.05 of 5 %, model_slow 4.46 of 5 %, mismatch_fall 2.76 of 3 %, step_fast_max 27.1 of 28 %, sar_fast 1 of 1 code (sign-off run of 9c9b481); the line refitted around the stack Schmitt gave function_tt 3.52 % (runs/refit/ at a494abd)
+     - function_tt 3.40 of 5 %, model_slow 3.83 of 5 %, mismatch_fall 2.76 of 3 %, step_fast_max 27.9 of 28 %, sar_slow and sar_fast 1 of 1 code (sign-off run of 5cdc984); the line refitted around the stack Schmitt gave function_tt 3.52 % (runs/refit/ at a494abd)
      - open
    * - T9
      - ss: rshunt=1e12 in every bench lengthened tap 16's rise by 4.0 to 4.8 % and hid a 5.6 % model error
@@ -314,7 +314,7 @@ Findings
      - breaks power_slow
      - the power bench split by block, the table rebased on the measured figure
      - power bench, one supply source per block
-     - bias_dac 53.4, chain 139.9, tap_mux 3.3 and out_schmitt 49.7 nW, 246.4 nW in all at tt (signoff sim power at b31ebe1)
+     - bias_dac 53.1, chain 139.6, tap_mux 3.2 and out_schmitt 49.7 nW, 245.5 nW in all at tt (power bench, sign-off run of 5cdc984)
      - fixed
    * - P2
      - every corner, both edges: a tracking limit of 2 % about the tt value left no room for rise against fall

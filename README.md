@@ -41,8 +41,8 @@ layout/chain.py and every bench of the line runs its extracted netlist.
 
 ## Results
 
-The last whole sign-off run was `.ci/run` on a clean clone of commit b4f73d8, with the chain extracted from its
-layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 3328 s and 358 minutes
+The last whole sign-off run was `.ci/run` on a clean clone of commit 5cdc984, with the chain extracted from its
+layout (fingers merged) and the other blocks as schematics. It ended SIGNOFF OPEN after 2411 s and 246 minutes
 of CPU on 8 cores with no other simulation on the machine, and its figures are
 recorded in runs/signoff/ (`make record`) and tabled with their views in doc/datasheet.rst (`make datasheet`). `signoff run signoff/chain.toml` passed: DRC, LVS, extraction, the planted
 layout fault and chain_steps at tt, ss and ff. Every row that the whole line misses is on the pending list, and
@@ -58,20 +58,20 @@ all four planted faults of signoff/gyre_ladder.toml were caught.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| function_tt, every tap at OUT, typical code | 5 % | 4.0 % | | |
+| function_tt, every tap at OUT, typical code | 5 % | 3.4 % | | |
 | function, clean edges at OUT | 32 | 32 | 32 | 32 |
 | step_slow, before trim | 12 to 28 % | 19.5 to 21.3 % | 18.7 to 23.7 % | 17.2 to 20.0 % |
-| step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.1 to 27.1 % | 17.9 to 20.4 % |
+| step_fast, before trim | 12 to 28 % | 19.1 to 22.3 % | 18.4 to 27.9 % | 17.9 to 20.4 % |
 | mismatch of tap 16, sigma over mean, 30 samples | 3 % | 1.97 % rise, 2.76 % fall | | |
-| line power, 100 kHz | 300 nW | 246 nW | | |
+| line power, 100 kHz | 300 nW | 245 nW | | |
 | bias_loop_margin, reference loop's phase margin, worse range | 45 degrees | 59.1 degrees | 59.8 degrees | 61.3 degrees |
-| trim_slow, after trim (pending) | 5 % | 4.5 % (code 12) | 10.1 % (code 2) | 21.7 % (code 30) |
-| trim_fast, after trim (pending) | 5 % | 6.1 % (code 8) | 17.7 % (code 2) | 12.6 % (code 24) |
-| untrimmed at the mid code (stretch) | 7 % | 10.9 % slow, 19.3 % fast | | |
-| model_slow, model's tap 16 against the extracted transistors | 5 % | 0.55 % | 4.46 % | 4.09 % |
-| model_fast, the same in the fast range | 5 % | 1.99 % | 4.08 % | 0.98 % |
-| sar_slow, trim_sar around the model, codes from the model's best | 1 | 0 | 0 | 0 |
-| sar_fast, the same in the fast range | 1 | 1 | 1 | 1 |
+| trim_slow, after trim (pending) | 5 % | 3.9 % (code 12) | 7.0 % (code 1) | 22.5 % (code 30) |
+| trim_fast, after trim (pending) | 5 % | 6.0 % (code 8) | 12.8 % (code 1) | 12.8 % (code 24) |
+| untrimmed at the mid code (stretch) | 7 % | 10.4 % slow, 19.2 % fast | | |
+| model_slow, model's tap 16 against the extracted transistors | 5 % | 0.39 % | 3.83 % | 3.67 % |
+| model_fast, the same in the fast range | 5 % | 1.76 % | 3.02 % | 0.97 % |
+| sar_slow, trim_sar around the model, codes from the model's best | 1 | 0 | 0 | 1 |
+| sar_fast, the same in the fast range | 1 | 1 | 0 | 0 |
 | sar_bench, failures around the models of tt, ss and ff | 0 | 0 | | |
 | sar_reset, unknown outputs after reset (Icarus) | 0 | 0 | | |
 | sar_route, sar_setup, sar_hold (OpenROAD flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0 violations, 91.67 ns, 0.13 ns | | |
@@ -80,9 +80,8 @@ Every bench feeds IREF with 20 nA in parallel with 1 GOhm to VSS and 1 pF, and f
 code with that source. With the full 20 nA into the pin the typical code leaves tap 1's falling edge outside
 5 %, which the search takes out.
 
-The power bench feeds each block from its own supply: at tt bias_dac draws 53.4 nW, the chain 139.9 nW, tap_mux
-3.3 nW and out_schmitt 49.7 nW (`signoff sim signoff/gyre_ladder.toml power` at b31ebe1, the same total as the
-recorded run).
+The power bench feeds each block from its own supply: at tt bias_dac draws 53.1 nW, the chain 139.6 nW, tap_mux
+3.2 nW and out_schmitt 49.7 nW, 245.5 nW in all (power bench of the recorded run).
 
 The model rows take the worse of two comparisons at each corner, at the code at which the model is fitted (12)
 and at the code that trim_sar settles on around the model. The sar bench runs trim_sar's self-checking testbench
@@ -107,8 +106,10 @@ code that the search picks. `make review` runs the design benches into runs/revi
 and keeps the others' rows), `make tracking` measures c1, c5, c6, c10 and c15 against c20 at the corners and
 crossings in both ranges, with real starvers and with ideal copies of them, into runs/tracking.csv, `make
 tracking-variants` runs the cell variants of benches/tracking_variants.py on copies of the cells into
-runs/tracking_variants.csv, `python3 benches/tap_runs.py` runs the 48 slow-range tap runs at tt, ss and ff on the
-extracted chain into runs/tap_runs.csv, `make crossings` runs the
+runs/tracking_variants.csv, `python3 benches/tap_runs.py` runs the 96 tap runs at tt, ss and ff in both ranges on
+the extracted chain into runs/tap_runs.csv, `python3 benches/shunt.py` runs tap 16 at ss with the sign-off set-up
+against the same with rshunt=1e12, with trapezoidal integration, with reltol 1e-5 and on the flat netlist, and the
+model of runs/model_fit.txt, into runs/shunt.csv, `make crossings` runs the
 search and taps 1 and 16 in both ranges at the crossings on the extracted chain into runs/crossings.csv, and `make fit` refits the
 chain widths at tt on the extracted chain. `make model-check CORNER=tt RANGE=slow` compiles the model and compares it with the extracted transistors at one
 corner. `make model-fit` records the model's fit at tt, ss and ff in both ranges
